@@ -1,0 +1,99 @@
+ENKOR calibration and first lines
+.include ../ip/enkor_core.spice
+.include pixel.spice
+.include cal_logic.spice
+
+.param iped=0.635u
+.param isig=1n
+.param cf_nominal=10p
+
+* supplies, logic first
+Vvddd vddd 0 PWL(0 0 10u {vddd})
+Vvdda vdda_source 0 PWL(0 0 10u 0 30u {vdd})
+Rvdda vdda_source vdda 1
+Vvssa vssa 0 0
+
+* bias current, on with the analog supply
+Ibias 0 ibias PWL(0 0 30u 0 31u 10u)
+Rbias_shunt ibias 0 10Meg
+
+* reference, decoupled on chip
+Vref vref_source 0 PWL(0 0 10u 0 30u 1.5)
+Rref vref_source vref 1k
+
+* panel controller: 200 kHz clock, reset, start and line strobes through 1 kOhm
+Vclk clk_source 0 PULSE(0 {vddd} 2.5u 10n 10n 2.49u 5u)
+Rclk clk_source clk 1k
+Vrst_n rst_n_source 0 PWL(0 0 15u 0 15.01u {vddd})
+Rrst_n rst_n_source rst_n 1k
+Vcal_start cal_start_source 0 PWL(0 0 130u 0 130.01u {vddd} 140u {vddd} 140.01u 0)
+Rcal_start cal_start_source cal_start 1k
+Vline line_source 0 PULSE(0 {vddd} 950u 10n 10n 20u 200u)
+Rline line_source line_start 1k
+
+* dark row selected from power-up, light row from the second line
+Vsel sel 0 PWL(0 0 40u 0 41u 1)
+Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
+.param t_light=1163u
+
+Xpixel col sel expo pixel iped={iped} isig={isig}
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
+Xlogic clk rst_n cal_start line_start cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
++ code6 code5 code4 code3 code2 code1 code0 cal_done cal_range vddd cal_logic
+
+* output load
+Cout out 0 10p
+
+.tran 0.1u 1360u
+.save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+.control
+run
+
+* find the dark and light line releases
+meas tran t_dark when v(rst)=0.6 fall=8
+meas tran t_lit when v(rst)=0.6 fall=9
+let dark_a = t_dark + 10u
+let dark_b = t_dark + 30u
+let dark_c = t_dark + 170u
+let lit_a = t_lit + 10u
+let lit_c = t_lit + 170u
+
+* sample the ramps
+meas tran int_dark_a find v(xcore.int) at=$&dark_a
+meas tran int_dark_b find v(xcore.int) at=$&dark_b
+meas tran out_dark_a find v(out) at=$&dark_a
+meas tran out_dark_c find v(out) at=$&dark_c
+meas tran out_lit_a find v(out) at=$&lit_a
+meas tran out_lit_c find v(out) at=$&lit_c
+meas tran col_max max v(col)
+
+* refer the slopes to the input through the nominal feedback capacitor
+let residual_na = abs(int_dark_b - int_dark_a) / 20u * 10p * 1e9
+let dark_slope = (out_dark_c - out_dark_a) / 160u
+let lit_slope = (out_lit_c - out_lit_a) / 160u
+let signal_na = (dark_slope - lit_slope) * 10p * 1e9
+
+* read back the calibrated code
+let code = 0
+foreach bit 6 5 4 3 2 1 0
+  meas tran level find v(code$bit) at=$&dark_a
+  if level > 0.5
+    let code = code + 2^$bit
+  end
+end
+meas tran done_level find v(cal_done) at=$&dark_a
+meas tran range_level find v(cal_range) at=$&dark_a
+let cal_done = done_level > 0.5
+let cal_range = range_level > 0.5
+let col_max_v = col_max
+
+echo "residual_na = $&residual_na"
+echo "signal_na = $&signal_na"
+echo "code = $&code"
+echo "cal_done = $&cal_done"
+echo "cal_range = $&cal_range"
+echo "col_max_v = $&col_max_v"
+.endc
+.end

@@ -1,0 +1,134 @@
+ENKOR DAC steps at the segment boundaries
+
+* supplies and bias current
+Vvdda vdda 0 {vdd}
+Vvssa vssa 0 0
+Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
+Rbias_shunt ibias 0 10Meg
+
+* column held at 1.5 V; the sink current is read from this source
+Vcol col_source 0 1.5
+Rcol col_source col 100
+
+* control lines at VDDA level through 1 kOhm
+Vt6 t6_source 0 0
+Vt5 t5_source 0 0
+Vt4 t4_source 0 0
+Vt3 t3_source 0 0
+Vt2 t2_source 0 0
+Vt1 t1_source 0 0
+Vt0 t0_source 0 0
+Vb3 b3_source 0 0
+Vb2 b2_source 0 0
+Vb1 b1_source 0 0
+Vb0 b0_source 0 0
+Vh h_source 0 0
+Rt6 t6_source t6 1k
+Rt5 t5_source t5 1k
+Rt4 t4_source t4 1k
+Rt3 t3_source t3 1k
+Rt2 t2_source t2 1k
+Rt1 t1_source t1 1k
+Rt0 t0_source t0 1k
+Rb3 b3_source b3 1k
+Rb2 b2_source b2 1k
+Rb1 b1_source b1 1k
+Rb0 b0_source b0 1k
+Rh h_source h 1k
+
+Xbias ibias vbn vcas ibota ibbuf vdda vssa bias
+Xdac col vbn vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vssa dac_array
+
+* OTA and buffer bias pins, a PMOS diode below VDDA
+Vota vdda ibota_diode 1.2
+Rota ibota_diode ibota 1k
+Vbuf vdda ibbuf_diode 1.2
+Rbuf ibbuf_diode ibbuf 1k
+
+* estimated wire loads
+Cwire_vbn vbn 0 200f
+Cwire_vcas vcas 0 100f
+Cwire_col col 0 300f
+
+.control
+set noaskquit
+save v(vbn) i(Vcol)
+
+* read the supply for the control levels
+op
+let supply = v(vdda)
+set supply = "$&supply"
+setplot const
+let sinks = vector(128)
+
+* read sink currents, code mapped to T (upper three bits) and B (lower four)
+foreach code 0 127 15 16 31 32 47 48 63 64 79 80 95 96 111 112
+  let upper = floor($code / 16)
+  let lower = $code - 16 * upper
+  foreach k 0 1 2 3 4 5 6
+    let level = (upper gt $k) * $supply
+    alter Vt$k dc = $&level
+  end
+  foreach k 0 1 2 3
+    let weight = 2 ^ $k
+    let level = (floor(lower / weight) - 2 * floor(lower / (2 * weight))) * $supply
+    alter Vb$k dc = $&level
+  end
+  op
+  let sink = -i(Vcol)
+  set sink = "$&sink"
+  setplot const
+  let sinks[$code] = $sink
+end
+
+* read the half cell alone
+foreach k 0 1 2 3 4 5 6
+  alter Vt$k dc = 0
+end
+foreach k 0 1 2 3
+  alter Vb$k dc = 0
+end
+alter Vh dc = $supply
+op
+let sink = -i(Vcol)
+set sink = "$&sink"
+setplot const
+let sink_h = $sink
+
+* report steps over the mean LSB
+let lsb = (sinks[127] - sinks[0]) / 127
+let step_lsb = (sinks[64] - sinks[63]) / lsb
+let step_15_16_lsb = (sinks[16] - sinks[15]) / lsb
+let step_31_32_lsb = (sinks[32] - sinks[31]) / lsb
+let step_47_48_lsb = (sinks[48] - sinks[47]) / lsb
+let step_79_80_lsb = (sinks[80] - sinks[79]) / lsb
+let step_95_96_lsb = (sinks[96] - sinks[95]) / lsb
+let step_111_112_lsb = (sinks[112] - sinks[111]) / lsb
+let lsb_na = lsb * 1e9
+let i127_ua = sinks[127] * 1e6
+let ih_na = (sink_h - sinks[0]) * 1e9
+echo "step_lsb = $&step_lsb"
+echo "step_15_16_lsb = $&step_15_16_lsb"
+echo "step_31_32_lsb = $&step_31_32_lsb"
+echo "step_47_48_lsb = $&step_47_48_lsb"
+echo "step_79_80_lsb = $&step_79_80_lsb"
+echo "step_95_96_lsb = $&step_95_96_lsb"
+echo "step_111_112_lsb = $&step_111_112_lsb"
+echo "lsb_na = $&lsb_na"
+echo "i127_ua = $&i127_ua"
+echo "ih_na = $&ih_na"
+
+* time VBN start-up with every segment on
+foreach k 0 1 2 3 4 5 6
+  alter Vt$k dc = $supply
+end
+foreach k 0 1 2 3
+  alter Vb$k dc = $supply
+end
+tran 20n 60u
+let vbn_final = v(vbn)[length(v(vbn)) - 1]
+let outside = abs(v(vbn) - vbn_final) gt 1e-3 * vbn_final
+let vbn_settle_us = (vecmax(time * outside) - 2e-6) * 1e6
+echo "vbn_settle_us = $&vbn_settle_us"
+.endc
+.end

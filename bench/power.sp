@@ -1,0 +1,61 @@
+ENKOR power at full scale
+.include ../ip/enkor_core.spice
+.include pixel.spice
+
+* full-scale pedestal, matched by code 127 with H on
+.param iped=1.275u
+
+* supplies and bias
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvssa vssa 0 0
+Ibias 0 ibias 10u
+Rbias_shunt ibias 0 10Meg
+Vref vref_source 0 1.5
+Rref vref_source vref 1k
+
+* code 127 and H from the logic supply
+Vcode code_source 0 {vddd}
+Rt6 code_source t6 1k
+Rt5 code_source t5 1k
+Rt4 code_source t4 1k
+Rt3 code_source t3 1k
+Rt2 code_source t2 1k
+Rt1 code_source t1 1k
+Rt0 code_source t0 1k
+Rb3 code_source b3 1k
+Rb2 code_source b2 1k
+Rb1 code_source b1 1k
+Rb0 code_source b0 1k
+Rh code_source h 1k
+
+* line cycling: 10 us reset, one comparator strobe, 200 us lines
+Vrst rst_source 0 PULSE(0 {vddd} 0 10n 10n 10u 200u)
+Rrst rst_source rst 1k
+Vclk clk_source 0 PULSE(0 {vddd} 190u 10n 10n 5u 200u)
+Rclk clk_source cmp_clk 1k
+
+Xpixel col sel expo pixel iped={iped} isig=0
+Vsel sel 0 1
+Vexpo expo 0 0
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
+Cout out 0 10p
+Ccmp cmp 0 20f
+
+.tran 0.1u 600u
+.save v(vdda) v(vddd) i(Vvdda) i(Vvddd) v(ibias)
+
+.control
+run
+
+* mean of every supply over the last two lines
+let p_vdda = -v(vdda) * i(Vvdda)
+let p_vddd = -v(vddd) * i(Vvddd)
+let p_bias = v(ibias) * 10u
+meas tran vdda_mean avg p_vdda from=200u to=600u
+meas tran vddd_mean avg p_vddd from=200u to=600u
+meas tran bias_mean avg p_bias from=200u to=600u
+let power_mw = (vdda_mean + vddd_mean + bias_mean) * 1e3
+echo "power_mw = $&power_mw"
+.endc
+.end

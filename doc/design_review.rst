@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design work started, by working
+concrete cases through it at the worst corner. Each row below is a case that
+failed the plan as first written, with the change that was made and the run
+that now covers it. A case marked open is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A unit of two 0.6 um x 10 um devices in series sits near an inversion
+       coefficient of 1 at 10 nA, so its current sigma is 3.2 to 3.9 % and
+       the 63 to 64 step misses 0.5 to 1.5 LSB in up to 60 % of 30-sample runs.
+     - breaks dac_step
+     - Each unit is four 0.6 um x 10 um devices in series (24 um2, unit sigma
+       near 2 %). Every unit device is its own instance.
+     - dac_step row, 30 mismatch samples at tt
+   * - R2
+     - The noise budget had no flicker term, and an ordinary mirror from
+       IBIAS to the DAC gate line adds 0.17 nA on its own, since gate-line noise
+       reaches all 127 units coherently.
+     - breaks noise
+     - Reference diode with the area and density of 254 units; every device
+       from IBIAS to VBN sized for its flicker at full scale.
+     - noise row; the noise bench prints the share of each device group
+   * - R3
+     - A gate line filtered below 50 Hz has not settled after the 100 us wait,
+       so every decision is 1 and the search ends at code 127.
+     - breaks residual
+     - No RC filter on VBN. The reference diode sets the noise.
+     - calibration bench with supplies ramped and cal_start 100 us later;
+       vbn_settle_us from the dac_step bench
+   * - R4
+     - With the carry step at 1.5 LSB and an H cell 30 % low, the worst
+       residual is 14.2 nA, which leaves no margin for decision errors.
+     - thin margin
+     - H is one unit with a second in series. The steps at all seven segment
+       boundaries are printed.
+     - residual row at 0.635 uA; dac_step boundary figures
+   * - R5
+     - With VDDD and rst_n up long before VDDA, a search started by rst_n
+       decides while the integrator is not working and ends far from the
+       pedestal without raising cal_range.
+     - breaks the function
+     - A search starts only on a rising edge of cal_start, which the
+       controller raises 100 us after all supplies and IBIAS are in range.
+     - calibration bench (VDDD first, VDDA 20 us later, cal_start 100 us
+       after that); logic bench case still open
+   * - R6
+     - A ratioed level shifter at VDDA 3.6 V with VDDD 1.08 V has too little
+       input drive to flip, so a control line sticks.
+     - breaks the function at a legal point
+     - The shifters are checked at ss and sf with VDDA 3.6 V and VDDD 1.08 V,
+       at 0 C and 70 C.
+     - level_shift bench, run outside CI before the corners close (open)
+   * - R7
+     - With about 800 devices a calibration run takes minutes, and faults aimed
+       at the calibration rows rerun all nine points.
+     - breaks the CI time
+     - Every fault is aimed at a short bench. One calibration run is timed.
+     - CPU time recorded in the README
+   * - R8
+     - At VREF = 1.2 V the signal span is 1.0 V, and a follower with its well
+       on VDDA has a gain near 0.79.
+     - breaks signal_tt
+     - PMOS follower with its n-well on OUT, VREF at 1.5 V.
+     - swing row at slow_cold; signal and signal_tt rows

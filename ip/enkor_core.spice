@@ -1,0 +1,44 @@
+* ENKOR analog channel
+.include integrator.spice
+
+.subckt enkor_core COL OUT VREF IBIAS RST CMP_CLK CMP T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H VDDA VDDD VSSA
+
+* integrator and output
+Xintegrator COL VREF INT RSTH IBOTA VDDA VSSA integrator
+Xbuffer INT OUT IBBUF VDDA VSSA buffer
+
+* pedestal subtraction
+Xbias IBIAS VBN VCAS IBOTA IBBUF VDDA VSSA bias
+Xdac COL VBN VCAS T6H T5H T4H T3H T2H T1H T0H B3H B2H B1H B0H HH VDDA VSSA dac_array
+
+* ramp sign
+Xcomparator VREF INT CMP_CLKH CMPH VDDA VSSA comparator
+Xdown_cmp CMPH CMP VDDD VSSA level_down
+
+* control lines up to VDDA
+Xup_rst RST RSTH VDDD VDDA VSSA level_up
+Xup_clk CMP_CLK CMP_CLKH VDDD VDDA VSSA level_up
+Xup_t6 T6 T6H VDDD VDDA VSSA level_up
+Xup_t5 T5 T5H VDDD VDDA VSSA level_up
+Xup_t4 T4 T4H VDDD VDDA VSSA level_up
+Xup_t3 T3 T3H VDDD VDDA VSSA level_up
+Xup_t2 T2 T2H VDDD VDDA VSSA level_up
+Xup_t1 T1 T1H VDDD VDDA VSSA level_up
+Xup_t0 T0 T0H VDDD VDDA VSSA level_up
+Xup_b3 B3 B3H VDDD VDDA VSSA level_up
+Xup_b2 B2 B2H VDDD VDDA VSSA level_up
+Xup_b1 B1 B1H VDDD VDDA VSSA level_up
+Xup_b0 B0 B0H VDDD VDDA VSSA level_up
+Xup_h H HH VDDD VDDA VSSA level_up
+
+* VREF decoupling, 5 pF against the 1 kOhm source and comparator kickback
+XCref VREF VSSA cap_cmim w=57.7u l=57.7u
+
+* estimated wire loads
+* COL runs the height of the DAC array and the column pad, so it gets the largest share.
+Cwire_col COL VSSA 300f
+Cwire_int INT VSSA 100f
+Cwire_vbn VBN VSSA 200f
+Cwire_vcas VCAS VSSA 100f
+Cwire_out OUT VSSA 100f
+.ends enkor_core

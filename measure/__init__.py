@@ -1,0 +1,1 @@
+"""Measurements on ENKOR bench output."""

@@ -1,0 +1,154 @@
+// ENKOR calibration logic
+
+`timescale 1ns / 1ps
+
+module enkor_cal (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       cal_start,
+    input  logic       line_start,
+    input  logic       cmp,
+    output logic       rst,
+    output logic       cmp_clk,
+    output logic [6:0] t,
+    output logic [3:0] b,
+    output logic       h,
+    output logic [6:0] code,
+    output logic       cal_done,
+    output logic       cal_range
+);
+
+  localparam int RESET_CYCLES = 2;
+  localparam int TRIAL_CYCLES = 22;
+
+  typedef enum logic [1:0] {
+    IDLE,
+    SEARCH,
+    READY,
+    LINE
+  } state_t;
+
+  state_t     state;
+  logic [4:0] count;
+  logic [6:0] trial_bit;
+  logic [6:0] kept;
+  logic [6:0] kept_next;
+
+  logic [1:0] reset_sync;
+  logic       reset_q_n;
+
+  logic [2:0] start_sync;
+  logic [2:0] line_sync;
+  logic       start_rise;
+  logic       line_rise;
+
+  // Release reset on a clock edge
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) reset_sync <= 2'b00;
+    else reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign reset_q_n = reset_sync[1];
+
+  // Synchronise and edge-detect the controller inputs
+  // The chains reset to ones, so an input already high at reset release is
+  // taken as a level and starts nothing.
+  always_ff @(posedge clk or negedge reset_q_n) begin
+    if (!reset_q_n) begin
+      start_sync <= 3'b111;
+      line_sync  <= 3'b111;
+    end else begin
+      start_sync <= {start_sync[1:0], cal_start};
+      line_sync  <= {line_sync[1:0], line_start};
+    end
+  end
+
+  assign start_rise = start_sync[1] & ~start_sync[2];
+  assign line_rise  = line_sync[1] & ~line_sync[2];
+
+  // Keep the trial bit when INT ended below VREF
+  assign kept_next  = cmp ? (kept | trial_bit) : kept;
+
+  // Sequence search and lines
+  always_ff @(posedge clk or negedge reset_q_n) begin
+    if (!reset_q_n) begin
+      state     <= IDLE;
+      count     <= '0;
+      trial_bit <= '0;
+      kept      <= '0;
+      rst       <= 1'b1;
+      cmp_clk   <= 1'b0;
+      h         <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_range <= 1'b0;
+    end else if (start_rise) begin
+      state     <= SEARCH;
+      count     <= '0;
+      trial_bit <= 7'b100_0000;
+      kept      <= '0;
+      rst       <= 1'b1;
+      cmp_clk   <= 1'b0;
+      h         <= 1'b0;
+      cal_done  <= 1'b0;
+      cal_range <= 1'b0;
+    end else begin
+      case (state)
+        SEARCH: begin
+          if (count == TRIAL_CYCLES - 1) begin
+            // Decide and start the next trial
+            // The next trial code and the rising rst leave on the same edge.
+            kept    <= kept_next;
+            count   <= '0;
+            rst     <= 1'b1;
+            cmp_clk <= 1'b0;
+            if (trial_bit[0]) begin
+              state     <= READY;
+              trial_bit <= '0;
+              h         <= 1'b1;
+              cal_done  <= 1'b1;
+              cal_range <= (kept_next == 7'd127) || (kept_next == 7'd0);
+            end else begin
+              trial_bit <= trial_bit >> 1;
+            end
+          end else begin
+            count   <= count + 5'd1;
+            rst     <= (count + 5'd1) < RESET_CYCLES;
+            cmp_clk <= (count + 5'd1) == TRIAL_CYCLES - 1;
+          end
+        end
+
+        READY: begin
+          if (line_rise) begin
+            state <= LINE;
+            count <= '0;
+          end
+        end
+
+        LINE: begin
+          if (line_rise) begin
+            count <= '0;
+            rst   <= 1'b1;
+          end else if (count < RESET_CYCLES - 1) begin
+            count <= count + 5'd1;
+          end else begin
+            rst <= 1'b0;
+          end
+        end
+
+        default: begin
+          rst     <= 1'b1;
+          cmp_clk <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  // Decode the DAC segments
+  assign code = kept | trial_bit;
+  assign b    = code[3:0];
+
+  for (genvar i = 0; i < 7; i++) begin : g_thermometer
+    assign t[i] = code[6:4] > i;
+  end
+
+endmodule
