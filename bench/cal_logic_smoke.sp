@@ -22,7 +22,7 @@ Crst_n rst_n 0 20f
 Ccal cal_start 0 20f
 Cline line_start 0 20f
 
-* Comparator stand-in: pedestal above the DAC while the code is at or below target
+* Comparator stand-in, 1 while the code is at or below the target
 Bcmp cmp_s 0 v = (((v(code6)>{vddd/2})*64 + (v(code5)>{vddd/2})*32 + (v(code4)>{vddd/2})*16
 + + (v(code3)>{vddd/2})*8 + (v(code2)>{vddd/2})*4 + (v(code1)>{vddd/2})*2
 + + (v(code0)>{vddd/2})) <= {target}) * {vddd}

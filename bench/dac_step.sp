@@ -50,9 +50,14 @@ Cwire_vbn vbn 0 200f
 Cwire_vcas vcas 0 100f
 Cwire_col col 0 300f
 
+* Skip the direct Newton attempt on the operating point. It stalls for
+* minutes on the weakly biased stack nodes of the array, while gmin stepping
+* converges in about a second.
+.option noopiter
+
 .control
 set noaskquit
-save v(vbn) i(Vcol)
+save v(vdda) v(vbn) i(Vcol)
 
 * read the supply for the control levels
 op
@@ -119,15 +124,16 @@ echo "i127_ua = $&i127_ua"
 echo "ih_na = $&ih_na"
 
 * time VBN start-up with every segment on
+* The band is 0.01 % of VBN, about 0.1 LSB at full scale for gm/Id near 12.
 foreach k 0 1 2 3 4 5 6
   alter Vt$k dc = $supply
 end
 foreach k 0 1 2 3
   alter Vb$k dc = $supply
 end
-tran 20n 60u
+tran 0.1u 60u
 let vbn_final = v(vbn)[length(v(vbn)) - 1]
-let outside = abs(v(vbn) - vbn_final) gt 1e-3 * vbn_final
+let outside = abs(v(vbn) - vbn_final) gt 1e-4 * vbn_final
 let vbn_settle_us = (vecmax(time * outside) - 2e-6) * 1e6
 echo "vbn_settle_us = $&vbn_settle_us"
 .endc

@@ -42,7 +42,7 @@ Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda
 Cout out 0 10p
 Ccmp cmp 0 20f
 
-.tran 0.1u 600u
+.tran 1u 600u
 .save v(vdda) v(vddd) i(Vvdda) i(Vvddd) v(ibias)
 
 .control

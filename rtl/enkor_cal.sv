@@ -96,7 +96,9 @@ module enkor_cal (
         SEARCH: begin
           if (count == TRIAL_CYCLES - 1) begin
             // Decide and start the next trial
-            // The next trial code and the rising rst leave on the same edge.
+            // The next code leaves on the same edge as the rising rst. Their
+            // skew through the shifters is a few ns after the decision, so
+            // no trial sees it.
             kept    <= kept_next;
             count   <= '0;
             rst     <= 1'b1;

@@ -10,7 +10,7 @@ UNIT_L = "10u"
 CASCODE_W = "0.6u"
 CASCODE_L = "2u"
 
-# Thermometer segments first, then binary groups, largest first
+# Segments in unit order: thermometer first, then binary groups
 SEGMENTS = [(f"T{k}", 16) for k in range(6, -1, -1)] + [
     ("B3", 8),
     ("B2", 4),
@@ -21,12 +21,12 @@ SEGMENTS = [(f"T{k}", 16) for k in range(6, -1, -1)] + [
 PORTS = "COL VBN VCAS T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H VDDA VSSA"
 
 
-def unit_cell(index, line, devices):
-    """Return the netlist lines of one unit cell: stack and cascode."""
+def unit_cell(index, line):
+    """Return the netlist lines of one unit cell: cascode over the stack."""
     name = f"u{index:03d}"
-    nodes = [f"{name}_top"] + [f"{name}_{k}" for k in range(1, devices)] + ["VSSA"]
+    nodes = [f"{name}_top"] + [f"{name}_{k}" for k in range(1, STACK)] + ["VSSA"]
     lines = [f"XU{index:03d}C COL {line} {name}_top VSSA sg13_hv_nmos w={CASCODE_W} l={CASCODE_L}"]
-    for k in range(devices):
+    for k in range(STACK):
         lines.append(
             f"XU{index:03d}S{k + 1} {nodes[k]} VBN {nodes[k + 1]} VSSA "
             f"sg13_hv_nmos w={UNIT_W} l={UNIT_L}"
@@ -36,8 +36,8 @@ def unit_cell(index, line, devices):
 
 def half_cell(index):
     """Return the half-LSB cell: two unit stacks in series under one cascode."""
-    upper = unit_cell(index, "cg_h", STACK)
-    lower = unit_cell(index + 1, "cg_h", STACK)[1:]
+    upper = unit_cell(index, "cg_h")
+    lower = unit_cell(index + 1, "cg_h")[1:]
     upper[-1] = upper[-1].replace(" VSSA VSSA ", f" u{index + 1:03d}_top VSSA ")
     return upper + [f"* unit {index + 1} has no cascode of its own"] + lower
 
@@ -78,19 +78,19 @@ def netlist():
     table.append(f"*   H  units {index:3d} and {index + 1:3d}")
     out += table + ["", f".subckt dac_array {PORTS}"]
 
-    # unit cells by segment
+    # Write unit cells by segment
     index = 0
     for control, count in SEGMENTS:
         out += ["", f"* segment {control}"]
         for _ in range(count):
-            out += unit_cell(index, f"cg_{control.lower()}", STACK)
+            out += unit_cell(index, f"cg_{control.lower()}")
             index += 1
 
-    # half-LSB cell
+    # Add the half-LSB cell
     out += ["", "* half-LSB cell"]
     out += half_cell(index)
 
-    # cascode-gate switches
+    # Add one cascode-gate switch per control line
     out += ["", "* cascode-gate switches"]
     for control, _ in SEGMENTS + [("H", 1)]:
         out += switch(control)

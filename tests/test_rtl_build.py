@@ -1,0 +1,124 @@
+"""Calibration logic build and d_cosim port order"""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCE = ROOT / "rtl" / "enkor_cal.sv"
+HARNESS = ROOT / "bench" / "cal_logic.spice"
+
+
+def compile_rtl(source, output):
+    return subprocess.run(
+        ["iverilog", "-g2012", "-o", str(output), str(source)],
+        capture_output=True,
+        text=True,
+    )
+
+
+def module_bits(text):
+    """Expand the ANSI port list into bit names, inputs first, MSB first."""
+    header = re.search(r"module\s+enkor_cal\s*\((.*?)\);", text, re.S)
+    if header is None:
+        raise ValueError("no enkor_cal module header")
+    bits = {"input": [], "output": []}
+    for match in re.finditer(
+        r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header.group(1)
+    ):
+        direction, msb, lsb, name = match.groups()
+        if msb is None:
+            bits[direction].append(name)
+        else:
+            step = -1 if int(msb) >= int(lsb) else 1
+            for i in range(int(msb), int(lsb) + step, step):
+                bits[direction].append(f"{name}{i}")
+    return bits["input"], bits["output"]
+
+
+def harness_bits(text):
+    """Read the d_cosim instance's input and output vectors."""
+    joined = re.sub(r"\n\+", " ", text)
+    line = next((l for l in joined.splitlines() if l.lower().endswith(" cal_rtl")), None)
+    if line is None:
+        raise ValueError("no d_cosim instance of cal_rtl")
+    vectors = re.findall(r"\[([^\]]*)\]", line)
+    if len(vectors) != 2:
+        raise ValueError("d_cosim instance needs one input and one output vector")
+    strip = lambda names: [n[:-2] if n.endswith("_d") else n for n in names.split()]
+    return strip(vectors[0]), strip(vectors[1])
+
+
+def port_mismatches(module_text, harness_text):
+    module_in, module_out = module_bits(module_text)
+    harness_in, harness_out = harness_bits(harness_text)
+    mismatches = []
+    for kind, expected, found in (
+        ("input", module_in, harness_in),
+        ("output", module_out, harness_out),
+    ):
+        if len(expected) != len(found):
+            mismatches.append(f"{kind}: {len(found)} bits against {len(expected)}")
+        for position, (want, have) in enumerate(zip(expected, found)):
+            if want != have:
+                mismatches.append(f"{kind} {position}: {have} where {want} belongs")
+    return mismatches
+
+
+@pytest.fixture(scope="module")
+def iverilog():
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not on the path")
+
+
+def test_rtl_compiles(iverilog, tmp_path):
+    print("compiling rtl/enkor_cal.sv with iverilog -g2012")
+    result = compile_rtl(SOURCE, tmp_path / "enkor_cal.vvp")
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "enkor_cal.vvp").stat().st_size > 0
+
+
+def test_garbled_rtl_fails(iverilog, tmp_path):
+    print("compiling a copy with its endmodule removed")
+    garbled = tmp_path / "garbled.sv"
+    garbled.write_text(SOURCE.read_text().replace("endmodule", ""))
+    result = compile_rtl(garbled, tmp_path / "garbled.vvp")
+    assert result.returncode != 0
+
+
+def test_harness_port_order():
+    print("matching the d_cosim vectors against the module ports")
+    module_in, module_out = module_bits(SOURCE.read_text())
+    assert module_in == ["clk", "rst_n", "cal_start", "line_start", "cmp"]
+    assert len(module_out) == 23
+    assert module_out[:3] == ["rst", "cmp_clk", "t6"]
+    assert module_out[-2:] == ["cal_done", "cal_range"]
+    assert port_mismatches(SOURCE.read_text(), HARNESS.read_text()) == []
+
+
+def test_swapped_harness_ports_are_caught():
+    print("swapping t6 and t5 in a copy of the harness")
+    text = HARNESS.read_text()
+    swapped = text.replace("t6_d t5_d", "t5_d t6_d", 1)
+    assert swapped != text
+    mismatches = port_mismatches(SOURCE.read_text(), swapped)
+    assert len(mismatches) == 2
+    print("swapping two inputs in a copy of the harness")
+    swapped = text.replace(
+        "alogic [clk_d rst_n_d cal_start_d line_start_d",
+        "alogic [clk_d rst_n_d line_start_d cal_start_d",
+    )
+    assert swapped != text
+    assert len(port_mismatches(SOURCE.read_text(), swapped)) == 2
+
+
+def test_missing_harness_instance_fails():
+    print("reading a harness without its d_cosim instance")
+    text = "\n".join(
+        l for l in HARNESS.read_text().splitlines() if "cal_rtl" not in l
+    )
+    with pytest.raises(ValueError):
+        harness_bits(text)
