@@ -1,12 +1,14 @@
 ENKOR DAC steps at the segment boundaries
 
 * supplies and bias current
+* The operating points take the dc value of Ibias, so the code sweep runs with
+* IBIAS on. The transient starts from zero and steps it on at 2 us.
 Vvdda vdda 0 {vdd}
 Vvssa vssa 0 0
 Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
 Rbias_shunt ibias 0 10Meg
 
-* column held at 1.5 V; the sink current is read from this source
+* column at 1.5 V, sink current read from Vcol
 Vcol col_source 0 1.5
 Rcol col_source col 100
 
@@ -131,7 +133,7 @@ end
 foreach k 0 1 2 3
   alter Vb$k dc = $supply
 end
-tran 0.1u 60u
+tran 0.1u 40u
 let vbn_final = v(vbn)[length(v(vbn)) - 1]
 let outside = abs(v(vbn) - vbn_final) gt 1e-4 * vbn_final
 let vbn_settle_us = (vecmax(time * outside) - 2e-6) * 1e6

@@ -1,9 +1,9 @@
 * bias: channel bias and DAC reference
 
 * Every device from IBIAS to VBN is sized for its flicker noise, which reaches
-* all 127 units coherently. Long stacks keep gm/Id low (3.6 for the NMOS pair,
-* 1.5 for the PMOS pair), so each adds near 0.005 nA rms at the 1.275 uA full
-* scale from 50 Hz to 2.5 kHz.
+* all 127 units coherently. In strong inversion that noise falls with length
+* alone, so the mirrors are long stacks (gm/Id 3.6 for the NMOS pair, 1.5 for
+* the PMOS pair) and each adds 0.005 to 0.009 nA rms at the 1.275 uA full scale.
 
 .subckt bias IBIAS VBN VCAS IBOTA IBBUF VDDA VSSA
 
@@ -47,7 +47,7 @@ XMP1F mp1f pgate mp1e VDDA sg13_hv_pmos w=40u l=10u ng=4
 XMP1G mp1g pgate mp1f VDDA sg13_hv_pmos w=40u l=10u ng=4
 XMP1H pgate pgate mp1g VDDA sg13_hv_pmos w=40u l=10u ng=4
 
-* reference feed, 2.54 uA: a quarter of the diode width, less 1.6 %
+* reference feed, 2.54 uA (width ratio 0.254)
 XMP2A mp2a pgate VDDA VDDA sg13_hv_pmos w=10.16u l=10u
 XMP2B mp2b pgate mp2a VDDA sg13_hv_pmos w=10.16u l=10u
 XMP2C mp2c pgate mp2b VDDA sg13_hv_pmos w=10.16u l=10u
