@@ -21,7 +21,7 @@ build/rtl/enkor_cal.vvp: rtl/enkor_cal.sv
 netlists: ip/dac_array.spice
 
 ip/dac_array.spice: tools/gen_dac_array.py
-	$(PYTHON) tools/gen_dac_array.py > $@
+	$(PYTHON) tools/gen_dac_array.py --output $@
 
 # measurement code and build checks
 test: all

@@ -73,3 +73,35 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - breaks signal_tt
      - PMOS follower with its n-well on OUT, VREF at 1.5 V.
      - swing row at slow_cold; signal and signal_tt rows
+   * - C1
+     - A loop broken at the OTA output lets the test source drive the switch
+       and the 20 pF column, so the load pole leaves the loop gain. The
+       reset loop then reads 85.0 degrees instead of 73.1 (tt).
+     - false pass of phase_margin
+     - Both loops are broken at the gate of the OTA's inverting input, with
+       the output still driving switch, column and buffer.
+     - stability bench; the comparison run is in the design notes
+   * - C2
+     - With RST low before the first trial and the DAC at code 0, the
+       pedestal rails INT and charges the 20 pF column past the device
+       rating within about 65 us.
+     - device overstress
+     - enkor_cal holds rst from rst_n until the first trial releases it.
+     - calibration bench prints col_max_v (2.89 V at 1.2 uA, tt); logic
+       bench case still open
+   * - C3
+     - Nothing ties the channel's 40-cycle lines to the panel's row changes,
+       so a row change can fall inside an integration.
+     - breaks the readout
+     - A synchronised line_start input begins each line with 2 cycles of
+       reset, and rows change only while RST is held.
+     - calibration bench (rows change inside the light line's reset); logic
+       bench case with line_start at several phases still open
+   * - C4
+     - A controller that holds cal_start high until cal_done would start a
+       second search on live rows if cal_start were read as a level.
+     - wrong trim on exposed rows
+     - A search starts only on a synchronised rising edge of cal_start. The
+       edge detector's flops reset to 1, so a level already high at reset
+       starts nothing.
+     - logic bench case (cal_start held past cal_done) still open

@@ -21,3 +21,15 @@ The first power and calibration runs of enkor_core took about 0.3 s of CPU for e
 ## XSPICE devices tighten the time step
 
 With the logic in d_cosim, ngspice lowers trtol from 7 to 1 for the whole circuit. The calibration bench at tt with iped = 0.635 uA gave the same code (64), residual (5.37 nA) and signal (0.996 nA) with trtol 1 and 7, in 495 and 390 CPU seconds. The bench restores 7 with the control variable xtrtol.
+
+## Operating point of the array stalls
+
+A direct Newton solution of the operating point of the bias block and the array took 86 s, and the first noise bench ran for 9 minutes, because of the hundreds of stack nodes biased at a few nA. The noise and dac_step benches skip the direct attempt (`.option noopiter`) and go straight to gmin stepping, which converges in about a second. A `dc` sweep still stalled at slow_cold, so the dac_step bench steps its codes with `alter` and `op`.
+
+## Gate-line noise of the first bias block
+
+The first bias block had a two-high NMOS mirror and a four-high PMOS mirror between IBIAS and VBN. Their flicker noise reaches all 127 units coherently, and the feed alone gave 0.0246 nA rms, for a total of 0.040 nA rms at tt. In strong inversion flicker falls only with channel length, so the mirrors became stacks of six NMOS and eight PMOS devices. The feed fell to 0.014 nA rms and the total to 0.0345 nA rms, while VBN settling grew from 10.1 to 13.2 us, inside the 20 us budget. Reference and feed together still give 0.023 nA rms against the 0.02 nA rms share of the noise budget, so the total holds its limit with the array's own share below budget.
+
+## Loop broken at the amplifier output reads high
+
+The stability bench breaks each loop at the gate of the OTA's inverting input. For comparison, the reset loop was also broken at the OTA output with a 1 GH inductor and a 1 F injection capacitor (tt, plain ngspice on the stability bench's netlist). The output break read a phase margin of 85.0 degrees at 1.08 MHz, against 73.1 degrees at 0.92 MHz for the input break, because the test source then drives the switch and the 20 pF column and the load pole drops out of the loop gain. Only the input break is used.
