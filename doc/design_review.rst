@@ -87,16 +87,18 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        rating within about 65 us.
      - device overstress
      - enkor_cal holds rst from rst_n until the first trial releases it.
-     - calibration bench prints col_max_v (2.89 V at 1.2 uA, tt); logic
-       bench case still open
+     - sequence cases of enkor_cal in Icarus (tests/test_cal_sequence.py,
+       with the planted bug rst_idle_low); calibration bench prints
+       col_max_v; the spec's logic bench is not built yet
    * - C3
      - Nothing ties the channel's 40-cycle lines to the panel's row changes,
        so a row change can fall inside an integration.
      - breaks the readout
      - A synchronised line_start input begins each line with 2 cycles of
        reset, and rows change only while RST is held.
-     - calibration bench (rows change inside the light line's reset); logic
-       bench case with line_start at several phases still open
+     - sequence cases of enkor_cal with line_start at 14 phases after the
+       search (planted bug line_without_start); calibration bench, whose
+       rows change inside the light line's reset
    * - C4
      - A controller that holds cal_start high until cal_done would start a
        second search on live rows if cal_start were read as a level.
@@ -104,4 +106,5 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - A search starts only on a synchronised rising edge of cal_start. The
        edge detector's flops reset to 1, so a level already high at reset
        starts nothing.
-     - logic bench case (cal_start held past cal_done) still open
+     - sequence cases of enkor_cal with cal_start held 100 cycles past
+       cal_done (planted bug cal_start_level)

@@ -36,7 +36,26 @@ The port list of enkor_cal follows the architecture, with one input added. A ris
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one `signoff run signoff/enkor.toml` on 2026-12-24 (signoff 1.6c), on the schematic netlists: no layout is drawn or extracted yet, and no figure comes from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| residual | at most 15 nA | 3.41 / 1.76 / 1.86 nA at 0.2 / 0.635 / 1.2 uA | 4.51 nA, slow_cold 1.2 uA | met, schematic |
+| signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | met, schematic |
+| signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | met, schematic |
+| noise | at most 0.05 nA rms | 0.0344 nA rms | 0.0353 nA rms, fast_hot | met, schematic |
+| phase_margin | at least 55 deg | 73.1 deg | 71.8 deg, fast_hot | met, schematic |
+| swing | at least 1.5 V (slow_cold only) | not run (the row is at slow_cold) | 1.94 V, slow_cold | met, schematic |
+| reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | met, schematic |
+| dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.82 to 1.23 LSB | 1.23 LSB, sample 1 | met on the schematic; the row asks for the extracted array, not drawn yet |
+| power | at most 0.75 mW (tt only) | 0.405 mW | 0.405 mW | met, schematic |
+| model_agreement | at most 2 nA | not built | | open (signoff/pending) |
+| temperature_drift (stretch) | at most 20 nA | not built | | open (signoff/pending) |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | open (signoff/pending) |
+| flow_violations, flow_setup, flow_hold | 0, slack at least 0 | not built | | open (signoff/pending) |
+| column_peak (project's own, review case C2) | at most 3.6 V | 2.08 / 2.22 / 2.89 V | 2.98 V, fast_hot 1.2 uA | met, schematic (figures from the same run's calibration logs) |
+
+The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. In the same run the DAC's mean LSB over the 30 samples was 9.8 to 9.9 nA, and VBN settled to 0.01 % in about 13 us after a full-scale step.
 
 ## Running it
 
@@ -58,4 +77,6 @@ make test
 
 ## Run time
 
-RUNTIME_TEXT
+One calibration run at tt (iped = 0.635 uA, 1.36 ms of simulated time with the logic in Icarus through d_cosim) took 177 s of CPU time (176.6 s user, 1.1 s system) in `signoff sim signoff/enkor.toml calibration --corner tt --at iped=0.635u` on 2026-12-24, with nothing else running on the machine. That is 37 % of the 8-minute budget of design review R7. In the whole `signoff run` of the same day the spec group, with all nine calibration points and the other benches sharing the 8 cores, took 442 s of wall time. No planted fault aims at the calibration rows, which would rerun all nine points.
+
+CI_WALL_TEXT
