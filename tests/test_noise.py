@@ -72,28 +72,27 @@ def test_missing_group_fails():
         noise.group_shares(noise.parse("\n".join(lines)))
 
 
-def test_command_prints_figures(tmp_path):
-    print("checking the printed figures of the command")
-    (tmp_path / "noise_devices.txt").write_text(SUMMARY)
-    result = subprocess.run(
+def run_command(folder):
+    """Run the bench's post script on a run folder."""
+    return subprocess.run(
         [sys.executable, "-m", "measure.noise"],
-        env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+        env={"SIGNOFF_DIR": str(folder), "PATH": ""},
         cwd=ROOT,
         capture_output=True,
         text=True,
-        check=True,
     )
+
+
+def test_command_prints_figures(tmp_path):
+    print("checking the printed figures of the command")
+    (tmp_path / "noise_devices.txt").write_text(SUMMARY)
+    result = run_command(tmp_path)
+    assert result.returncode == 0, result.stderr
     assert "noise_feed_na = 0.01" in result.stdout
     assert "noise_array_na = 0.005" in result.stdout
 
 
 def test_command_without_file_fails(tmp_path):
     print("checking that a missing summary fails")
-    result = subprocess.run(
-        [sys.executable, "-m", "measure.noise"],
-        env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-        cwd=ROOT,
-        capture_output=True,
-        text=True,
-    )
+    result = run_command(tmp_path)
     assert result.returncode != 0

@@ -48,6 +48,15 @@ module enkor_cal_cases;
     repeat (n) @(negedge clk);
   endtask
 
+  // Count the cycles, up to limit, for which RST stays at level
+  task automatic rst_cycles(input logic level, input int limit, output int n);
+    n = 0;
+    while (rst === level && n < limit) begin
+      cycles(1);
+      n++;
+    end
+  endtask
+
   // Raise cal_start at a row boundary and wait for cal_done, checking that
   // RST stays high from rst_n release until the first trial releases it
   task automatic search(input int pedestal, input int hold_cycles);
@@ -91,15 +100,8 @@ module enkor_cal_cases;
     end
     target = 100;
     cal_start = 1'b1;
-    begin : first_trial
-      int n;
-      n = 0;
-      while (rst === 1'b1 && n < 10) begin
-        cycles(1);
-        n++;
-      end
-      if (n < 3) fail($sformatf("first trial released RST after %0d cycles", n));
-    end
+    rst_cycles(1'b1, 10, latency);
+    if (latency < 3) fail($sformatf("first trial released RST after %0d cycles", latency));
     cal_start = 1'b0;
     while (!cal_done) cycles(1);
     if (code !== 7'd100) fail($sformatf("search gave %0d for 100", code));
@@ -138,18 +140,9 @@ module enkor_cal_cases;
         cycles(1);
         if (rst !== 1'b1) fail($sformatf("phase %0d: RST released before line_start", phase));
       end
+      // RST is still high from the search; the first line releases it
       line_start = 1'b1;
-      latency = 0;
-      while (rst === 1'b0 && latency < 10) begin
-        cycles(1);
-        latency++;
-      end
-      // RST is already high after the search; the line releases it
-      latency = 0;
-      while (rst === 1'b1 && latency < 10) begin
-        cycles(1);
-        latency++;
-      end
+      rst_cycles(1'b1, 10, latency);
       line_start = 1'b0;
       if (latency != 5) fail($sformatf("phase %0d: first line released RST after %0d cycles", phase, latency));
       // Two more lines, 40 cycles apart: RST rises within 3 cycles of the
@@ -157,17 +150,9 @@ module enkor_cal_cases;
       repeat (2) begin
         cycles(40 - 1 - latency);
         line_start = 1'b1;
-        latency = 0;
-        while (rst === 1'b0 && latency < 6) begin
-          cycles(1);
-          latency++;
-        end
+        rst_cycles(1'b0, 6, latency);
         if (latency != 3) fail($sformatf("phase %0d: RST %0d cycles after line_start", phase, latency));
-        rises = 0;
-        while (rst === 1'b1 && rises < 10) begin
-          cycles(1);
-          rises++;
-        end
+        rst_cycles(1'b1, 10, rises);
         if (rises != 2) fail($sformatf("phase %0d: RST held %0d cycles", phase, rises));
         line_start = 1'b0;
         latency = latency + rises;
