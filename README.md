@@ -53,7 +53,7 @@ All figures below come from one `signoff run signoff/enkor.toml` on 2026-12-24 (
 | temperature_drift (stretch) | at most 20 nA | not built | | open (signoff/pending) |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | open (signoff/pending) |
 | flow_violations, flow_setup, flow_hold | 0, slack at least 0 | not built | | open (signoff/pending) |
-| column_peak (project's own, review case C2) | at most 3.6 V | 2.08 / 2.22 / 2.89 V | 2.98 V, fast_hot 1.2 uA | met, schematic (figures from the same run's calibration logs) |
+| column_peak (project's own, review case C2) | at most 3.6 V | 2.08 / 2.22 / 2.89 V | 2.98 V, fast_hot 1.2 uA | met, schematic (the row was added after this run; the `.ci/run` below judged it, with every other figure equal to this run's) |
 
 The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. In the same run the DAC's mean LSB over the 30 samples was 9.8 to 9.9 nA, and VBN settled to 0.01 % in about 13 us after a full-scale step.
 
@@ -73,10 +73,12 @@ Run the tests:
 make test
 ```
 
+The tests check the measurement code with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated DAC netlist, and the sequence cases of enkor_cal in Icarus (tests/rtl/enkor_cal_cases.sv): RST held from rst_n until the first trial, cal_start held past cal_done, and line_start at 14 phases after the search. Each of three deliberate logic bugs under tests/faults/ is applied to a copy and must be caught.
+
 `make signoff` runs the whole sign-off, and `make pending` prints the open items. CI runs `.ci/run`, which installs the Python packages, builds the logic, runs the tests and then `signoff run` on every configuration in signoff/.
 
 ## Run time
 
 One calibration run at tt (iped = 0.635 uA, 1.36 ms of simulated time with the logic in Icarus through d_cosim) took 177 s of CPU time (176.6 s user, 1.1 s system) in `signoff sim signoff/enkor.toml calibration --corner tt --at iped=0.635u` on 2026-12-24, with nothing else running on the machine. That is 37 % of the 8-minute budget of design review R7. In the whole `signoff run` of the same day the spec group, with all nine calibration points and the other benches sharing the 8 cores, took 442 s of wall time. No planted fault aims at the calibration rows, which would rerun all nine points.
 
-CI_WALL_TEXT
+`.ci/run` on a fresh clone with an empty HOME took 438 s of wall time on 8 cores on 2026-12-24 (51.5 min of CPU time), against the 30-minute aim. It gave the same figures as the table above, and its `signoff run` ended SIGNOFF OPEN.
