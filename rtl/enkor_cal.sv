@@ -96,9 +96,9 @@ module enkor_cal (
         SEARCH: begin
           if (count == TRIAL_CYCLES - 1) begin
             // Decide and start the next trial
-            // The next code leaves on the same edge as the rising rst. Their
-            // skew through the shifters is a few ns after the decision, so
-            // no trial sees it.
+            // The next code leaves on the same edge as the rising rst, so
+            // its skew through the shifters falls inside the 2-cycle reset
+            // and no trial integrates on the old code.
             kept    <= kept_next;
             count   <= '0;
             rst     <= 1'b1;

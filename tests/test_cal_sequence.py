@@ -37,13 +37,6 @@ def run_cases(rtl, work):
     return ran.stdout
 
 
-@pytest.fixture(scope="module")
-def icarus():
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            pytest.fail(f"{tool} is not on the path")
-
-
 def test_cases_pass_on_the_logic(icarus, tmp_path):
     print("running the sequence cases on rtl/enkor_cal.sv")
     out = run_cases(ROOT / "rtl" / "enkor_cal.sv", tmp_path)

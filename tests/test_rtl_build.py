@@ -1,7 +1,6 @@
 """Calibration logic build and d_cosim port order"""
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -68,20 +67,14 @@ def port_mismatches(module_text, harness_text):
     return mismatches
 
 
-@pytest.fixture(scope="module")
-def iverilog():
-    if shutil.which("iverilog") is None:
-        pytest.fail("iverilog is not on the path")
-
-
-def test_rtl_compiles(iverilog, tmp_path):
+def test_rtl_compiles(icarus, tmp_path):
     print("compiling rtl/enkor_cal.sv with iverilog -g2012")
     result = compile_rtl(SOURCE, tmp_path / "enkor_cal.vvp")
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "enkor_cal.vvp").stat().st_size > 0
 
 
-def test_garbled_rtl_fails(iverilog, tmp_path):
+def test_garbled_rtl_fails(icarus, tmp_path):
     print("compiling a copy with its endmodule removed")
     garbled = tmp_path / "garbled.sv"
     garbled.write_text(SOURCE.read_text().replace("endmodule", ""))

@@ -85,7 +85,7 @@ module enkor_cal_cases;
   endtask
 
   initial begin
-    int rises;
+    int held;
     int latency;
 
     target = 0;
@@ -152,10 +152,10 @@ module enkor_cal_cases;
         line_start = 1'b1;
         rst_cycles(1'b0, 6, latency);
         if (latency != 3) fail($sformatf("phase %0d: RST %0d cycles after line_start", phase, latency));
-        rst_cycles(1'b1, 10, rises);
-        if (rises != 2) fail($sformatf("phase %0d: RST held %0d cycles", phase, rises));
+        rst_cycles(1'b1, 10, held);
+        if (held != 2) fail($sformatf("phase %0d: RST held %0d cycles", phase, held));
         line_start = 1'b0;
-        latency = latency + rises;
+        latency = latency + held;
       end
       if (code !== 7'd77) fail($sformatf("phase %0d: code %0d after lines", phase, code));
     end
