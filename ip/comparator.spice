@@ -16,24 +16,25 @@ XMpa outa outb VDDA VDDA sg13_hv_pmos w=4u l=1u $ 4 um2, 4.5 mV um PMOS
 XMpb outb outa VDDA VDDA sg13_hv_pmos w=4u l=1u $ 4 um2, 4.5 mV um PMOS
 
 * Precharge while CLKH is low
-XMra outa CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMrb outb CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+XMra outa CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ precharge only, small to keep the latch nodes light
+XMrb outb CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ precharge only, small to keep the latch nodes light
 XMrx x CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ clears the pair drains, no memory
 XMry y CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ clears the pair drains, no memory
 
 * Buffer the latch outputs
 * The SR latch loads its set and reset inputs differently in each state, which
 * showed as 40 mV of hysteresis when it hung on outa and outb directly.
-XMbap sa outa VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
-XMban sa outa VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
-XMbbp sb outb VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
-XMbbn sb outb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u
-XMcap san sa VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMcan san sa VSSA VSSA sg13_hv_nmos w=1u l=0.45u
-XMcbp sbn sb VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-XMcbn sbn sb VSSA VSSA sg13_hv_nmos w=1u l=0.45u
+XMbap sa outa VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u $ smallest gate, the same load on outa and outb
+XMban sa outa VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u $ smallest gate, the same load on outa and outb
+XMbbp sb outb VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u $ smallest gate, the same load on outa and outb
+XMbbn sb outb VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u $ smallest gate, the same load on outa and outb
+XMcap san sa VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ twice the first stage, drives the SR latch
+XMcan san sa VSSA VSSA sg13_hv_nmos w=1u l=0.45u $ twice the first stage, drives the SR latch
+XMcbp sbn sb VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ twice the first stage, drives the SR latch
+XMcbn sbn sb VSSA VSSA sg13_hv_nmos w=1u l=0.45u $ twice the first stage, drives the SR latch
 
-* SR latch holds Q through precharge
+* SR latch holds Q through precharge; 1u devices, it drives only the
+* level_down input
 XMs1p Q san VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 XMs2p Q qb VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 XMs1n Q san s1 VSSA sg13_hv_nmos w=1u l=0.45u

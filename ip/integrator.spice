@@ -12,7 +12,7 @@ XMS INT RSTH SUM VSSA sg13_hv_nmos w=7u l=0.5u ; 0.86 kOhm at ss, 3.0 V, 0 C
 * Cancel the injection into SUM with a half-width dummy driven from the
 * inverted gate, because only the charge on the SUM side reaches INT.
 XMD SUM RSTB SUM VSSA sg13_hv_nmos w=3.5u l=0.5u
-XMIP RSTB RSTH VDDA VDDA sg13_hv_pmos w=2u l=0.5u
-XMIN RSTB RSTH VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XMIP RSTB RSTH VDDA VDDA sg13_hv_pmos w=2u l=0.5u ; loads RSTH lightly, twice the NMOS for even edges
+XMIN RSTB RSTH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; drives only the 3.5u dummy gate
 
 .ends integrator

@@ -3,8 +3,8 @@
 .subckt level_up A Y VDDD VDDA VSSA
 
 * Complement on VDDD
-XMip ab A VDDD VDDD sg13_lv_pmos w=1u l=0.13u
-XMin ab A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u
+XMip ab A VDDD VDDD sg13_lv_pmos w=1u l=0.13u $ lv logic inverter, twice the NMOS for even edges
+XMin ab A VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u $ drives one 4u pull-down gate
 
 * Cross-coupled pull-ups
 XMpl x xb VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ 20 uA at 3.6 V, sf, 0 C
