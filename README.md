@@ -57,6 +57,8 @@ All figures below come from one `signoff run signoff/enkor.toml` on 2026-12-24 (
 
 The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. In the same run the DAC's mean LSB over the 30 samples was 9.8 to 9.9 nA, and VBN settled to 0.01 % in about 13 us after a full-scale step.
 
+The column's peak comes from the reset that ends a trial in which INT reached its rail, not from start-up. In the tt run at 0.635 uA, with the waveforms written out, COL stayed below 13 mV until the supplies and IBIAS were up, and peaked at 2.22 V 0.3 us after the reset at 362.5 us.
+
 ## Running it
 
 You need the tools of this machine on PATH: ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on the list of open items in signoff/pending.
@@ -81,4 +83,4 @@ The tests check the measurement code with known answers and garbled inputs, the 
 
 One calibration run at tt (iped = 0.635 uA, 1.36 ms of simulated time with the logic in Icarus through d_cosim) took 177 s of CPU time (176.6 s user, 1.1 s system) in `signoff sim signoff/enkor.toml calibration --corner tt --at iped=0.635u` on 2026-12-24, with nothing else running on the machine. That is 37 % of the 8-minute budget of design review R7. In the whole `signoff run` of the same day the spec group, with all nine calibration points and the other benches sharing the 8 cores, took 442 s of wall time. No planted fault aims at the calibration rows, which would rerun all nine points.
 
-`.ci/run` on a fresh clone with an empty HOME took 438 s of wall time on 8 cores on 2026-12-24 (51.5 min of CPU time), against the 30-minute aim. It gave the same figures as the table above, and its `signoff run` ended SIGNOFF OPEN.
+`.ci/run` on a fresh clone with an empty HOME took 438 s and 498 s of wall time on 8 cores in two runs on 2026-12-24 (the first used 51.5 min of CPU time), against the 30-minute aim. It gave the same figures as the table above, and its `signoff run` ended SIGNOFF OPEN.
