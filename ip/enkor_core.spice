@@ -9,7 +9,9 @@ Xbuffer INT OUT IBBUF VDDA VSSA buffer
 
 * pedestal subtraction
 Xbias IBIAS VBN VCAS IBOTA IBBUF VDDA VSSA bias
-Xdac COL VBN VCAS T6H T5H T4H T3H T2H T1H T0H B3H B2H B1H B0H HH VDDA VSSA dac_array
+Xswitch VCAS T6H T5H T4H T3H T2H T1H T0H B3H B2H B1H B0H HH
++ CG_T6 CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_B3 CG_B2 CG_B1 CG_B0 CG_H VDDA VSSA dac_switch
+Xdac COL VBN CG_T6 CG_T5 CG_T4 CG_T3 CG_T2 CG_T1 CG_T0 CG_B3 CG_B2 CG_B1 CG_B0 CG_H VSSA dac_array
 
 * ramp sign
 Xcomparator VREF INT CMP_CLKH CMPH VDDA VSSA comparator
