@@ -6,9 +6,9 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists test bench signoff pending clean
+.PHONY: all rtl netlists layout layout-png rules test bench signoff pending clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # calibration logic for ngspice's d_cosim
 rtl: build/rtl/enkor_cal.vvp
@@ -18,13 +18,28 @@ build/rtl/enkor_cal.vvp: rtl/enkor_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # generated netlists, typed out again from their scripts
-netlists: ip/dac_array.spice
+netlists: ip/dac_array.spice ip/dac_switch.spice
 
-ip/dac_array.spice: tools/gen_dac_array.py
-	$(PYTHON) tools/gen_dac_array.py --output $@
+ip/dac_array.spice ip/dac_switch.spice &: tools/gen_dac_array.py
+	$(PYTHON) tools/gen_dac_array.py --output ip/dac_array.spice --switch-output ip/dac_switch.spice
 
-# measurement code and build checks
-test: all
+# drawn DAC array, and its picture for doc/
+layout: build/layout/dac_array.gds
+
+build/layout/dac_array.gds: layout/dac_array.py tools/gen_dac_array.py
+	$(PYTHON) layout/dac_array.py --output $@
+
+layout-png: doc/dac_array_layout.png
+
+doc/dac_array_layout.png: layout/plot_layout.py build/layout/dac_array.gds
+	$(PYTHON) layout/plot_layout.py build/layout/dac_array.gds $@
+
+# LU.b and wide-line spacing on the drawn DAC array
+rules: build/layout/dac_array.gds
+	$(PYTHON) layout/check_rules.py build/layout/dac_array.gds
+
+# measurement code, build checks and the layout's own rules
+test: all rules
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner, while designing

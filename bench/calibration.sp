@@ -44,6 +44,10 @@ Xlogic clk rst_n cal_start line_start cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2
 * output load
 Cout out 0 10p
 
+* hand the step and the nominal capacitor to the control script
+.csparam isig_amps={isig}
+.csparam cf_farads={cf_nominal}
+
 .tran 1u 1360u
 .save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
@@ -60,25 +64,24 @@ let rst_threshold = vddd_level / 2
 meas tran t_dark when v(rst)=$&rst_threshold fall=8
 meas tran t_lit when v(rst)=$&rst_threshold fall=9
 let dark_a = t_dark + 10u
-let dark_b = t_dark + 30u
 let dark_c = t_dark + 170u
 let lit_a = t_lit + 10u
 let lit_c = t_lit + 170u
 
 * sample the ramps
-meas tran int_dark_a find v(xcore.int) at=$&dark_a
-meas tran int_dark_b find v(xcore.int) at=$&dark_b
 meas tran out_dark_a find v(out) at=$&dark_a
 meas tran out_dark_c find v(out) at=$&dark_c
 meas tran out_lit_a find v(out) at=$&lit_a
 meas tran out_lit_c find v(out) at=$&lit_c
 meas tran col_max max v(col)
 
-* refer the slopes to the input through the nominal feedback capacitor
-let residual_na = abs(int_dark_b - int_dark_a) / 20u * 10p * 1e9
+* Refer the dark slope to the input through the light line's 1 nA step, which
+* carries this run's feedback capacitance and buffer gain. The signal alone
+* is referred through the nominal 10 pF.
 let dark_slope = (out_dark_c - out_dark_a) / 160u
 let lit_slope = (out_lit_c - out_lit_a) / 160u
-let signal_na = (dark_slope - lit_slope) * 10p * 1e9
+let residual_na = abs(dark_slope / (dark_slope - lit_slope)) * isig_amps * 1e9
+let signal_na = (dark_slope - lit_slope) * cf_farads * 1e9
 
 * read back the calibrated code
 let code = 0

@@ -9,14 +9,15 @@ Vref ref_s 0 1.5
 Rref ref_s inp 1k
 Cref inp 0 10p
 
-* INT stand-in: each rail, then a slow ramp through VREF and back
+* INT stand-in: each rail, then a ramp of 1 mV a strobe through VREF and back,
+* 25 mV either side, about six times the offset budget's sigma
 Vint int_s 0 pwl(0 0.2 5u 0.2 5.05u {vdd-0.2} 10u {vdd-0.2} 10.05u 0.2 15u 0.2
-+ 15.05u 1.485 20u 1.485 50u 1.515 80u 1.485)
++ 15.05u 1.475 20u 1.475 45u 1.525 70u 1.475)
 Rint int_s inn 5k
 Cint inn 0 10p
 
-* Strobe at VDDD, stopped at 240 us for the idle window
-Vclk clk_s 0 pulse(0 {vddd} 0.5u 5n 5n 0.25u 0.5u 159)
+* Strobe at VDDD, stopped at 70 us for the idle window
+Vclk clk_s 0 pulse(0 {vddd} 0.5u 5n 5n 0.25u 0.5u 139)
 Rclk clk_s cmp_clk 1k
 
 * Strobe path, comparator and CMP path as in the channel
@@ -27,8 +28,8 @@ Ccmp cmp 0 20f
 
 .control
 save vdda vddd int_s inp inn cmp_clk clkh q cmp vvdda#branch vvddd#branch
-echo "comparator: transient to 90 us"
-tran 20n 90u
+echo "comparator: transient to 80 us"
+tran 20n 80u
 let half = v(vddd)[0]/2
 
 * Decisions at the rails
@@ -45,7 +46,7 @@ echo "delay_rail_ns = $&delay_rail_ns"
 
 * Offset and hysteresis from the two ramps
 meas tran flip_up when v(cmp)=$&half fall=1 td=20.2u
-meas tran flip_down when v(cmp)=$&half rise=1 td=50.2u
+meas tran flip_down when v(cmp)=$&half rise=1 td=45.2u
 meas tran int_up find v(int_s) at=flip_up
 meas tran int_down find v(int_s) at=flip_down
 let offset_mv = ((int_up + int_down) / 2 - 1.5) * 1000
@@ -71,8 +72,8 @@ echo "kick_inn_mv = $&kick_inn_mv"
 echo "kick_inp_mv = $&kick_inp_mv"
 
 * Idle supply current after the last strobe
-meas tran idle_vdda avg i(vvdda) from=82u to=90u
-meas tran idle_vddd avg i(vvddd) from=82u to=90u
+meas tran idle_vdda avg i(vvdda) from=72u to=80u
+meas tran idle_vddd avg i(vvddd) from=72u to=80u
 let idle_na = (abs(idle_vdda) + abs(idle_vddd)) * 1e9
 echo "idle_na = $&idle_na"
 

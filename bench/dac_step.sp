@@ -1,11 +1,11 @@
 ENKOR DAC steps at the segment boundaries
+.include ../ip/bias.spice
+.include ../ip/dac_switch.spice
 
 * supplies and bias current
-* The operating points take the dc value of Ibias, so the code sweep runs with
-* IBIAS on. The transient starts from zero and steps it on at 2 us.
 Vvdda vdda 0 {vdd}
 Vvssa vssa 0 0
-Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
+Ibias 0 ibias dc 10u
 Rbias_shunt ibias 0 10Meg
 
 * column at 1.5 V, sink current read from Vcol
@@ -39,7 +39,9 @@ Rb0 b0_source b0 1k
 Rh h_source h 1k
 
 Xbias ibias vbn vcas ibota ibbuf vdda vssa bias
-Xdac col vbn vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vssa dac_array
+Xswitch vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
++ cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vdda vssa dac_switch
+Xdac col vbn cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vssa dac_array
 
 * OTA and buffer bias pins, a PMOS diode below VDDA
 Vota vdda ibota_diode 1.2
@@ -47,10 +49,10 @@ Rota ibota_diode ibota 1k
 Vbuf vdda ibbuf_diode 1.2
 Rbuf ibbuf_diode ibbuf 1k
 
-* estimated wire loads
-Cwire_vbn vbn 0 200f
-Cwire_vcas vcas 0 100f
-Cwire_col col 0 300f
+* wire loads outside the array, as in the channel
+Cwire_col col 0 150f
+Cwire_vbn vbn 0 50f
+Cwire_vcas vcas 0 50f
 
 * Skip the direct Newton attempt on the operating point. It stalls for
 * minutes on the weakly biased stack nodes of the array, while gmin stepping
@@ -59,7 +61,7 @@ Cwire_col col 0 300f
 
 .control
 set noaskquit
-save v(vdda) v(vbn) i(Vcol)
+save v(vdda) i(Vcol)
 
 * read the supply for the control levels
 op
@@ -125,18 +127,16 @@ echo "lsb_na = $&lsb_na"
 echo "i127_ua = $&i127_ua"
 echo "ih_na = $&ih_na"
 
-* time VBN start-up with every segment on
-* The band is 0.01 % of VBN, about 0.1 LSB at full scale for gm/Id near 12.
-foreach k 0 1 2 3 4 5 6
-  alter Vt$k dc = $supply
+* Find the worst residual at the segment boundaries. A pedestal just under
+* the step ends the search below it and leaves the step less H, one just
+* over it leaves H alone.
+let boundary_residual = ih_na
+foreach code 16 32 48 64 80 96 112
+  let step_na = (sinks[$code] - sinks[$code - 1]) * 1e9
+  let boundary_residual = max(boundary_residual, step_na - ih_na)
 end
-foreach k 0 1 2 3
-  alter Vb$k dc = $supply
-end
-tran 0.1u 40u
-let vbn_final = v(vbn)[length(v(vbn)) - 1]
-let outside = abs(v(vbn) - vbn_final) gt 1e-4 * vbn_final
-let vbn_settle_us = (vecmax(time * outside) - 2e-6) * 1e6
-echo "vbn_settle_us = $&vbn_settle_us"
+let boundary_residual_na = boundary_residual
+echo "boundary_residual_na = $&boundary_residual_na"
+
 .endc
 .end

@@ -82,6 +82,14 @@ meas tran down_idle_high avg i(vvddd_down) from=4u to=5.9u
 meas tran down_idle_low avg i(vvddd_down) from=8u to=9.9u
 let down_idle_na = max(abs(down_idle_high), abs(down_idle_low)) * 1e9
 echo "down_idle_na = $&down_idle_na"
+
+* Sum the level errors, worst edges
+let level_errors = up_level_errors + down_level_errors
+let up_edge_ns = max(up_rise_ns, up_fall_ns)
+let down_delay_ns = max(down_delay_rise_ns, down_delay_fall_ns)
+echo "level_errors = $&level_errors"
+echo "up_edge_ns = $&up_edge_ns"
+echo "down_delay_ns = $&down_delay_ns"
 .endc
 
 .end

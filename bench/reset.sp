@@ -30,7 +30,7 @@ RCOL pix sum 5k
 CDAC sum 0 2p
 
 * integrator, buffer and loads
-XI sum ref int rsth ibo vdda vssa integrator
+XI sum sum ref int rsth ibo vdda vssa integrator
 CCMP int 0 0.1p
 XB int out ibb vdda vssa buffer
 COUT out 0 10p

@@ -1,9 +1,9 @@
 ENKOR integrator loop gain, integrate and reset loops
+.include ../ip/integrator.spice
+.include pixel.spice
 
-* Each loop is broken at the gate of the OTA's INN input, which sits inside the
-* integrator, so both copies below repeat the integrator's feedback capacitor,
-* reset switch and dummy with exactly the sizes of the integrator subcircuit.
-* A 1 GH inductor closes the break for the operating point.
+* Each loop is broken between the integrator's SUM and INN ports, which the
+* channel joins. A 1 GH inductor closes the break for the operating point.
 
 * supplies
 VDD vdda 0 {vdd}
@@ -14,29 +14,25 @@ VREF vrefs 0 1.5
 RREF vrefs ref 1k
 CREF ref 0 100p
 
+* dark row at full-scale pedestal, met by the DAC at code 127
+Vsel sel 0 1
+
 * switch gates through 1 kOhm
 VRSTI rsti_s 0 0
 RRSTI rsti_s rsti 1k
 VRSTR rstr_s 0 {vdd}
 RRSTR rstr_s rstr 1k
 
-* bias sinks
-IOTAI ibo_i 0 5u
-ROTAI ibo_i 0 10meg
-IBUFI ibb_i 0 5u
-RBUFI ibb_i 0 10meg
-IOTAR ibo_r 0 5u
-ROTAR ibo_r 0 10meg
-IBUFR ibb_r 0 5u
-RBUFR ibb_r 0 10meg
+* bias blocks, one a loop, from 10 uA with 10 MOhm beside it
+IBIASI 0 ibias_i 10u
+RBIASI ibias_i 0 10meg
+XBIASI ibias_i vbn_i vcas_i ibo_i ibb_i vdda vssa bias
+IBIASR 0 ibias_r 10u
+RBIASR ibias_r 0 10meg
+XBIASR ibias_r vbn_r vcas_r ibo_r ibb_r vdda vssa bias
 
 * integrate loop, switch off
-XAI ref inn_i int_i ibo_i vdda vssa ota
-XCFI sum_i int_i cap_cmim w=81.6u l=81.6u
-XMSI int_i rsti sum_i vssa sg13_hv_nmos w=7u l=0.5u
-XMDI sum_i rstbi sum_i vssa sg13_hv_nmos w=3.5u l=0.5u
-XMIPI rstbi rsti vdda vdda sg13_hv_pmos w=2u l=0.5u
-XMINI rstbi rsti vssa vssa sg13_hv_nmos w=1u l=0.5u
+XII sum_i inn_i ref int_i rsti ibo_i vdda vssa integrator
 
 * The capacitor is open at DC, so a second 1 GH inductor across it sets the
 * operating point. It resonates with 10 pF near 1.6 Hz.
@@ -46,37 +42,40 @@ LDCI int_i sum_i 1G
 LBRKI sum_i inn_i 1G
 CBRKI inn_i inji 1
 VINJI inji 0 dc 0 ac 1
-CDACI sum_i 0 2p
-RCOLI sum_i pix_i 5k
-CCOLI pix_i 0 20p
-RPIXI pix_i 0 1G
+XPIXI sum_i sel 0 pixel iped=1.275u
 
-* integrate loop load
+* integrate loop load: buffer with the output pad, comparator
 XBI int_i out_i ibb_i vdda vssa buffer
 COUTI out_i 0 10p
-CCMPI int_i 0 0.1p
+XCMPI ref int_i 0 q_i vdda vssa comparator
+
+* DAC at full scale on the summing node
+XSWI vcas_i vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ cg_i_0 cg_i_1 cg_i_2 cg_i_3 cg_i_4 cg_i_5 cg_i_6 cg_i_7 cg_i_8 cg_i_9 cg_i_10 cg_i_11 vdda vssa dac_switch
+XDACI sum_i vbn_i cg_i_0 cg_i_1 cg_i_2 cg_i_3 cg_i_4 cg_i_5 cg_i_6 cg_i_7 cg_i_8 cg_i_9 cg_i_10 cg_i_11 vssa dac_array
 
 * reset loop, switch on
-XAR ref inn_r int_r ibo_r vdda vssa ota
-XCFR sum_r int_r cap_cmim w=81.6u l=81.6u
-XMSR int_r rstr sum_r vssa sg13_hv_nmos w=7u l=0.5u
-XMDR sum_r rstbr sum_r vssa sg13_hv_nmos w=3.5u l=0.5u
-XMIPR rstbr rstr vdda vdda sg13_hv_pmos w=2u l=0.5u
-XMINR rstbr rstr vssa vssa sg13_hv_nmos w=1u l=0.5u
+XIR sum_r inn_r ref int_r rstr ibo_r vdda vssa integrator
 
 * reset loop break and column
 LBRKR sum_r inn_r 1G
 CBRKR inn_r injr 1
 VINJR injr 0 dc 0 ac 1
-CDACR sum_r 0 2p
-RCOLR sum_r pix_r 5k
-CCOLR pix_r 0 20p
-RPIXR pix_r 0 1G
+XPIXR sum_r sel 0 pixel iped=1.275u
 
-* reset loop load
+* reset loop load: buffer with the output pad, comparator
 XBR int_r out_r ibb_r vdda vssa buffer
 COUTR out_r 0 10p
-CCMPR int_r 0 0.1p
+XCMPR ref int_r 0 q_r vdda vssa comparator
+
+* DAC at full scale on the summing node
+XSWR vcas_r vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ cg_r_0 cg_r_1 cg_r_2 cg_r_3 cg_r_4 cg_r_5 cg_r_6 cg_r_7 cg_r_8 cg_r_9 cg_r_10 cg_r_11 vdda vssa dac_switch
+XDACR sum_r vbn_r cg_r_0 cg_r_1 cg_r_2 cg_r_3 cg_r_4 cg_r_5 cg_r_6 cg_r_7 cg_r_8 cg_r_9 cg_r_10 cg_r_11 vssa dac_array
+
+* Skip the direct Newton attempt on the operating point, which stalls on
+* the weakly biased stack nodes of the array.
+.option noopiter
 
 .control
 save v(sum_i) v(inn_i) v(sum_r) v(inn_r)

@@ -76,4 +76,10 @@ XMP3H VCAS pgate mp3g VDDA sg13_hv_pmos w=10.16u l=10u
 * cascode level, about 0.45 V above the cascode VGS at 10 nA
 XMC VCAS VCAS VSSA VSSA sg13_hv_nmos w=4u l=10u
 
+* VCAS decoupling, 10 pF
+* Switching four segments on shares VCAS with 64 cascode gates and their
+* lines, which pulled VCAS from 0.95 V to 18 mV with no capacitor. 10 pF holds
+* the dip near 28 mV, and the 2.54 uA feed charges it in about 4 us at start-up.
+XCcas VCAS VSSA cap_cmim w=81.6u l=81.6u
+
 .ends bias

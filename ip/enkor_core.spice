@@ -4,7 +4,7 @@
 .subckt enkor_core COL OUT VREF IBIAS RST CMP_CLK CMP T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H VDDA VDDD VSSA
 
 * integrator and output
-Xintegrator COL VREF INT RSTH IBOTA VDDA VSSA integrator
+Xintegrator COL COL VREF INT RSTH IBOTA VDDA VSSA integrator
 Xbuffer INT OUT IBBUF VDDA VSSA buffer
 
 * pedestal subtraction
@@ -37,10 +37,11 @@ Xup_h H HH VDDD VDDA VSSA level_up
 XCref VREF VSSA cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
-* COL runs the height of the DAC array and the column pad, so it gets the largest share.
-Cwire_col COL VSSA 300f
+* The array's own share of COL, VBN and the cascode-gate lines comes from its
+* extraction. What is left are the runs between the blocks and the pad.
+Cwire_col COL VSSA 150f
 Cwire_int INT VSSA 100f
-Cwire_vbn VBN VSSA 200f
-Cwire_vcas VCAS VSSA 100f
+Cwire_vbn VBN VSSA 50f
+Cwire_vcas VCAS VSSA 50f
 Cwire_out OUT VSSA 100f
 .ends enkor_core

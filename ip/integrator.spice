@@ -1,7 +1,9 @@
 * Charge integrator
-.subckt integrator SUM REF INT RSTH IB VDDA VSSA
+.subckt integrator SUM INN REF INT RSTH IB VDDA VSSA
 
-XA REF SUM INT IB VDDA VSSA ota
+* INN is the amplifier's inverting gate, joined to SUM by the parent. A
+* separate port lets the loop be broken there with the feedback still in place.
+XA REF INN INT IB VDDA VSSA ota
 
 * feedback capacitor, bottom plate on INT
 XCF SUM INT cap_cmim w=81.6u l=81.6u ; 10.0 pF at typical
