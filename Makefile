@@ -6,7 +6,7 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff pending clean
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean
 
 all: rtl netlists layout
 
@@ -49,6 +49,19 @@ bench: all
 # whole sign-off run
 signoff: all
 	$(SIGNOFF) run $(CONFIG)
+
+# corner crossings outside CI, recorded in doc/crossings.md
+CROSSINGS := crossings/enkor_crossings.toml
+CROSS_BLOCKS := stability reset swing noise dac_step dac_settle comparator level_shift
+CROSS_CORNERS := slow_hot,fast_hot_low,fast_cold_low,slow_fastpassive,fast_slowpassive
+CROSS_SHIFT := ss_shift_cold,ss_shift_hot,sf_shift_cold,sf_shift_hot
+CROSS_CAL := slow_hot,fast_slowpassive
+
+crossings: all
+	mkdir -p build/crossings
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings/blocks | tee build/crossings/blocks.txt
+	$(SIGNOFF) sim $(CROSSINGS) comparator level_shift --corner $(CROSS_SHIFT) --samples 0 --out build/crossings/shift | tee build/crossings/shift.txt
+	$(SIGNOFF) sim $(CROSSINGS) calibration --corner $(CROSS_CAL) --at iped=0.63u --out build/crossings/calibration | tee build/crossings/calibration.txt
 
 pending:
 	@cat signoff/pending

@@ -8,9 +8,10 @@ Vvssa vssa 0 0
 Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
 Rbias_shunt ibias 0 10Meg
 
-* column at 1.5 V, sink current read from Vcol
+* column at 1.5 V with its 20 pF, sink current read from Vcol
 Vcol col_source 0 1.5
 Rcol col_source col 100
+Ccolumn col 0 20p
 
 * Code sequence at VDDA level through 1 kOhm. Every segment is on from the
 * start to time VBN, then 0 to 64 at 60 us, 0 to 32 at 100 us and 0 to 8 at
@@ -58,6 +59,11 @@ Rbuf ibbuf_diode ibbuf 1k
 Cwire_col col 0 150f
 Cwire_vbn vbn 0 50f
 Cwire_vcas vcas 0 50f
+
+* Tighten the charge tolerance of the time step. With the extracted array
+* the step that turns every line off at once stalled at 1e-19 s on a stack
+* node at tt; the default suits larger nodes than these few femtofarads.
+.option chgtol=1e-17
 
 * Skip the direct Newton attempt on the operating point. It stalls for
 * minutes on the weakly biased stack nodes of the array, while gmin stepping

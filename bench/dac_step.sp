@@ -8,9 +8,10 @@ Vvssa vssa 0 0
 Ibias 0 ibias dc 10u
 Rbias_shunt ibias 0 10Meg
 
-* column at 1.5 V, sink current read from Vcol
+* column at 1.5 V with its 20 pF, sink current read from Vcol
 Vcol col_source 0 1.5
 Rcol col_source col 100
+Ccolumn col 0 20p
 
 * control lines at VDDA level through 1 kOhm
 Vt6 t6_source 0 0

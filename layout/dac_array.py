@@ -190,16 +190,22 @@ def strip_origin(column):
 
 
 def draw_pair_gates(draw, pair, base, tracks):
-    """Draw the four shared stack gates of one pair, contacted at both heads."""
+    """Draw the four shared stack gates of one pair, contacted at both heads.
+
+    Without tracks (a ring row) the gates are tied to the substrate ties beside
+    the pair, so that no poly is left floating.
+    """
     left = pair * PAIR + STRIP_X[0] - HEAD
     right = pair * PAIR + STRIP_X[1] + WIDTH + HEAD
     for (bottom, top), contact_y in zip(BANDS, BAND_CONTACT_Y):
         draw.box(GATPOLY, left, base + bottom, right, base + top)
-        for x in (left + 0.15, right - 0.15):
+        for x, tie in ((left + 0.15, pair * PAIR), (right - 0.15, (pair + 1) * PAIR)):
             draw.square(CONT, x, base + contact_y, CONTACT)
             draw.box(METAL1, x - PAD / 2, base + contact_y - 0.2, x + PAD / 2, base + contact_y + 0.2)
             if tracks:
                 draw.via1(x, base + contact_y)
+            else:
+                draw.box(METAL1, min(x, tie), base + contact_y - PAD / 2, max(x, tie), base + contact_y + PAD / 2)
 
 
 def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
@@ -210,7 +216,9 @@ def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
     contact_x = left - 0.25 if head < 0 else right + 0.25
 
     # Draw the active strip. A dummy keeps only the pieces beside its gates, so it
-    # forms no transistor and the extracted netlist has no devices to drop.
+    # forms no transistor and the extracted netlist has no devices to drop. Each
+    # piece is contacted to a strap on VSSA, since floating islands coupled only
+    # by capacitance stalled the simulator's time step.
     if line:
         draw.box(ACTIV, left, base, right, base + STRIP)
     else:
@@ -219,6 +227,9 @@ def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
             inset_bottom = 0.07 if bottom > 0 else 0.0
             inset_top = 0.07 if top < STRIP else 0.0
             draw.box(ACTIV, left, base + bottom + inset_bottom, right, base + top - inset_top)
+            if 0 < bottom and top < STRIP:
+                draw.square(CONT, centre, base + (bottom + top) / 2, CONTACT)
+        draw.box(METAL1, centre - PAD / 2, base + SOURCE_Y - 0.13, centre + PAD / 2, base + DRAIN_Y + 0.13)
 
     # Draw the cascode gate, its contact head and the via to its line
     if head < 0:
@@ -228,8 +239,12 @@ def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
     draw.square(CONT, contact_x, base + CASCODE_CONTACT_Y, CONTACT)
     draw.box(METAL1, contact_x - PAD / 2, base + LOWEST_TRACK_Y - 0.145,
              contact_x + PAD / 2, base + CASCODE_CONTACT_Y + 0.13)
+    tie = left - STRIP_X[0] if head < 0 else left - STRIP_X[1] + PAIR
     if line:
         draw.via1(contact_x, base + LINE_TRACK_Y[line])
+    else:
+        draw.box(METAL1, min(contact_x, tie), base + CASCODE_CONTACT_Y - PAD / 2,
+                 max(contact_x, tie), base + CASCODE_CONTACT_Y + PAD / 2)
 
     # Contact the drain up to the COL track
     draw.square(CONT, centre, base + DRAIN_Y, CONTACT)
@@ -241,7 +256,6 @@ def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
 
     # Join the source to the tie beside it, or to the middle net
     draw.square(CONT, centre, base + SOURCE_Y, CONTACT)
-    tie = left - STRIP_X[0] if head < 0 else left - STRIP_X[1] + PAIR
     if source == "VSSA":
         draw.box(METAL1, min(tie, centre - 0.13), base + SOURCE_Y - 0.13,
                  max(tie, centre + 0.13), base + SOURCE_Y + 0.13)

@@ -1,0 +1,87 @@
+ENKOR dark and light lines at a held code
+.include ../ip/enkor_core.spice
+.include pixel.spice
+
+.param iped=0.635u
+.param isig=1n
+
+* supplies, logic first, as in the calibration bench
+Vvddd vddd 0 PWL(0 0 10u {vddd})
+Vvdda vdda_source 0 PWL(0 0 10u 0 30u {vdd})
+Rvdda vdda_source vdda 1
+Vvssa vssa 0 0
+
+* bias current, on with the analog supply
+Ibias 0 ibias PWL(0 0 30u 0 31u 10u)
+Rbias_shunt ibias 0 10Meg
+
+* reference, decoupled on chip
+Vref vref_source 0 PWL(0 0 10u 0 30u 1.5)
+Rref vref_source vref 1k
+
+* Hold the code on the lines at VDDD through 1 kOhm, thermometer over binary.
+* The parameters code and half come from measure/drift.py.
+Vt6 t6_source 0 {floor(code/16) > 6 ? vddd : 0}
+Vt5 t5_source 0 {floor(code/16) > 5 ? vddd : 0}
+Vt4 t4_source 0 {floor(code/16) > 4 ? vddd : 0}
+Vt3 t3_source 0 {floor(code/16) > 3 ? vddd : 0}
+Vt2 t2_source 0 {floor(code/16) > 2 ? vddd : 0}
+Vt1 t1_source 0 {floor(code/16) > 1 ? vddd : 0}
+Vt0 t0_source 0 {floor(code/16) > 0 ? vddd : 0}
+Vb3 b3_source 0 {floor(code/8) - 2*floor(code/16) > 0 ? vddd : 0}
+Vb2 b2_source 0 {floor(code/4) - 2*floor(code/8) > 0 ? vddd : 0}
+Vb1 b1_source 0 {floor(code/2) - 2*floor(code/4) > 0 ? vddd : 0}
+Vb0 b0_source 0 {code - 2*floor(code/2) > 0 ? vddd : 0}
+Vh h_source 0 {half > 0 ? vddd : 0}
+Rt6 t6_source t6 1k
+Rt5 t5_source t5 1k
+Rt4 t4_source t4 1k
+Rt3 t3_source t3 1k
+Rt2 t2_source t2 1k
+Rt1 t1_source t1 1k
+Rt0 t0_source t0 1k
+Rb3 b3_source b3 1k
+Rb2 b2_source b2 1k
+Rb1 b1_source b1 1k
+Rb0 b0_source b0 1k
+Rh h_source h 1k
+
+* Reset until 150 us, dark line to 350 us, 10 us of reset, light line to 560 us
+Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0 350u 0 350.01u {vddd} 360u {vddd} 360.01u 0)
+Rrst rst_source rst 1k
+Vclk clk_source 0 0
+Rclk clk_source cmp_clk 1k
+
+* dark row from power-up, light from inside the second reset
+Vsel sel 0 PWL(0 0 40u 0 41u 1)
+Vexpo expo 0 PWL(0 0 354u 0 355u 1)
+
+Xpixel col sel expo pixel iped={iped} isig={isig}
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
+
+* output and comparator loads
+Cout out 0 10p
+Ccmp cmp 0 20f
+
+.csparam isig_amps={isig}
+
+.tran 1u 560u
+.save v(out)
+
+.control
+run
+
+* sample both ramps over the same 160 us
+meas tran out_dark_a find v(out) at=160u
+meas tran out_dark_c find v(out) at=320u
+meas tran out_lit_a find v(out) at=370u
+meas tran out_lit_c find v(out) at=530u
+
+* Refer the dark slope through the light line's 1 nA step, signed so that a
+* pedestal above the DAC current reads positive
+let dark_slope = (out_dark_c - out_dark_a) / 160u
+let lit_slope = (out_lit_c - out_lit_a) / 160u
+let net_na = dark_slope / (lit_slope - dark_slope) * isig_amps * 1e9
+echo "net_na = $&net_na"
+.endc
+.end
