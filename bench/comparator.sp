@@ -26,6 +26,11 @@ Xcmp inp inn clkh q vdda 0 comparator
 Xdown q cmp vddd 0 level_down
 Ccmp cmp 0 20f
 
+* Tighten the truncation error of the time step. Under the default trtol of
+* 7 a strobe stalled the step at 2.5e-20 s on the VREF node at ff with wcs
+* passives, 3.6 V and 70 C.
+.option trtol=1
+
 .control
 save vdda vddd int_s inp inn cmp_clk clkh q cmp vvdda#branch vvddd#branch
 echo "comparator: transient to 80 us"

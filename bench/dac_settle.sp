@@ -60,10 +60,10 @@ Cwire_col col 0 150f
 Cwire_vbn vbn 0 50f
 Cwire_vcas vcas 0 50f
 
-* Tighten the charge tolerance of the time step. With the extracted array
+* Tighten the truncation error of the time step. With the extracted array
 * the step that turns every line off at once stalled at 1e-19 s on a stack
-* node at tt; the default suits larger nodes than these few femtofarads.
-.option chgtol=1e-17
+* node at tt under the default trtol of 7.
+.option trtol=1
 
 * Skip the direct Newton attempt on the operating point. It stalls for
 * minutes on the weakly biased stack nodes of the array, while gmin stepping

@@ -108,3 +108,44 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        starts nothing.
      - sequence cases of enkor_cal with cal_start held 100 cycles past
        cal_done (planted bug cal_start_level)
+   * - D1
+     - Switching four cascode-gate lines on at once (code 0 to 64) shares
+       VCAS with 64 cascode gates and their lines. With no capacitor on VCAS
+       the schematic array pulled it from 0.95 V to 18 mV (tt).
+     - thin margin, grows with the drawn lines
+     - VCAS is decoupled by 10 pF of cap_cmim in the bias block.
+     - project row code_settle (DAC current 10 us after the steps 0 to 64,
+       0 to 32 and 0 to 8, within 0.5 nA of its settled value) at every
+       corner on the extracted array; dac_settle also prints vcas_dip_mv
+   * - D2
+     - A model compared with a transistor ramp at the model's own code can
+       never see a late-settling code or a disturbed trial.
+     - false pass of model_agreement
+     - The model bench is to replay the model's trial codes on transistors
+       with the logic's timing, from start-up.
+     - open: the model and its bench are not built yet (signoff/pending)
+   * - D3
+     - The extracted array, the mismatch samples and the drift run raise the
+       CPU time of CI beyond 120 CPU-minutes.
+     - breaks the CI time
+     - Dummies form no transistor, the comparator's offset samples use a
+       short bisection deck, and one calibration run with the extracted
+       array is timed.
+     - CPU time of one calibration run and of CI in the README
+   * - D4
+     - The worst residual of the budget, a pedestal just under a segment
+       boundary with a large step there, is shown nowhere.
+     - gap in coverage
+     - residual_mismatch sits at 0.63 uA, the nominal 64-code threshold. The
+       dac_step bench prints the worst residual that a pedestal at any of
+       the seven boundaries would leave.
+     - residual_mismatch row (8 samples); project row boundary_residual,
+       at most 13.35 nA in 30 samples
+   * - D5
+     - A dummy drawn like a real unit keeps devices with floating diffusions,
+       which LVS does not drop.
+     - breaks LVS
+     - Dummy active is drawn only beside the poly, so dummies form no
+       transistor. Every dummy piece, its poly and the ring rows' gates are
+       tied to VSSA, since floating islands stalled the simulator.
+     - lvs of signoff/dac_array.toml (645 devices match)
