@@ -62,6 +62,9 @@ crossings: all
 	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings/blocks | tee build/crossings/blocks.txt
 	$(SIGNOFF) sim $(CROSSINGS) comparator level_shift --corner $(CROSS_SHIFT) --samples 0 --out build/crossings/shift | tee build/crossings/shift.txt
 	$(SIGNOFF) sim $(CROSSINGS) calibration --corner $(CROSS_CAL) --at iped=0.63u --out build/crossings/calibration | tee build/crossings/calibration.txt
+	$(PYTHON) tools/crossings_table.py build/crossings/blocks --rows phase_margin,reset_settling,swing,noise,dac_step,boundary_residual,code_settle,comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay --corners $(CROSS_CORNERS) > build/crossings/tables.md
+	$(PYTHON) tools/crossings_table.py build/crossings/shift --rows comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay --corners $(CROSS_SHIFT) >> build/crossings/tables.md
+	$(PYTHON) tools/crossings_table.py build/crossings/calibration --rows residual,signal,column_peak --corners $(CROSS_CAL) >> build/crossings/tables.md
 
 pending:
 	@cat signoff/pending

@@ -33,3 +33,19 @@ The first bias block had a two-high NMOS mirror and a four-high PMOS mirror betw
 ## Loop broken at the amplifier output reads high
 
 The stability bench breaks each loop at the gate of the OTA's inverting input. For comparison, the reset loop was also broken at the OTA output with a 1 GH inductor and a 1 F injection capacitor (tt, plain ngspice on the stability bench's netlist). The output break read a phase margin of 85.0 degrees at 1.08 MHz, against 73.1 degrees at 0.92 MHz for the input break, because the test source then drives the switch and the 20 pF column and the load pole drops out of the loop gain. Only the input break is used.
+
+## VCAS collapses at the first trial's code step
+
+With the line switches driving cascode gates straight from VCAS, the step from code 0 to 64 shares VCAS with the 64 cascode gates of four segments and their lines. In the dac_step transient of the schematic array at tt, VCAS fell from 0.95 V to 18 mV. The DAC current was back within 0.0001 nA 10 us after the step, because the 2.54 uA feed refills the line in a few microseconds, but the margin shrinks with every femtofarad of drawn line. A 10 pF cap_cmim on VCAS in the bias block now holds the dip to 28 mV on the schematic and 48 to 55 mV on the extracted array (dac_settle, tt to fast_hot), and the current settles within 0.002 nA at 10 us at every corner.
+
+## Floating dummy islands stall the time step
+
+The first drawn array left the dummies' active pieces between the gates, their drains and cascode poly, and the gates of the ring rows unconnected. Their extraction added about 1,100 floating nets, coupled only through 2,700 capacitors. In the calibration bench at tt, three of eight mismatch samples stopped at 30.7 us with 'timestep too small', just as IBIAS came on. The same start-up passed with the schematic array, and with the extraction less the capacitors to the floating nets. Every dummy piece is now contacted to a strap on VSSA and every dummy poly is tied to a substrate tie, so the extraction has 504 inner nets and 1,111 capacitors, and the failing sample runs through its start-up.
+
+## Every line off at once stalls the time step
+
+The dac_settle bench turns all twelve lines off together after the VBN start-up. With the extracted array the step stalled there at 1e-19 s on an inner stack node at tt, while slow_cold and fast_hot passed. The comparator bench stalled in the same way on a strobe at ff with wcs passives, 3.6 V and 70 C. Both passed with trtol 1 or with chgtol 1e-17. A calibration run with chgtol 1e-17 on every deck took 493 CPU seconds against 290, so only these two decks set trtol 1.
+
+## Comparator offset samples too slow
+
+The comparator bench took 42 CPU seconds a run, almost all of it in the evaluation of the PSP models over 158,000 iterations, so 30 offset samples would have cost 21 CPU minutes. The offset samples now run a separate deck that halves a 64 mV window twelve times with two strobes each, in 8 s a sample. The ramp bench keeps the rails, delay, kickback, hysteresis and idle current at the corners.
