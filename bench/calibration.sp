@@ -13,8 +13,10 @@ Vvdda vdda_source 0 PWL(0 0 10u 0 30u {vdd})
 Rvdda vdda_source vdda 1
 Vvssa vssa 0 0
 
-* bias current, on with the analog supply
-Ibias 0 ibias PWL(0 0 30u 0 31u 10u)
+* Bias current, ramped on over 5 us once the analog supply is up. With a 1 us
+* ramp the extracted array stalled the time step at 30.7 us in some mismatch
+* samples.
+Ibias 0 ibias PWL(0 0 30u 0 35u 10u)
 Rbias_shunt ibias 0 10Meg
 
 * reference, decoupled on chip
@@ -26,15 +28,15 @@ Vclk clk_source 0 PULSE(0 {vddd} 2.5u 10n 10n 2.49u 5u)
 Rclk clk_source clk 1k
 Vrst_n rst_n_source 0 PWL(0 0 15u 0 15.01u {vddd})
 Rrst_n rst_n_source rst_n 1k
-Vcal_start cal_start_source 0 PWL(0 0 130u 0 130.01u {vddd} 140u {vddd} 140.01u 0)
+Vcal_start cal_start_source 0 PWL(0 0 135u 0 135.01u {vddd} 145u {vddd} 145.01u 0)
 Rcal_start cal_start_source cal_start 1k
-Vline line_source 0 PULSE(0 {vddd} 950u 10n 10n 20u 200u)
+Vline line_source 0 PULSE(0 {vddd} 930u 10n 10n 20u 200u)
 Rline line_source line_start 1k
 
 * dark row selected from power-up, light row from the second line
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
 Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
-.param t_light=1163u
+.param t_light=1143u
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
@@ -48,7 +50,7 @@ Cout out 0 10p
 .csparam isig_amps={isig}
 .csparam cf_farads={cf_nominal}
 
-.tran 1u 1360u
+.tran 1u 1270u
 .save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
@@ -64,9 +66,9 @@ let rst_threshold = vddd_level / 2
 meas tran t_dark when v(rst)=$&rst_threshold fall=8
 meas tran t_lit when v(rst)=$&rst_threshold fall=9
 let dark_a = t_dark + 10u
-let dark_c = t_dark + 170u
+let dark_c = t_dark + 110u
 let lit_a = t_lit + 10u
-let lit_c = t_lit + 170u
+let lit_c = t_lit + 110u
 
 * sample the ramps
 meas tran out_dark_a find v(out) at=$&dark_a
@@ -78,8 +80,8 @@ meas tran col_max max v(col)
 * Refer the dark slope to the input through the light line's 1 nA step, which
 * carries this run's feedback capacitance and buffer gain. The signal alone
 * is referred through the nominal 10 pF.
-let dark_slope = (out_dark_c - out_dark_a) / 160u
-let lit_slope = (out_lit_c - out_lit_a) / 160u
+let dark_slope = (out_dark_c - out_dark_a) / 100u
+let lit_slope = (out_lit_c - out_lit_a) / 100u
 let residual_na = abs(dark_slope / (dark_slope - lit_slope)) * isig_amps * 1e9
 let signal_na = (dark_slope - lit_slope) * cf_farads * 1e9
 

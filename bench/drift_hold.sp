@@ -11,8 +11,10 @@ Vvdda vdda_source 0 PWL(0 0 10u 0 30u {vdd})
 Rvdda vdda_source vdda 1
 Vvssa vssa 0 0
 
-* bias current, on with the analog supply
-Ibias 0 ibias PWL(0 0 30u 0 31u 10u)
+* Bias current, ramped on over 5 us once the analog supply is up. With a 1 us
+* ramp the extracted array stalled the time step at 30.7 us in some mismatch
+* samples.
+Ibias 0 ibias PWL(0 0 30u 0 35u 10u)
 Rbias_shunt ibias 0 10Meg
 
 * reference, decoupled on chip
@@ -46,15 +48,15 @@ Rb1 b1_source b1 1k
 Rb0 b0_source b0 1k
 Rh h_source h 1k
 
-* Reset until 150 us, dark line to 350 us, 10 us of reset, light line to 560 us
-Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0 350u 0 350.01u {vddd} 360u {vddd} 360.01u 0)
+* Reset until 150 us, dark line to 270 us, 10 us of reset, light line to 400 us
+Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0 270u 0 270.01u {vddd} 280u {vddd} 280.01u 0)
 Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
 
 * dark row from power-up, light from inside the second reset
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
-Vexpo expo 0 PWL(0 0 354u 0 355u 1)
+Vexpo expo 0 PWL(0 0 274u 0 275u 1)
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
@@ -65,22 +67,22 @@ Ccmp cmp 0 20f
 
 .csparam isig_amps={isig}
 
-.tran 1u 560u
+.tran 1u 400u
 .save v(out)
 
 .control
 run
 
-* sample both ramps over the same 160 us
+* sample both ramps over the same 100 us
 meas tran out_dark_a find v(out) at=160u
-meas tran out_dark_c find v(out) at=320u
-meas tran out_lit_a find v(out) at=370u
-meas tran out_lit_c find v(out) at=530u
+meas tran out_dark_c find v(out) at=260u
+meas tran out_lit_a find v(out) at=290u
+meas tran out_lit_c find v(out) at=390u
 
 * Refer the dark slope through the light line's 1 nA step, signed so that a
 * pedestal above the DAC current reads positive
-let dark_slope = (out_dark_c - out_dark_a) / 160u
-let lit_slope = (out_lit_c - out_lit_a) / 160u
+let dark_slope = (out_dark_c - out_dark_a) / 100u
+let lit_slope = (out_lit_c - out_lit_a) / 100u
 let net_na = dark_slope / (lit_slope - dark_slope) * isig_amps * 1e9
 echo "net_na = $&net_na"
 .endc

@@ -49,3 +49,11 @@ The dac_settle bench turns all twelve lines off together after the VBN start-up.
 ## Comparator offset samples too slow
 
 The comparator bench took 42 CPU seconds a run, almost all of it in the evaluation of the PSP models over 158,000 iterations, so 30 offset samples would have cost 21 CPU minutes. The offset samples now run a separate deck that halves a 64 mV window twelve times with two strobes each, in 8 s a sample. The ramp bench keeps the rails, delay, kickback, hysteresis and idle current at the corners.
+
+## IBIAS step stalls the time step in one mismatch sample
+
+After the dummies were tied, mismatch sample 7 of the calibration bench at tt still stopped at 30.7 us with 'timestep too small', while IBIAS stepped from 0 to 10 uA in 1 us. The same deck ran through when stopped at 40 us, so the failure depends on the step sequence rather than on the circuit. With IBIAS ramped over 5 us the sample ran through (residual 7.3 nA, code 64). The calibration and drift benches now ramp IBIAS from 30 to 35 us, and cal_start moves from 130 to 135 us to keep 100 us after IBIAS is in range.
+
+## CI over its CPU budget
+
+The first whole run with the extracted array took 131 CPU minutes (`.ci/run`, 21.5 min of wall time on 8 cores), against 120. A calibration run now takes about 300 CPU seconds on this machine, and the first cut at commit 4567714 took the same when run beside it, so the array's extraction did not slow it. The 30-sample dac_step bench, run in both configurations, took about 40 s a sample in 18 operating points with gmin stepping. Three changes cut the time. The dac_step bench sweeps its codes in one dc sweep, each code starting from the last solution (27 s a sample, same figures to 0.01 %). The calibration bench measures both line slopes over 100 us instead of 160 us and raises line_start 20 us earlier, so a run ends at 1.27 ms instead of 1.36 ms. The drift bench's held lines are shortened the same way. Two other changes were tried and not kept. A larger maximum time step saved 5 %. A sine clock halved the time points but saved only 12 %, since the iterations at the logic's edges dominate, and it would have given the logic a clock with no real edges.
