@@ -1,16 +1,12 @@
 * ENKOR calibration logic in d_cosim
 
-* The clock enters as a digital node, clk_d, which the bench drives from a
-* digital source. It reaches nothing but the logic, and as an analog pulse
-* its four corners a period forced about half of the channel run's time
-* steps.
-.subckt cal_logic clk_d RST_N CAL_START LINE_START CMP RST CMP_CLK T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H
+.subckt cal_logic CLK RST_N CAL_START LINE_START CMP RST CMP_CLK T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H
 + CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_DONE CAL_RANGE VDDD
 
-* Sense the other inputs at VDDD/2
+* Sense inputs at VDDD/2
 * Thresholds and output levels follow the vddd parameter, not the VDDD node,
 * so a bench that ramps VDDD still sees full-swing logic from the start.
-ain [RST_N CAL_START LINE_START CMP] [rst_n_d cal_start_d line_start_d cmp_d] cal_in
+ain [CLK RST_N CAL_START LINE_START CMP] [clk_d rst_n_d cal_start_d line_start_d cmp_d] cal_in
 .model cal_in adc_bridge in_low={vddd/2} in_high={vddd/2} rise_delay=1n fall_delay=1n
 
 * Run enkor_cal in Icarus

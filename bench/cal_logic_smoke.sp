@@ -7,17 +7,17 @@ ENKOR calibration logic smoke run in d_cosim
 * Supplies
 Vvddd vddd 0 {vddd}
 
-* Controller clock as a digital source, other inputs through 1 kOhm
-aclk vddd clk clock_200k
-.model clock_200k d_osc cntl_array=[-10 10] freq_array=[200k 200k] duty_cycle=0.5
-+ init_phase=0 rise_delay=1n fall_delay=1n
+* Controller inputs through 1 kOhm
+Vclk clk_s 0 pulse(0 {vddd} 2.5u 5n 5n 2.495u 5u)
 Vrst_n rst_n_s 0 pwl(0 0 10u 0 10.005u {vddd})
 Vcal cal_s 0 pwl(0 0 50u 0 50.005u {vddd})
 Vline line_s 0 pwl(0 0 900u 0 900.005u {vddd} 920u {vddd} 920.005u 0
 + 1100u 0 1100.005u {vddd} 1120u {vddd} 1120.005u 0)
+Rclk clk_s clk 1k
 Rrst_n rst_n_s rst_n 1k
 Rcal cal_s cal_start 1k
 Rline line_s line_start 1k
+Cclk clk 0 20f
 Crst_n rst_n 0 20f
 Ccal cal_start 0 20f
 Cline line_start 0 20f

@@ -23,13 +23,9 @@ Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 PWL(0 0 10u 0 30u 1.5)
 Rref vref_source vref 1k
 
-* panel controller: 200 kHz clock, rising at 2.5 us and every 5 us after, as
-* a digital source into the logic (an analog pulse here took 290 CPU-s a run
-* against 193 CPU-s, with the same residual to 0.001 nA)
-aclk vddd clk clock_200k
-.model clock_200k d_osc cntl_array=[-10 10] freq_array=[200k 200k] duty_cycle=0.5
-+ init_phase=0 rise_delay=1n fall_delay=1n
-* reset, start and line strobes through 1 kOhm
+* panel controller: 200 kHz clock, reset, start and line strobes through 1 kOhm
+Vclk clk_source 0 PULSE(0 {vddd} 2.5u 10n 10n 2.49u 5u)
+Rclk clk_source clk 1k
 Vrst_n rst_n_source 0 PWL(0 0 15u 0 15.01u {vddd})
 Rrst_n rst_n_source rst_n 1k
 Vcal_start cal_start_source 0 PWL(0 0 135u 0 135.01u {vddd} 145u {vddd} 145.01u 0)
