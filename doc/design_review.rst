@@ -129,9 +129,11 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        CPU time of CI beyond 120 CPU-minutes.
      - breaks the CI time
      - Dummies form no transistor, the comparator's offset samples use a
-       short bisection deck, and one calibration run with the extracted
-       array is timed.
-     - CPU time of one calibration run and of CI in the README
+       short bisection deck, the dac_step codes run in one dc sweep that
+       falls back to gmin stepping early, and one calibration run with the
+       extracted array is timed.
+     - CPU time of one calibration run (255.6 s) and of CI (118.7
+       CPU-minutes, commit 94a1f01) in the README
    * - D4
      - The worst residual of the budget, a pedestal just under a segment
        boundary with a large step there, is shown nowhere.

@@ -45,12 +45,12 @@ Run at commit c287d06.
 
 ## Calibration at the two harshest crossings
 
-The calibration bench ran at slow_hot, which has the slowest devices with the hottest leakage, and at fast_slowpassive, which has the highest supply and the most leakage, with the pedestal at 0.63 uA (commit c287d06).
+The calibration bench ran at slow_hot, which has the slowest devices with the hottest leakage, and at fast_slowpassive, which has the highest supply and the most leakage, with the pedestal at 0.63 uA. It first ran at commit c287d06 (residual 6.31111 and 1.46076 nA), and again with the deck of commit 7a7b8ac, whose line windows are 100 us long and whose IBIAS ramps over 5 us. The figures below are those of the second run.
 
 | Row | Unit | slow_hot | fast_slowpassive |
 |---|---|---|---|
-| residual | nA | 6.31111 | 1.46076 |
-| signal | nA | 0.905437 | 0.905563 |
+| residual | nA | 6.31066 | 1.46096 |
+| signal | nA | 0.9055 | 0.9055 |
 | column_peak | V | 1.95282 | 1.98891 |
 
 The search found code 64 at slow_hot and code 63 at fast_slowpassive, each with cal_done set and cal_range clear.

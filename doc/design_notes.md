@@ -60,4 +60,4 @@ The first whole run with the extracted array took 131 CPU minutes (`.ci/run`, 21
 
 The next whole run at commit 7a7b8ac still took 139 CPU minutes (1358 s of wall time). One calibration run alone took 290 CPU seconds, in 11510 accepted time points, half of them in the 0.25 us after a clock edge: every corner of the analog clock pulse is a breakpoint, and each restarts the time step from a small fraction of the last one. In the dac_step sweep, Newton from the last code fails even when one unit switches, so most codes fall back to gmin stepping after the full iteration limit. The failure needs the bias block and the line switches together: the switches alone with an ideal VCAS, and the array with ideal gate lines, both sweep without a fallback. The bench now gives up on Newton after 20 iterations and steps gmin by 5, which takes a sweep from 5182 to 2682 iterations with the same figures to the last printed digit (the 30 samples at tt: 1010 CPU-s before, 702 CPU-s after, both with seven runs in parallel).
 
-Four changes of the calibration clock were tried and not kept. A digital clock source (d_osc) into the logic took the run alone from 290 to 193 CPU-s with the same residual, but in the whole run at commit 96beedf the Icarus shim reported time reversals in 6 of the 17 calibration runs and one stopped with 'timestep too small' (d_cosim cannot take back a step that ngspice later rejects), and the specification asks for clocks fed through a real source impedance with real edges. A 250 ns clock pulse, which puts all four corners of a period together, took 274 CPU-s in 11538 time points, and 50 ns edges took 274 CPU-s in 10651 points, against 290 CPU-s for the unchanged deck: neither is worth a change of the bench. A clock with smooth 44 ns edges from a behavioural source, with no breakpoints, took 605 CPU-s in 24431 points, since the time-step control then resolves every edge on its own. The calibration deck keeps its 10 ns clock pulse. With the dac_step change alone, the whole run is expected near 128 CPU minutes, still over the 120 of the budget; the README records the measured figure.
+Four changes of the calibration clock were tried and not kept. A digital clock source (d_osc) into the logic took the run alone from 290 to 193 CPU-s with the same residual, but in the whole run at commit 96beedf the Icarus shim reported time reversals in 6 of the 17 calibration runs and one stopped with 'timestep too small' (d_cosim cannot take back a step that ngspice later rejects), and the specification asks for clocks fed through a real source impedance with real edges. A 250 ns clock pulse, which puts all four corners of a period together, took 274 CPU-s in 11538 time points, and 50 ns edges took 274 CPU-s in 10651 points, against 290 CPU-s for the unchanged deck: neither is worth a change of the bench. A clock with smooth 44 ns edges from a behavioural source, with no breakpoints, took 605 CPU-s in 24431 points, since the time-step control then resolves every edge on its own. The calibration deck keeps its 10 ns clock pulse. With the dac_step change alone, `.ci/run` at commit 94a1f01 took 118.7 CPU minutes (1132 s of wall time), within the 120 of the budget by a thin margin, and one calibration run alone took 255.6 CPU seconds on a quiet machine. The model bench of the next issue has to fit in what is left, or the budget has to be won back elsewhere.
