@@ -109,6 +109,12 @@ def line_pair(layer, width, space, run, y=0.0):
     ]
 
 
+
+def check_pair(path, layer, width, space, run, passes):
+    """Draw a line pair on one layer and expect a pass, or exactly one violation"""
+    path = draw(path, line_pair(layer, width, space, run))
+    assert_pass(path) if passes else assert_fail(path, violations=1)
+
 def worst_distance(output):
     match = re.search(r"worst N\+ to tie distance ([0-9.]+) um", output)
     assert match, output
@@ -253,8 +259,7 @@ def test_nplus_in_a_subcell_is_flattened(tmp_path):
     (12.0, 0.5, 9.0, True),
 ])
 def test_metal1_wide_spacing(tmp_path, width, space, run, passes):
-    path = draw(tmp_path / "m1.gds", line_pair("Metal1", width, space, run))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "m1.gds", "Metal1", width, space, run, passes)
 
 
 # Same drawing on each layer
@@ -268,14 +273,12 @@ def test_metal1_wide_spacing(tmp_path, width, space, run, passes):
     ("TopMetal2", True),
 ])
 def test_space_023_beside_a_1um_line(tmp_path, layer, passes):
-    path = draw(tmp_path / "layer.gds", line_pair(layer, 1.0, 0.23, 2.0))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "layer.gds", layer, 1.0, 0.23, 2.0, passes)
 
 
 @pytest.mark.parametrize("layer, passes", [("Metal1", False), ("Metal2", True), ("Metal5", True)])
 def test_width_035_is_wide_on_metal1_only(tmp_path, layer, passes):
-    path = draw(tmp_path / "width.gds", line_pair(layer, 0.35, 0.2, 2.0))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "width.gds", layer, 0.35, 0.2, 2.0, passes)
 
 
 @pytest.mark.parametrize("width, space, run, passes", [
@@ -285,8 +288,7 @@ def test_width_035_is_wide_on_metal1_only(tmp_path, layer, passes):
     (0.40, 0.21, 2.0, False),
 ])
 def test_metal2_wide_spacing(tmp_path, width, space, run, passes):
-    path = draw(tmp_path / "m2.gds", line_pair("Metal2", width, space, run))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "m2.gds", "Metal2", width, space, run, passes)
 
 
 @pytest.mark.parametrize("width, space, run, passes", [
@@ -297,8 +299,7 @@ def test_metal2_wide_spacing(tmp_path, width, space, run, passes):
     (20.0, 0.3, 20.0, False),
 ])
 def test_metal3_very_wide_spacing(tmp_path, width, space, run, passes):
-    path = draw(tmp_path / "m3.gds", line_pair("Metal3", width, space, run))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "m3.gds", "Metal3", width, space, run, passes)
 
 
 @pytest.mark.parametrize("width, space, run, passes", [
@@ -309,8 +310,7 @@ def test_metal3_very_wide_spacing(tmp_path, width, space, run, passes):
     (6.0, 2.5, 60.0, False),
 ])
 def test_topmetal2_wide_spacing(tmp_path, width, space, run, passes):
-    path = draw(tmp_path / "tm2.gds", line_pair("TopMetal2", width, space, run))
-    assert_pass(path) if passes else assert_fail(path, violations=1)
+    check_pair(tmp_path / "tm2.gds", "TopMetal2", width, space, run, passes)
 
 
 # Merging, notches and hierarchy
