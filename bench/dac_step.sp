@@ -64,7 +64,7 @@ Cwire_vcas vcas 0 50f
 * minutes on the weakly biased stack nodes of the array, while gmin stepping
 * converges in about a second. Newton from the last code fails even when a
 * single unit switches, so each such point falls back to gmin stepping:
-* give up on it after 20 iterations, not 100, and step gmin down by 5 at a
+* give up on it after 20 iterations, not 50, and step gmin down by 5 at a
 * time, not 10. Both cut the iterations of a sweep from 5200 to about 2700
 * with the same currents to the last printed digit.
 .option noopiter itl2=20 gminfactor=5
