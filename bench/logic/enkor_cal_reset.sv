@@ -1,0 +1,88 @@
+// ENKOR logic reset test
+
+`timescale 1ns / 1ps
+
+module enkor_cal_reset;
+
+  localparam real PERIOD = 5000.0;
+
+  // Controller and pedestal
+  // rst_n is low from time 0 without an edge, as ngspice's d_cosim gives it,
+  // so the first rising clock edge must take the logic out of X.
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic cal_start = 1'b0;
+  logic line_start = 1'b0;
+  real  i_pedestal = 0.635e-6;
+
+  // Calibration logic and channel
+  logic       cmp, rst, cmp_clk, h, cal_done, cal_range;
+  logic [6:0] t, code;
+  logic [3:0] b;
+  real        i_dac, i_net, v_int, v_sum;
+
+  enkor_cal logic_block (.*);
+
+  enkor_channel channel (
+      .rst, .cmp_clk, .t, .b, .h, .i_column(i_pedestal),
+      .cmp, .i_dac, .i_net, .v_int, .v_sum
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  // Count unknown output bits 1 ns after every rising clock edge
+  int unknown = 0;
+  int checks = 0;
+
+  always @(posedge clk) begin
+    #1;
+    unknown += $countbits({rst, cmp_clk, t, b, h, code, cal_done, cal_range}, 'x, 'z);
+    checks++;
+  end
+
+  task automatic cycles(input int n);
+    repeat (n) @(negedge clk);
+  endtask
+
+  task automatic line();
+    line_start = 1'b1;
+    cycles(4);
+    line_start = 1'b0;
+    cycles(36);
+  endtask
+
+  initial begin
+    // Hold reset with the clock running
+    cycles(10);
+    rst_n = 1'b1;
+    cycles(20);
+
+    // Search and read two lines
+    cal_start = 1'b1;
+    cycles(1);
+    cal_start = 1'b0;
+    cycles(170);
+    line();
+    line();
+
+    // Reset inside a second search, then search again
+    i_pedestal = 1.205e-6;
+    cal_start = 1'b1;
+    cycles(1);
+    cal_start = 1'b0;
+    cycles(60);
+    #1000 rst_n = 1'b0;
+    cycles(5);
+    rst_n = 1'b1;
+    cycles(10);
+    cal_start = 1'b1;
+    cycles(1);
+    cal_start = 1'b0;
+    cycles(170);
+
+    $display("reset test: %0d checks of 23 output bits, search ended with code %0d", checks, code);
+    $display("unknown_outputs = %0d", unknown);
+    $finish;
+  end
+
+endmodule

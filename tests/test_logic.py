@@ -1,0 +1,96 @@
+"""Logic bench and reset test of enkor_cal in Icarus"""
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from measure import logic
+
+ROOT = Path(__file__).resolve().parents[1]
+LOGIC_BUGS = [
+    ("cal_start_level.patch", "failures"),
+    ("rst_idle_low.patch", "failures"),
+    ("line_without_start.patch", "failures"),
+    ("h_on_second_search.patch", "failures"),
+    ("cal_range_unreset.patch", "unknown_outputs"),
+]
+
+
+def copy_project(target):
+    for folder in ("rtl", "model", "bench/logic"):
+        shutil.copytree(ROOT / folder, target / folder)
+    return target
+
+
+def test_logic_passes(icarus, tmp_path):
+    print("running the logic bench and the reset test on rtl/enkor_cal.sv")
+    figures = logic.run(ROOT, tmp_path)
+    print(figures)
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+
+
+@pytest.mark.parametrize("patch, figure", LOGIC_BUGS)
+def test_planted_logic_bug_is_caught(icarus, tmp_path, patch, figure):
+    print(f"applying tests/faults/{patch} to a copy")
+    copy = copy_project(tmp_path / "copy")
+    applied = subprocess.run(
+        ["git", "apply", str(ROOT / "tests" / "faults" / patch)],
+        cwd=copy, capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stderr
+    assert (copy / "rtl" / "enkor_cal.sv").read_text() != (ROOT / "rtl" / "enkor_cal.sv").read_text()
+
+    figures = logic.run(copy, tmp_path / "work")
+    print(figures)
+    assert figures[figure] > 0
+
+
+def test_compile_error_fails(icarus, tmp_path):
+    print("compiling a copy whose logic does not parse")
+    copy = copy_project(tmp_path / "copy")
+    source = copy / "rtl" / "enkor_cal.sv"
+    source.write_text(source.read_text().replace("endmodule", ""))
+    with pytest.raises(RuntimeError, match="iverilog"):
+        logic.run(copy, tmp_path / "work")
+
+
+def test_simulator_error_fails(icarus, tmp_path):
+    print("running a copy of the bench whose time-out fires at once")
+    copy = copy_project(tmp_path / "copy")
+    bench = copy / "bench" / "logic" / "enkor_logic_bench.sv"
+    text = bench.read_text()
+    assert "#(1e8) $fatal" in text
+    bench.write_text(text.replace("#(1e8) $fatal", "#(1e3) $fatal"))
+    with pytest.raises(RuntimeError, match="vvp exited"):
+        logic.run(copy, tmp_path / "work")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "failures = x\n",
+    "failures =\n",
+    "failures = -1\n",
+    "failures = 2 of 3\n",
+    "failures = 0\nfailures = 0\n",
+    "FAIL a\nfailures = 0\n",
+    "failures = 2\nFAIL a\n",
+])
+def test_missing_doubled_or_garbled_failures(text):
+    print(f"reading a garbled bench output: {text!r}")
+    with pytest.raises(ValueError):
+        logic.failures(text)
+
+
+@pytest.mark.parametrize("text", ["", "unknown_outputs = 1.5\n", "unknown_outputs = 0\nunknown_outputs = 3\n"])
+def test_missing_doubled_or_garbled_unknown_outputs(text):
+    print(f"reading a garbled reset test output: {text!r}")
+    with pytest.raises(ValueError):
+        logic.count(text, "unknown_outputs")
+
+
+def test_counts_are_read():
+    print("reading counts from known outputs")
+    assert logic.failures("FAIL a: b at 1.0 us\nFAIL c: d at 2.0 us\nfailures = 2\n") == 2
+    assert logic.count("reset test: 528 checks\nunknown_outputs = 0\n", "unknown_outputs") == 0
