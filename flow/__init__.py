@@ -1,0 +1,1 @@
+"""Stock OpenROAD flow of the calibration logic."""

@@ -1,0 +1,5 @@
+# enkor_cal global routing
+
+# Hold back 30 percent of the tracks on every routing layer
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
