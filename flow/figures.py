@@ -92,6 +92,9 @@ def slacks(text):
     """Return the worst setup and hold slack of one timing log, in ns."""
     if "check_setup clean" not in text.splitlines():
         raise ValueError("timing log lacks a clean check_setup")
+    warning = next((line for line in text.splitlines() if re.match(r"(Warning|Error)\b", line)), None)
+    if warning:
+        raise ValueError(f"timing log has {warning!r}")
     found = {}
     for line in text.splitlines():
         match = re.fullmatch(r"worst slack (max|min) (\S+)", line.strip())

@@ -27,8 +27,8 @@ HOME=$work/home
 export HOME
 
 # Work out KLayout's version once
-# ORFS otherwise runs klayout and a sort pipeline again for every make and
-# recipe line, which takes more CPU time than the placement.
+# ORFS otherwise works it out again with klayout and a sort pipeline in every
+# make and recipe line, well over a thousand processes in one run.
 klayout_version=$(klayout -v | awk '{print $2}')
 [ "$(printf '%s\n%s\n' 0.28.11 "$klayout_version" | sort -V | head -n 1)" = 0.28.11 ] ||
     fail "KLayout $klayout_version is older than 0.28.11"
