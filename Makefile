@@ -6,7 +6,7 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png
 
 all: rtl netlists layout
 
@@ -45,6 +45,25 @@ test: all rules
 # one bench at one corner, while designing
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# logic bench and reset test in Icarus
+logic:
+	$(PYTHON) -m measure.logic
+
+# Stock OpenROAD flow of the calibration logic, and its picture for doc/. The
+# flow stays out of all and test, since signoff runs it as a bench.
+FLOW_GDS := build/flow/results/ihp-sg13g2/enkor_cal/base/6_final.gds
+
+flow:
+	sh flow/run_flow.sh
+
+$(FLOW_GDS):
+	sh flow/run_flow.sh
+
+flow-png: doc/enkor_cal_layout.png
+
+doc/enkor_cal_layout.png: flow/plot_layout.py $(FLOW_GDS)
+	$(PYTHON) flow/plot_layout.py $(FLOW_GDS) $@
 
 # whole sign-off run
 signoff: all

@@ -23,6 +23,7 @@ module enkor_channel (
   real i_line[11] = '{160e-9, 160e-9, 160e-9, 160e-9, 160e-9, 160e-9, 160e-9,
                       80e-9, 40e-9, 20e-9, 10e-9};
   real i_half = 5e-9;
+  real g_dac_rel = 0.0;
   real c_f = 10e-12;
   real c_column = 20e-12;
   real v_ref = 1.5;
@@ -54,6 +55,7 @@ module enkor_channel (
       if ($sscanf(name, "i_line%d", index) == 1 && index >= 0 && index < 11) i_line[index] = value;
       else if (name == "i_zero") i_zero = value;
       else if (name == "i_half") i_half = value;
+      else if (name == "g_dac_rel") g_dac_rel = value;
       else if (name == "c_f") c_f = value;
       else if (name == "c_column") c_column = value;
       else if (name == "v_ref") v_ref = value;
@@ -68,13 +70,14 @@ module enkor_channel (
     update();
   endtask
 
-  // DAC current by superposition of the lines that are on
-  function automatic real dac_current(input logic [10:0] on, input logic half);
+  // DAC current by superposition of the lines that are on, scaled by the
+  // array's output conductance where the column leaves VREF
+  function automatic real dac_current(input logic [10:0] on, input logic half, input real v_column);
     real sum;
     sum = i_zero;
     for (int k = 0; k < 11; k++) if (on[10-k]) sum += i_line[k] - i_zero;
     if (half) sum += i_half - i_zero;
-    return sum;
+    return sum * (1.0 + g_dac_rel * (v_column - v_ref));
   endfunction
 
   // INT from the charge, held between the OTA's rails
@@ -102,10 +105,10 @@ module enkor_channel (
 
   task automatic update();
     advance();
-    i_dac = dac_current(lines, h);
-    i_net = i_column - i_dac;
     v_int = rst ? v_ref + v_os_ota : int_voltage(q);
     v_sum = rst ? v_ref + v_os_ota : sum_voltage(q);
+    i_dac = dac_current(lines, h, v_sum);
+    i_net = i_column - i_dac;
   endtask
 
   // Reset holds INT and the summing node at VREF plus the OTA's offset.

@@ -81,7 +81,7 @@ module enkor_logic_bench;
     kept = 0;
     for (int k = 0; k < TRIALS; k++) begin
       trial = kept | (64 >> k);
-      current = channel.dac_current(lines_of(trial), 1'b0);
+      current = channel.dac_current(lines_of(trial), 1'b0, channel.v_ref);
       if (pedestal - current < MARGIN && current - pedestal < MARGIN)
         fail($sformatf("pedestal %.4g A lies within 1 nA of code %0d, so rounding would decide", pedestal, trial));
       if (pedestal > current) kept = trial;
@@ -90,7 +90,7 @@ module enkor_logic_bench;
   endfunction
 
   function automatic logic ideal_decision(input real pedestal, input int trial);
-    return pedestal > channel.dac_current(lines_of(trial), 1'b0);
+    return pedestal > channel.dac_current(lines_of(trial), 1'b0, channel.v_ref);
   endfunction
 
   // Samples of one search, one each cycle at the falling clock edge

@@ -1,0 +1,64 @@
+ENKOR integrator parameters for the model
+.include ../ip/integrator.spice
+
+* supplies, bias and reference as in the channel
+Vvdda vdda 0 {vdd}
+Vvddd vddd 0 {vddd}
+Vvssa vssa 0 0
+Ibias 0 ibias dc 10u
+Rbias_shunt ibias 0 10Meg
+Vref vref_source 0 1.5
+Rref vref_source vref 1k
+XCref vref vssa cap_cmim w=57.7u l=57.7u
+Xbias ibias vbn vcas ibota ibbuf vdda vssa bias
+
+* Column with no pixel leak, so that INT moves only by the drive below. The
+* DAC's share of COL is its extracted capacitance, about 2 pF.
+Ccolumn line 0 20p
+Rcolumn line col 5k
+Cdac col 0 2p
+Cwire_col col 0 150f
+
+* Drive: none while the release step settles, 100 nA for the ramp, then
+* 1 uA each way to push INT into its rails.
+Idrive 0 line pwl(0 0 40u 0 40.01u 100n 60u 100n 60.01u 1u 80u 1u 80.01u 0 100u 0 100.01u -1u 125u -1u)
+
+* RST from the logic at VDDD through 1 kOhm and the channel's shifter
+Vrst rst_source 0 pwl(0 {vddd} 20u {vddd} 20.005u 0 80u 0 80.005u {vddd} 100u {vddd} 100.005u 0)
+Rrst rst_source rst 1k
+Xup_rst rst rsth vddd vdda vssa level_up
+
+* integrator, buffer and comparator input as in the channel
+Xintegrator col col vref int rsth ibota vdda vssa integrator
+Xbuffer int out ibbuf vdda vssa buffer
+Cout out 0 10p
+Cwire_int int 0 100f
+
+.control
+set noaskquit
+save v(int) v(vref)
+tran 20n 125u
+
+* offset and release step, INT against VREF
+meas tran int_reset find v(int) at=19u
+meas tran ref_level find v(vref) at=19u
+meas tran int_released find v(int) at=39u
+let v_os_ota = int_reset - ref_level
+let v_reset_step = int_released - int_reset
+
+* feedback capacitance from the 100 nA ramp
+meas tran ramp_a find v(int) at=45u
+meas tran ramp_b find v(int) at=55u
+let c_f = 100n * 10u / (ramp_a - ramp_b)
+
+* rails with 1 uA each way
+meas tran v_int_min find v(int) at=79u
+meas tran v_int_max find v(int) at=124u
+
+echo "v_os_ota = $&v_os_ota"
+echo "v_reset_step = $&v_reset_step"
+echo "c_f = $&c_f"
+echo "v_int_min = $&v_int_min"
+echo "v_int_max = $&v_int_max"
+.endc
+.end

@@ -1,0 +1,312 @@
+"""Real-number model of the channel against the transistors."""
+
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+from measure.drift import FAILURE, compose, parse_values
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BENCH = ROOT / "bench"
+SOURCES = [ROOT / "model" / "enkor_model_bench.sv", ROOT / "model" / "enkor_channel.sv", ROOT / "rtl" / "enkor_cal.sv"]
+
+LINES = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "b3", "b2", "b1", "b0"]
+DAC_NAMES = ["i_zero"] + [f"i_line{k}" for k in range(11)] + ["i_half", "i_code63", "i_code64", "i_code127", "g_dac_rel", "c_dac"]
+INTEGRATOR_NAMES = ["v_os_ota", "v_reset_step", "c_f", "v_int_min", "v_int_max"]
+WHOLE_CODES = (63, 64, 127)
+
+# Column seen by the summing node, besides the array's own capacitance: the
+# bench pixel's 20 pF and the wire
+C_COLUMN = 20.15e-12
+
+# Logic edges reach the lines 3 ns after the clock in the co-simulated bench
+# (1 ns input bridge, 2 ns d_cosim delay), and rise in 5 ns through 1 kOhm.
+LOGIC_DELAY_NS = 3.0
+EDGE_NS = 5.0
+
+# Each strobe edge starts from a breakpoint 50 ns ahead of it. Reached with a
+# time step near 1 us, Newton failed on the comparator's kickback with INT at
+# its rail (fast_hot, 0.2 uA), where the co-simulated bench's clock edges keep
+# the step short.
+STROBE_LEAD_NS = 50.0
+
+SWEEP = (0.2e-6, 1.2e-6, 1e-9)
+
+PORTS = ["COL", "OUT", "VREF", "IBIAS", "RST", "CMP_CLK", "CMP", "T6", "T5", "T4", "T3", "T2", "T1", "T0",
+         "B3", "B2", "B1", "B0", "H", "VDDA", "VDDD", "VSSA"]
+
+
+def log(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def run_spice(text, folder, name):
+    """Run one deck in ngspice and return its log, failing on any simulator error."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log(f"running {name}")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"{name} done, {used.ru_utime + used.ru_stime:.1f} CPU-s of simulation so far")
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    if done.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
+    failure = FAILURE.search(output)
+    if failure:
+        raise RuntimeError(f"{name}: {failure.group(0).strip()}, see {folder / name}.log")
+    return output
+
+
+def dac_current(table, lines_on, half=False):
+    """DAC current of a set of lines by superposition on the code-0 current."""
+    total = table["i_zero"]
+    for line in lines_on:
+        total += table[f"i_line{LINES.index(line)}"] - table["i_zero"]
+    if half:
+        total += table["i_half"] - table["i_zero"]
+    return total
+
+
+def code_lines(code):
+    """Lines that a code turns on: thermometer over the three MSBs, binary below."""
+    if not 0 <= code <= 127:
+        raise ValueError(f"code {code} is outside 0 to 127")
+    on = [f"t{k}" for k in range(7) if (code >> 4) > k]
+    on += [f"b{k}" for k in range(4) if (code >> k) & 1]
+    return on
+
+
+def superposition_error(table):
+    """Largest difference between whole codes and their superposition."""
+    return max(abs(dac_current(table, code_lines(code)) - table[f"i_code{code}"]) for code in WHOLE_CODES)
+
+
+def linearity(currents):
+    """Worst DNL and INL in LSB of a 128-code transfer, on its end-point LSB."""
+    if len(currents) != 128:
+        raise ValueError(f"the code sweep gave {len(currents)} codes, not 128")
+    lsb = (currents[127] - currents[0]) / 127
+    if lsb <= 0:
+        raise ValueError("the code sweep does not rise")
+    dnl = [(currents[k] - currents[k - 1]) / lsb - 1 for k in range(1, 128)]
+    inl = [(currents[k] - currents[0]) / lsb - k for k in range(128)]
+    return max(dnl, key=abs), max(inl, key=abs), lsb
+
+
+def parse_trace(text):
+    """Read the model bench's edges, strobes and final line."""
+    edges, strobes, final = [], [], None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "edge" and len(fields) == 4:
+            edges.append((float(fields[1]), fields[2], int(fields[3])))
+        elif fields[0] == "strobe" and len(fields) == 7:
+            strobes.append({"time": float(fields[2]), "code": int(fields[3]), "net": float(fields[4]),
+                            "int": float(fields[5]), "cmp": int(fields[6])})
+        elif fields[0] == "final" and len(fields) == 6:
+            if final is not None:
+                raise ValueError("the model printed two final lines")
+            final = {"time": float(fields[1]), "code": int(fields[2]), "net": float(fields[3]),
+                     "done": int(fields[4]), "range": int(fields[5])}
+    if len(strobes) != 7:
+        raise ValueError(f"the model's search made {len(strobes)} strobes, not 7")
+    if final is None or final["done"] != 1:
+        raise ValueError("the model's search did not finish")
+    return edges, strobes, final
+
+
+def bit_edges(edges):
+    """Split the model's bus edges into one edge list for each line that reaches the channel."""
+    widths = {"rst": 1, "cmp_clk": 1, "h": 1, "t": 7, "b": 4}
+    lines = {}
+    for name, width in widths.items():
+        for bit in range(width):
+            lines[name if width == 1 else f"{name}{bit}"] = []
+    for time, name, value in edges:
+        if name not in widths:
+            raise ValueError(f"unknown signal {name} in the model's trace")
+        for bit in range(widths[name]):
+            line = name if widths[name] == 1 else f"{name}{bit}"
+            lines[line].append((time, (value >> bit) & 1))
+    return lines
+
+
+def line_sources(edges):
+    """PWL sources at VDDD through 1 kOhm that repeat the logic's edges; every line starts low."""
+    text = []
+    for line, changes in bit_edges(edges).items():
+        points = ["0 0"]
+        level = 0
+        for time, value in changes:
+            if value == level:
+                continue
+            start = time + LOGIC_DELAY_NS
+            if line == "cmp_clk" and value == 1:
+                points.append(f"{start - STROBE_LEAD_NS:.3f}n {{{level}*vddd}}")
+            points.append(f"{start:.3f}n {{{level}*vddd}} {start + EDGE_NS:.3f}n {{{value}*vddd}}")
+            level = value
+        text.append(f"V{line}_logic {line}_logic 0 PWL({' '.join(points)})")
+        text.append(f"R{line}_logic {line}_logic {line} 1k")
+    return "\n".join(text) + "\n"
+
+
+def open_core(core_text):
+    """Return enkor_core's body at the top level, ports on the bench's nets and inner nets prefixed."""
+    text = re.sub(r"\n\+", " ", core_text)
+    match = re.search(r"(?ms)^\.subckt\s+enkor_core\s+(.*?)$(.*?)^\.ends", text)
+    if not match:
+        raise ValueError("no enkor_core subcircuit")
+    ports = match.group(1).split()
+    if ports != PORTS:
+        raise ValueError(f"enkor_core's ports changed: {' '.join(ports)}")
+    nets = {port: port.lower() for port in ports}
+    out = []
+    for line in match.group(2).splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        kind = fields[0][0].upper()
+        if kind == "X":
+            last = max(k for k, field in enumerate(fields) if "=" not in field)
+            nodes = range(1, last)
+        elif kind in "CRL":
+            nodes = range(1, 3)
+        else:
+            raise ValueError(f"unexpected element in enkor_core: {fields[0]}")
+        for k in nodes:
+            fields[k] = nets.get(fields[k], f"core_{fields[k].lower()}")
+        out.append(" ".join(fields))
+    return "\n".join(out) + "\n"
+
+
+def transistor_net(transistor, c_dac, point):
+    """Net current on transistors in nA: the pixel's source less the DAC's sink.
+
+    The pin current also charges the array's own capacitance while the column
+    moves (2 nA at 19 mV/us in an early trial), which the model counts with
+    the column, so that share is taken off the sink."""
+    return transistor[f"pixel_less_pin_na_{point}"] + c_dac * transistor[f"col_slope_{point}"] * 1e9
+
+
+def agreement(strobes, final, transistor, c_dac):
+    """Worst difference of the net current, model against transistors, in nA."""
+    model = [strobe["net"] * 1e9 for strobe in strobes] + [final["net"] * 1e9]
+    measured = [transistor_net(transistor, c_dac, point) for point in range(1, 9)]
+    for point, (a, b) in enumerate(zip(model, measured), 1):
+        log(f"point {point}: model {a:.4f} nA, transistors {b:.4f} nA")
+    return max(abs(a - b) for a, b in zip(model, measured)), list(zip(model, measured))
+
+
+def build_model(folder):
+    binary = folder / "enkor_model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES],
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
+    return binary
+
+
+def run_model(binary, parameters, *arguments):
+    done = subprocess.run(["vvp", "-n", str(binary), f"+params={parameters}", *arguments],
+                          capture_output=True, text=True, timeout=300)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise RuntimeError(f"the model failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    return done.stdout
+
+
+def block_parameters(folder, header, netlist):
+    """Simulate the blocks at this corner and return the model's parameters."""
+    dac = parse_values(run_spice(compose(BENCH / "model_dac.sp", header, netlist), folder, "dac"), DAC_NAMES)
+    integrator = parse_values(run_spice(compose(BENCH / "model_integrator.sp", header, netlist), folder, "integrator"),
+                              INTEGRATOR_NAMES)
+    comparator = parse_values(run_spice(compose(BENCH / "comparator_offset.sp", header, netlist), folder, "comparator"),
+                              ["offset_mv"])
+    parameters = {name: dac[name] for name in ["i_zero", "i_half", "g_dac_rel"] + [f"i_line{k}" for k in range(11)]}
+    parameters.update(integrator)
+    parameters["v_os_cmp"] = comparator["offset_mv"] / 1000
+    parameters["c_column"] = C_COLUMN + dac["c_dac"]
+    return parameters, dac
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    pedestal = os.environ.get("SIGNOFF_IPED")
+
+    # Take the model's parameters from this corner's block runs
+    parameters, dac = block_parameters(folder, header, netlist)
+    parameter_file = folder / "parameters.txt"
+    parameter_file.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
+    print(f"lsb_na = {(dac['i_code127'] - dac['i_zero']) / 127 * 1e9}")
+    print(f"half_na = {(dac['i_half'] - dac['i_zero']) * 1e9}")
+    print(f"superposition_na = {superposition_error(dac) * 1e9}")
+    print(f"dac_output_ppm_per_v = {dac['g_dac_rel'] * 1e6}")
+    print(f"dac_column_pf = {dac['c_dac'] * 1e12}")
+    print(f"cf_pf = {parameters['c_f'] * 1e12}")
+    print(f"ota_offset_mv = {parameters['v_os_ota'] * 1e3}")
+    print(f"reset_step_mv = {parameters['v_reset_step'] * 1e3}")
+    print(f"comparator_offset_mv = {parameters['v_os_cmp'] * 1e3}")
+    binary = build_model(folder)
+
+    if pedestal is None:
+        # Sweep every code and a dense set of pedestals on the model
+        log("sweeping 128 codes on the model")
+        codes = [line.split() for line in run_model(binary, parameter_file, "+mode=codes").splitlines()
+                 if line.startswith("code ")]
+        currents = [float(fields[2]) for fields in codes]
+        (folder / "codes.txt").write_text("".join(f"{fields[1]} {fields[2]}\n" for fields in codes))
+        dnl, inl, lsb = linearity(currents)
+        print(f"dnl_lsb = {dnl}")
+        print(f"inl_lsb = {inl}")
+
+        low, high, step = SWEEP
+        log(f"calibrating the model at pedestals from {low:g} to {high:g} A in {step:g} A steps")
+        rows = [line.split() for line in run_model(binary, parameter_file, "+mode=sweep", f"+from={low:e}",
+                                                     f"+to={high:e}", f"+step={step:e}").splitlines()
+                if line.startswith("pedestal ")]
+        expected = round((high - low) / step) + 1
+        if len(rows) != expected:
+            raise RuntimeError(f"the pedestal sweep gave {len(rows)} results, not {expected}")
+        (folder / "sweep.txt").write_text("".join(" ".join(fields[1:]) + "\n" for fields in rows))
+        if any(int(fields[4]) != 1 for fields in rows):
+            raise RuntimeError("a search of the pedestal sweep did not finish")
+        residuals = [abs(float(fields[3])) * 1e9 for fields in rows]
+        worst = max(range(len(rows)), key=lambda k: residuals[k])
+        print(f"sweep_residual_na = {residuals[worst]}")
+        print(f"sweep_worst_pedestal_ua = {float(rows[worst][1]) * 1e6}")
+        print(f"sweep_range_flags = {sum(int(fields[5]) for fields in rows)}")
+        return
+
+    # Calibrate the model at the pedestal being judged
+    amps = float(pedestal.replace("u", "e-6").replace("n", "e-9"))
+    log(f"calibrating the model at {pedestal}")
+    edges, strobes, final = parse_trace(run_model(binary, parameter_file, f"+iped={amps:e}"))
+    print(f"model_code = {final['code']}")
+    print(f"model_residual_na = {final['net'] * 1e9}")
+
+    # Replay its trial codes and final code on transistors
+    reads = [strobe["time"] for strobe in strobes] + [final["time"]]
+    times = "".join(f".csparam t_read{point} = {time * 1e-9:.9e}\n" for point, time in enumerate(reads, 1))
+    channel = f".include {ROOT / 'ip' / 'integrator.spice'}\n" + open_core((ROOT / "ip" / "enkor_core.spice").read_text())
+    extra = channel + line_sources(edges) + times + f".param t_stop = {(final['time'] + 1000) * 1e-9:.9e}\n"
+    deck = compose(BENCH / "model_replay.sp", header, netlist, extra=extra)
+    deck = deck.replace(".param iped=0.635u", f".param iped={pedestal}")
+    names = [f"{name}_{point}" for point in range(1, 9) for name in ("pixel_less_pin_na", "col_slope")]
+    names += [f"cmp_{point}" for point in range(1, 8)]
+    transistor = parse_values(run_spice(deck, folder, "replay"), names)
+    print(f"transistor_residual_na = {transistor_net(transistor, dac['c_dac'], 8)}")
+    print(f"decisions_differ = {sum(int(transistor[f'cmp_{k}'] != strobe['cmp']) for k, strobe in enumerate(strobes, 1))}")
+    worst, points = agreement(strobes, final, transistor, dac["c_dac"])
+    (folder / "agreement.txt").write_text("".join(f"{point} {a:.6f} {b:.6f}\n" for point, (a, b) in enumerate(points, 1)))
+    print(f"agreement_na = {worst}")
+
+
+if __name__ == "__main__":
+    main()
