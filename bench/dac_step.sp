@@ -15,9 +15,7 @@ Ccolumn col 0 20p
 
 * Control lines at VDDA level through 1 kOhm, set by one swept index. At each
 * whole index the lines hold one code, in the order 0, 15, 16, 31, 32, 47, 48,
-* 63, 64, 79, 80, 95, 96, 111, 112, 127, and then H alone at 16. A dc sweep
-* starts each code from the last one's solution, which takes a third less
-* time than an operating point for each.
+* 63, 64, 79, 80, 95, 96, 111, 112, 127, and then H alone at 16.
 Vindex index 0 0
 Bt6 t6_source 0 V = {vdd} * pwl(v(index), 0,0, 13,0, 14,1, 15,1, 16,0)
 Bt5 t5_source 0 V = {vdd} * pwl(v(index), 0,0, 11,0, 12,1, 15,1, 16,0)
@@ -60,23 +58,39 @@ Cwire_col col 0 150f
 Cwire_vbn vbn 0 50f
 Cwire_vcas vcas 0 50f
 
-* Skip the direct Newton attempt on the operating point. It stalls for
-* minutes on the weakly biased stack nodes of the array, while gmin stepping
-* converges in about a second. Newton from the last code fails even when a
-* single unit switches, so each such point falls back to gmin stepping:
-* give up on it after 20 iterations, not 50, and step gmin down by 5 at a
-* time, not 10. Both cut the iterations of a sweep from 5200 to about 2700
-* with the same currents to the last printed digit.
+* VCAS hint: a copy of the cascode level diode at its 2.54 uA feed, buffered
+* and tied to VCAS through Rhint. Keep these lines last, because the copy
+* draws its own mismatch and would shift every later device's sample.
+Irep 0 vcas_rep 2.54u
+XMrep vcas_rep vcas_rep vssa vssa sg13_hv_nmos w=4u l=10u
+Ehint vcas_hint 0 vcas_rep 0 1
+Rhint vcas_hint vcas 1
+
+* Go straight to gmin stepping for the first code, since direct Newton fails
+* on the long PMOS stacks of the bias block. A gmin step gives up after 20
+* iterations and gmin falls by 5 at a time, which takes 236 iterations here
+* against 260 to 470 with the defaults of 50 and 10. The later codes converge
+* well within the 20 iterations.
 .option noopiter itl2=20 gminfactor=5
 
 .control
 set noaskquit
 save i(Vcol)
 
-* Sweep the codes. A code that does not converge from the last one falls
-* back to a full operating point.
-dc Vindex 0 16 1
-let sink = -i(Vcol)
+* Solve each code twice from the last solution, first with Rhint at 1 Ohm
+* and then at 1e20 Ohm, and keep the second. With VCAS free, Newton does not
+* converge on a line flip even in 300 iterations: the flipping lines pull
+* VCAS through the pass devices, and only its diode and the PMOS feed hold
+* it. Held by Rhint, the lines and the array settle, and freeing VCAS then
+* moves it by a few mV only. At 1e20 Ohm Rhint carries under 1e-21 A.
+dc Rhint 1 1e20 1e20 Vindex 0 16 1
+let sink_both = -i(Vcol)
+let sink = vector(17)
+let point = 0
+repeat 17
+  let sink[point] = sink_both[2 * point + 1]
+  let point = point + 1
+end
 let sinks = vector(128)
 let sinks[0] = sink[0]
 let sinks[15] = sink[1]

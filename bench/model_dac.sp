@@ -62,14 +62,32 @@ Cwire_col col 0 150f
 Cwire_vbn vbn 0 50f
 Cwire_vcas vcas 0 50f
 
-* Fall back to gmin stepping early, as in the dac_step bench
+* VCAS hint, as in the dac_step bench: a copy of the cascode level diode at
+* its 2.54 uA feed, buffered and tied to VCAS through Rhint
+Irep 0 vcas_rep 2.54u
+XMrep vcas_rep vcas_rep vssa vssa sg13_hv_nmos w=4u l=10u
+Ehint vcas_hint 0 vcas_rep 0 1
+Rhint vcas_hint vcas 1
+
+* Go straight to gmin stepping for the first point, with the limits of the
+* dac_step bench
 .option noopiter itl2=20 gminfactor=5
 
 .control
 set noaskquit
 save i(Vcol)
-dc Vindex 0 16 1
-let sink = -i(Vcol)
+
+* Solve each point twice from the last solution, with Rhint at 1 Ohm and then
+* at 1e20 Ohm, and keep the second: with VCAS held the lines and the array
+* settle at a line flip, and freeing it then moves VCAS by a few mV
+dc Rhint 1 1e20 1e20 Vindex 0 16 1
+let sink_both = -i(Vcol)
+let sink = vector(17)
+let point = 0
+repeat 17
+  let sink[point] = sink_both[2 * point + 1]
+  let point = point + 1
+end
 
 * print the table in amps, lines from T6 to B0
 let i_zero = sink[0]
@@ -95,6 +113,7 @@ echo "g_dac_rel = $&g_dac_rel"
 
 * array's own capacitance at the column, at code 64
 alter Vindex dc = 14
+alter Rhint = 1e20
 alter Vcol ac = 1
 ac lin 1 1k 1k
 let c_dac = imag(xdac:col#branch) / (2 * pi * 1k)

@@ -61,3 +61,13 @@ The first whole run with the extracted array took 131 CPU minutes (`.ci/run`, 21
 The next whole run at commit 7a7b8ac still took 139 CPU minutes (1358 s of wall time). One calibration run alone took 290 CPU seconds, in 11510 accepted time points, half of them in the 0.25 us after a clock edge: every corner of the analog clock pulse is a breakpoint, and each restarts the time step from a small fraction of the last one. In the dac_step sweep, Newton from the last code fails even when one unit switches, so most codes fall back to gmin stepping after the full iteration limit. The failure needs the bias block and the line switches together: the switches alone with an ideal VCAS, and the array with ideal gate lines, both sweep without a fallback. The bench now gives up on Newton after 20 iterations and steps gmin by 5, which takes a sweep from 5182 to 2682 iterations with the same figures to the last printed digit (the 30 samples at tt: 1010 CPU-s before, 702 CPU-s after, both with seven runs in parallel).
 
 Four changes of the calibration clock were tried and not kept. A digital clock source (d_osc) into the logic took the run alone from 290 to 193 CPU-s with the same residual, but in the whole run at commit 96beedf the Icarus shim reported time reversals in 6 of the 17 calibration runs and one stopped with 'timestep too small' (d_cosim cannot take back a step that ngspice later rejects), and the specification asks for clocks fed through a real source impedance with real edges. A 250 ns clock pulse, which puts all four corners of a period together, took 274 CPU-s in 11538 time points, and 50 ns edges took 274 CPU-s in 10651 points, against 290 CPU-s for the unchanged deck: neither is worth a change of the bench. A clock with smooth 44 ns edges from a behavioural source, with no breakpoints, took 605 CPU-s in 24431 points, since the time-step control then resolves every edge on its own. The calibration deck keeps its 10 ns clock pulse. With the dac_step change alone, `.ci/run` at commit 94a1f01 took 118.7 CPU minutes (1132 s of wall time), within the 120 of the budget by a thin margin, and one calibration run alone took 255.6 CPU seconds on a quiet machine. The model bench of the next issue has to fit in what is left, or the budget has to be won back elsewhere.
+
+## Free VCAS stops Newton at a line flip
+
+In the dac_step sweep, Newton from the last code did not converge at a line flip even with 300 iterations, so 9 to 13 of the 16 later codes fell back to gmin stepping from zero. The line switches and the bias block without the array failed in the same way, and they converged with an ideal VCAS. In a sweep of one line without the array, Newton also converged with the XMC diode and the PMOS feed replaced by an ideal 2.54 uA into a resistor, and failed with either of them kept. VCAS is held only by its diode and the cascoded PMOS feed, the flipping lines pull it through their pass devices, and the PSP model has no voltage limiting to bring such a swing back. Driving the pull-down from an ideal inverse of the line removed only half of the failures in the one-line sweep, so the overlap of pass device and pull-down is not the whole cause.
+
+The bench now ties VCAS to a buffered copy of the XMC diode at 2.54 uA through Rhint, which the sweep sets to 1 Ohm and then to 1e20 Ohm at each code. With VCAS held, the lines and the array settle, and freeing it moves VCAS by about 7 mV (sample 1 at tt, slow_cold and fast_hot). A code then takes 15 to 27 iterations, and only the first code needs gmin stepping. A sample at tt takes 549 to 565 iterations instead of 2682 to 3521 (samples 1 to 12), and 4.2 to 7.3 CPU-s instead of 16.5 to 26.3 CPU-s, both measured on the shared machine. The 30 samples of the dac_array configuration took 168 CPU-s instead of 596 CPU-s in `signoff sim` with two runs in parallel. The printed figures of all 30 samples differ from the old ones by at most 4.5e-5 (relative). Against the same sweep with reltol 1e-7, vntol 1e-10 and abstol 1e-16, the new figures differ by at most 8e-6 and the old ones by up to 4.5e-5, and four old figures round differently at four digits. The slow_cold and fast_hot runs without mismatch give the same figures as before to six digits.
+
+Direct Newton on the first code fails on the PMOS stacks of the bias block rather than on the array's stack nodes. Without the array it fails as well, and with nodesets on the three PMOS stacks and on IBIAS, PGATE, VBN, VCAS, IBOTA and IBBUF the whole first code converged in 60 iterations at tt. Without the array, the same values converged in 42 iterations at fast_hot but failed at slow_cold and cost 567 iterations, so the first code keeps gmin stepping (236 iterations at tt).
+
+The model bench's DAC table (bench/model_dac.sp) sweeps the lines one at a time in the same way and ties VCAS through the same Rhint, 1 Ohm and then 1e20 Ohm at each point. Its block simulation took 4.0 to 5.4 CPU-s at tt in `signoff sim signoff/enkor.toml model --corner tt` (four runs, three in parallel), and the run's superposition check, 0.0060 nA, and its codes 20, 64 and 121 are those of the sweep without the hint.
