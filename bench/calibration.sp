@@ -33,10 +33,12 @@ Rcal_start cal_start_source cal_start 1k
 Vline line_source 0 PULSE(0 {vddd} 930u 10n 10n 20u 200u)
 Rline line_source line_start 1k
 
-* dark row selected from power-up, light row from the second line
+* Dark row selected from power-up. The exposure starts 95.5 us into the first
+* line, which is released at 952.5 us, so one line carries the dark and the
+* light ramp.
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
 Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
-.param t_light=1143u
+.param t_light=1048u
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
@@ -49,8 +51,9 @@ Cout out 0 10p
 * hand the step and the nominal capacitor to the control script
 .csparam isig_amps={isig}
 .csparam cf_farads={cf_nominal}
+.csparam t_light_edge={t_light}
 
-.tran 1u 1270u
+.tran 1u 1138u
 .save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
@@ -60,15 +63,16 @@ Cout out 0 10p
 set xtrtol=7
 run
 
-* find the dark and light line releases, at half the logic supply
+* Find the line's release, at half the logic supply. The dark window starts
+* 10 us after it and ends at the exposure edge at the latest, the light
+* window takes 85 us from 4 us after the edge.
 meas tran vddd_level find v(vddd) at=100u
 let rst_threshold = vddd_level / 2
 meas tran t_dark when v(rst)=$&rst_threshold fall=8
-meas tran t_lit when v(rst)=$&rst_threshold fall=9
 let dark_a = t_dark + 10u
-let dark_c = t_dark + 110u
-let lit_a = t_lit + 10u
-let lit_c = t_lit + 110u
+let dark_c = min(dark_a + 85u, t_light_edge)
+let lit_a = t_light_edge + 4u
+let lit_c = lit_a + 85u
 
 * sample the ramps
 meas tran out_dark_a find v(out) at=$&dark_a
@@ -77,11 +81,11 @@ meas tran out_lit_a find v(out) at=$&lit_a
 meas tran out_lit_c find v(out) at=$&lit_c
 meas tran col_max max v(col)
 
-* Refer the dark slope to the input through the light line's 1 nA step, which
+* Refer the dark slope to the input through the exposure's 1 nA step, which
 * carries this run's feedback capacitance and buffer gain. The signal alone
 * is referred through the nominal 10 pF.
-let dark_slope = (out_dark_c - out_dark_a) / 100u
-let lit_slope = (out_lit_c - out_lit_a) / 100u
+let dark_slope = (out_dark_c - out_dark_a) / (dark_c - dark_a)
+let lit_slope = (out_lit_c - out_lit_a) / (lit_c - lit_a)
 let residual_na = abs(dark_slope / (dark_slope - lit_slope)) * isig_amps * 1e9
 let signal_na = (dark_slope - lit_slope) * cf_farads * 1e9
 
@@ -111,5 +115,16 @@ echo "code = $&code"
 echo "cal_done = $&cal_done"
 echo "cal_range = $&cal_range"
 echo "col_max_v = $&col_max_v"
+
+* Write the waveforms for the datasheet on the 1 us grid of the run. This
+* comes after every figure, since linearize makes a new current plot that
+* holds none of the measures.
+linearize v(xcore.int) v(out) v(col) v(rst)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata calibration_waves.txt v(xcore.int) v(out) v(col) v(rst)
++ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -1,4 +1,4 @@
-ENKOR dark and light lines at a held code
+ENKOR dark and light ramps at a held code
 .include ../ip/enkor_core.spice
 .include pixel.spice
 
@@ -48,15 +48,16 @@ Rb1 b1_source b1 1k
 Rb0 b0_source b0 1k
 Rh h_source h 1k
 
-* Reset until 150 us, dark line to 270 us, 10 us of reset, light line to 400 us
-Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0 270u 0 270.01u {vddd} 280u {vddd} 280.01u 0)
+* Reset until 150 us, then one line with the exposure from 246 us, as in the
+* calibration bench
+Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0)
 Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
 
-* dark row from power-up, light from inside the second reset
+* dark row from power-up
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
-Vexpo expo 0 PWL(0 0 274u 0 275u 1)
+Vexpo expo 0 PWL(0 0 246u 0 247u 1)
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
@@ -67,22 +68,22 @@ Ccmp cmp 0 20f
 
 .csparam isig_amps={isig}
 
-.tran 1u 400u
+.tran 1u 340u
 .save v(out)
 
 .control
 run
 
-* sample both ramps over the same 100 us
+* sample both ramps over the same 85 us
 meas tran out_dark_a find v(out) at=160u
-meas tran out_dark_c find v(out) at=260u
-meas tran out_lit_a find v(out) at=290u
-meas tran out_lit_c find v(out) at=390u
+meas tran out_dark_c find v(out) at=245u
+meas tran out_lit_a find v(out) at=250u
+meas tran out_lit_c find v(out) at=335u
 
-* Refer the dark slope through the light line's 1 nA step, signed so that a
+* Refer the dark slope through the exposure's 1 nA step, signed so that a
 * pedestal above the DAC current reads positive
-let dark_slope = (out_dark_c - out_dark_a) / 100u
-let lit_slope = (out_lit_c - out_lit_a) / 100u
+let dark_slope = (out_dark_c - out_dark_a) / 85u
+let lit_slope = (out_lit_c - out_lit_a) / 85u
 let net_na = dark_slope / (lit_slope - dark_slope) * isig_amps * 1e9
 echo "net_na = $&net_na"
 .endc

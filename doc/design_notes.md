@@ -71,3 +71,17 @@ The bench now ties VCAS to a buffered copy of the XMC diode at 2.54 uA through R
 Direct Newton on the first code fails on the PMOS stacks of the bias block rather than on the array's stack nodes. Without the array it fails as well, and with nodesets on the three PMOS stacks and on IBIAS, PGATE, VBN, VCAS, IBOTA and IBBUF the whole first code converged in 60 iterations at tt. Without the array, the same values converged in 42 iterations at fast_hot but failed at slow_cold and cost 567 iterations, so the first code keeps gmin stepping (236 iterations at tt).
 
 The model bench's DAC table (bench/model_dac.sp) sweeps the lines one at a time in the same way and ties VCAS through the same Rhint, 1 Ohm and then 1e20 Ohm at each point. Its block simulation took 4.0 to 5.4 CPU-s at tt in `signoff sim signoff/enkor.toml model --corner tt` (four runs, three in parallel), and the run's superposition check, 0.0060 nA, and its codes 20, 64 and 121 are those of the sweep without the hint.
+
+## Model and transistors apart by 2.9 nA at the first strobe
+
+The first replay of the model's codes on transistors (bench/model_replay.sp) gave agreement_na 2.9 nA at 1.2 uA, at the first strobe, against the row's 2 nA. At that strobe the trial code 64 sinks half the pedestal, INT has railed, and COL ramps up by about 19 mV/us. The current into the DAC array's pin then carries the displacement current of the array's own capacitance at COL, about 0.11 pF, which the model had counted in neither the DAC current nor the column. The model bench now measures that capacitance in the DAC table's AC point (dac_column_pf, 0.108 pF at tt), the model adds it to the column's capacitance, and the transistors' net current is the pixel's less the pin's plus the array's capacitance times the column's slope, the same quantity the model integrates. agreement_na then fell to 0.02 to 0.73 nA over the three corners and pedestals.
+
+## Replay stops with 'timestep too small'
+
+The replay at slow_cold stopped at 31.7 us, while IBIAS ramped from 0 to 10 uA, and at fast_hot with 0.2 uA at 252.505 us, on the rising edge of the first strobe. The first went with a maximum time step of 0.5 us (an IBIAS ramp with a point every 1 us worked as well), and the second with a breakpoint 50 ns ahead of each strobe edge, from which the step starts small. Without the maximum step the replay at tt took 121 CPU-s instead of 130, and with a maximum of 2 us it stopped at 31.6 us on the IBIAS ramp (trouble at the OTA bias node), so the deck keeps 0.5 us.
+
+A bench slip on the way: in ngspice's control language, `let a = b > c` writes b to a file named c, since `>` redirects the output. The replay's decision uses `gt`.
+
+## CI budget with the model bench
+
+The model bench adds twelve runs to CI: at each corner one run with the 128-code and pedestal sweeps, and three replays of about 130 CPU-s each, near 25 CPU minutes together, against a whole run of 107 to 119 CPU minutes before it. Three changes win part of it back. The dac_step and model DAC sweeps hold VCAS at each code (above). The calibration bench reads the dark and the light ramp on one line: the exposure starts 95.5 us into the first line, the dark window runs from 10 us after the line's release to the exposure, and the light window takes 85 us from 4 us after it, so a run ends at 1138 us instead of 1270 us. Run side by side at tt and 0.635 uA, the old deck took 218.4 CPU-s and the new one 207.4 CPU-s, with the residual 1.7441 nA against 1.74413 nA, the signal 0.99623 nA against 0.9962 nA, and code 64 in both. The drift bench's held code reads both ramps on one line in the same way (340 us instead of 400 us), with shift_na 0.6447 nA at tt as before.
