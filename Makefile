@@ -6,7 +6,7 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet
 
 all: rtl netlists layout
 
@@ -64,6 +64,11 @@ flow-png: doc/enkor_cal_layout.png
 
 doc/enkor_cal_layout.png: flow/plot_layout.py $(FLOW_GDS)
 	$(PYTHON) flow/plot_layout.py $(FLOW_GDS) $@
+
+# Datasheet curves: signoff sim of the benches they come from into
+# build/datasheet, then the pictures in doc/ (needs matplotlib)
+datasheet: all
+	$(PYTHON) tools/datasheet.py --cores 8
 
 # whole sign-off run
 signoff: all

@@ -64,5 +64,13 @@ echo "inoise_na = $&inoise_na"
 
 * write per-device input noise for the group shares
 print all > noise_devices.txt
+
+* Write the input noise density for the datasheet. The shorter number format
+* comes after the device list, which keeps its full precision.
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata noise_density.txt inoise_spectrum onoise_spectrum
 .endc
 .end

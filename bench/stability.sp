@@ -110,5 +110,11 @@ echo "pm_reset_deg = $&pm_reset"
 echo "gm_integrate_db = $&gm_integrate"
 echo "gm_reset_db = $&gm_reset"
 echo "ugf_reset_mhz = $&ugf_reset"
+
+* write both loop gains for the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata loop_gain.txt gain_integrate phase_integrate gain_reset phase_reset
 .endc
 .end
