@@ -2,6 +2,7 @@
 
 import importlib.util
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -204,6 +205,45 @@ def test_agreement_runs_missing_fails(tmp_path):
     (base / "tt_iped_0.635u").mkdir()
     with pytest.raises(datasheet.DatasheetDataError):
         datasheet.agreement_runs(tmp_path)
+
+
+def step_log(sample):
+    """ngspice log of one dac_step sample, with the step figures as the bench echoes them."""
+    lines = ["Circuit: ENKOR DAC steps at the segment boundaries"]
+    lines += [f"{datasheet.step_name(code)} = {1.0 + 0.001 * sample + 0.0001 * code:.5f}"
+              for code in datasheet.BOUNDARIES]
+    lines += ["lsb_na = 9.8095", "ih_na = 4.85432"]
+    return "\n".join(lines) + "\n"
+
+
+def step_runs(folder, samples=datasheet.STEP_SAMPLES, log=step_log):
+    for sample in range(1, samples + 1):
+        (folder / f"tt_sample_{sample}").mkdir(parents=True)
+        write(folder / f"tt_sample_{sample}" / "run.log", log(sample))
+    return folder
+
+
+def test_steps_by_boundary(tmp_path):
+    print("boundary steps of 30 dac_step samples")
+    steps = datasheet.read_steps(step_runs(tmp_path))
+    assert list(steps) == list(datasheet.BOUNDARIES)
+    assert datasheet.step_name(64) == "step_lsb"
+    assert datasheet.step_name(16) == "step_15_16_lsb"
+    assert sorted(steps[64]) == pytest.approx([1.0064 + 0.001 * sample for sample in range(1, 31)])
+
+
+@pytest.mark.parametrize("samples, log, why", [
+    (29, step_log, "29 samples"),
+    (30, lambda sample: step_log(sample).replace("step_95_96_lsb", "step_95_97_lsb"), "a boundary missing"),
+    (30, lambda sample: step_log(sample) + "step_lsb = 1.1\n", "a boundary twice"),
+    (30, lambda sample: re.sub(r"^step_lsb = .*$", "step_lsb = one", step_log(sample), flags=re.M), "a word"),
+    (30, lambda sample: re.sub(r"^step_lsb = .*$", "step_lsb = nan", step_log(sample), flags=re.M), "not a number"),
+    (30, lambda sample: "", "empty logs"),
+])
+def test_steps_garbled_fails(tmp_path, samples, log, why):
+    print(f"garbled dac_step runs: {why}")
+    with pytest.raises(datasheet.DatasheetDataError):
+        datasheet.read_steps(step_runs(tmp_path, samples, log))
 
 
 def test_values(tmp_path):

@@ -33,6 +33,7 @@ RUNS = {
     "stability": ["stability", "--corner", "tt"],
     "noise": ["noise", "--corner", "tt"],
     "swing": ["swing", "--corner", "slow_cold"],
+    "dac_step": ["dac_step", "--corner", "tt"],
     "model": ["model", "--corner", ",".join(MODEL_CORNERS)],
 }
 
@@ -55,6 +56,12 @@ CODE_COLUMNS = ["code", "current_A"]
 SWEEP_COLUMNS = ["pedestal_A", "code", "residual_A", "cal_done", "cal_range"]
 AGREEMENT_COLUMNS = ["point", "model_nA", "transistor_nA"]
 AGREEMENT_POINTS = 8
+
+# Segment boundaries whose step the dac_step bench prints in each sample,
+# as the code above the boundary, and the step row's limits as DNL
+BOUNDARIES = (16, 32, 48, 64, 80, 96, 112)
+STEP_SAMPLES = 30
+DNL_LIMIT_LSB = 0.5
 
 
 class DatasheetDataError(ValueError):
@@ -154,6 +161,34 @@ def read_agreement(path):
     if len(points) != AGREEMENT_POINTS or np.any(points != np.arange(1, AGREEMENT_POINTS + 1)):
         raise DatasheetDataError(f"{path} does not list points 1 to {AGREEMENT_POINTS} once each, in order")
     return data[:, 1], data[:, 2]
+
+
+def step_name(code):
+    """Name of the dac_step figure of the step into code."""
+    return "step_lsb" if code == 64 else f"step_{code - 1}_{code}_lsb"
+
+
+def read_steps(folder):
+    """Return {code: steps in LSB over the samples} from the run logs of a dac_step run."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.glob("*_sample_*/run.log"))
+    if len(logs) != STEP_SAMPLES:
+        raise DatasheetDataError(f"{folder} holds {len(logs)} sample runs, expected {STEP_SAMPLES}")
+    steps = {code: [] for code in BOUNDARIES}
+    for path in logs:
+        text = path.read_text()
+        for code in BOUNDARIES:
+            found = re.findall(rf"^{step_name(code)} = (\S+)\s*$", text, re.MULTILINE)
+            if len(found) != 1:
+                raise DatasheetDataError(f"{path} gives {step_name(code)} {len(found)} times, expected once")
+            try:
+                value = float(found[0])
+            except ValueError as error:
+                raise DatasheetDataError(f"cannot read {step_name(code)} in {path}: {error}") from error
+            if not np.isfinite(value):
+                raise DatasheetDataError(f"{path} gives a {step_name(code)} that is not finite")
+            steps[code].append(value)
+    return {code: np.array(values) for code, values in steps.items()}
 
 
 def read_values(folder):
@@ -299,30 +334,40 @@ def _save(figure, path, source, commit):
     # Store with a palette, which keeps the antialiased lines and a third of the bytes
     from PIL import Image
     with Image.open(path) as image:
-        small = image.convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT)
+        small = image.convert("RGB").quantize(colors=128, method=Image.Quantize.FASTOCTREE)
     small.save(path, optimize=True)
     log(f"wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} ({path.stat().st_size // 1024} kB)")
 
 
 def draw_dac(build, path, commit):
     transfers = {corner: read_codes(run_folder(build, "model", corner) / "codes.txt") for corner in MODEL_CORNERS}
+    steps = read_steps(build / "dac_step" / "spec" / "dac_step")
     plt = _pyplot()
     figure, (transfer, dnl_axes) = plt.subplots(2, 1, figsize=(WIDTH_IN, 5.6), sharex=True)
-    for corner, currents in transfers.items():
+    for (corner, currents), color in zip(transfers.items(), COLORS):
         lsb, dnl, _ = dac_linearity(currents)
-        transfer.plot(np.arange(128), currents * 1e6, label=f"{corner}, LSB {lsb * 1e9:.2f} nA")
-        dnl_axes.step(np.arange(1, 128), dnl, where="mid",
-                      label=f"{corner}, {dnl.min():+.2f} to {dnl.max():+.2f} LSB")
+        transfer.plot(np.arange(128), currents * 1e6, color=color, label=f"{corner}, LSB {lsb * 1e9:.2f} nA")
+        worst = np.abs(dnl).max()
+        dnl_axes.step(np.arange(1, 128), dnl, where="mid", color=color, label=f"model {corner}, |DNL| up to {worst:.1e} LSB")
+    codes = np.concatenate([np.full(len(values), code) for code, values in steps.items()])
+    boundary_dnl = np.concatenate(list(steps.values())) - 1.0
+    dnl_axes.plot(codes, boundary_dnl, "o", color="black", markersize=2.5, alpha=0.6,
+                  label=f"{STEP_SAMPLES} mismatch samples at tt, {boundary_dnl.min():+.2f} to "
+                        f"{boundary_dnl.max():+.2f} LSB")
+    for limit in (-DNL_LIMIT_LSB, DNL_LIMIT_LSB):
+        dnl_axes.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
     transfer.set_ylabel("DAC current (uA)")
-    transfer.set_title("DAC transfer with H off, and its DNL")
+    transfer.set_title("DAC transfer with H off (model), and DNL at the segment boundaries")
     transfer.legend(loc="upper left")
     dnl_axes.set_xlabel("code")
     dnl_axes.set_ylabel("DNL (LSB)")
     dnl_axes.set_xlim(0, 127)
+    dnl_axes.set_ylim(-0.75, 0.75)
     dnl_axes.set_xticks(range(0, 128, 16))
-    dnl_axes.legend(loc="lower left", ncol=3)
+    dnl_axes.legend(loc="lower left", fontsize=7, ncol=2)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    _save(figure, path, "model, block parameters from signoff sim model at tt, slow_cold and fast_hot", commit)
+    _save(figure, path, "model (signoff sim model at tt, slow_cold, fast_hot); "
+          "boundary steps on the extracted array (signoff sim dac_step at tt)", commit)
 
 
 def draw_residual(build, path, commit):
