@@ -53,14 +53,17 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - A search starts only on a rising edge of cal_start, which the
        controller raises 100 us after all supplies and IBIAS are in range.
      - calibration bench (VDDD first, VDDA 20 us later, cal_start 100 us
-       after that); logic bench case still open
+       after that); logic bench (cal_start high at reset starts nothing,
+       rst_n during a search)
    * - R6
      - A ratioed level shifter at VDDA 3.6 V with VDDD 1.08 V has too little
        input drive to flip, so a control line sticks.
      - breaks the function at a legal point
      - The shifters are checked at ss and sf with VDDA 3.6 V and VDDD 1.08 V,
        at 0 C and 70 C.
-     - level_shift bench, run outside CI before the corners close (open)
+     - level_shift bench in CI at the three corners; at ss and sf with
+       VDDA 3.6 V and VDDD 1.08 V, at 0 C and 70 C, in the corner crossings
+       run outside CI (doc/crossings.md)
    * - R7
      - With about 800 devices a calibration run takes minutes, and faults aimed
        at the calibration rows rerun all nine points.
@@ -87,18 +90,18 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        rating within about 65 us.
      - device overstress
      - enkor_cal holds rst from rst_n until the first trial releases it.
-     - sequence cases of enkor_cal in Icarus (tests/test_cal_sequence.py,
-       with the planted bug rst_idle_low); calibration bench prints
-       col_max_v; the spec's logic bench is not built yet
+     - logic bench, scenario reset (planted bug rst_idle_low in
+       tests/test_logic.py); project row column_peak from the calibration
+       bench's col_max_v
    * - C3
      - Nothing ties the channel's 40-cycle lines to the panel's row changes,
        so a row change can fall inside an integration.
      - breaks the readout
      - A synchronised line_start input begins each line with 2 cycles of
        reset, and rows change only while RST is held.
-     - sequence cases of enkor_cal with line_start at 14 phases after the
-       search (planted bug line_without_start); calibration bench, whose
-       rows change inside the light line's reset
+     - logic bench with line_start at several phases after the search
+       (planted bug line_without_start in tests/test_logic.py); calibration
+       bench, whose line starts from line_start
    * - C4
      - A controller that holds cal_start high until cal_done would start a
        second search on live rows if cal_start were read as a level.
@@ -106,8 +109,8 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - A search starts only on a synchronised rising edge of cal_start. The
        edge detector's flops reset to 1, so a level already high at reset
        starts nothing.
-     - sequence cases of enkor_cal with cal_start held 100 cycles past
-       cal_done (planted bug cal_start_level)
+     - logic bench with cal_start held past cal_done and high at reset
+       (planted bug cal_start_level in tests/test_logic.py)
    * - D1
      - Switching four cascode-gate lines on at once (code 0 to 64) shares
        VCAS with 64 cascode gates and their lines. With no capacitor on VCAS
@@ -121,19 +124,22 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - A model compared with a transistor ramp at the model's own code can
        never see a late-settling code or a disturbed trial.
      - false pass of model_agreement
-     - The model bench is to replay the model's trial codes on transistors
-       with the logic's timing, from start-up.
-     - open: the model and its bench are not built yet (signoff/pending)
+     - The model bench replays the model's seven trial codes and its final
+       code on transistors with the logic's timing, from start-up, and
+       compares the net integrator current at each strobe and on the first
+       dark line.
+     - model_agreement row, 0.73 nA worst (fast_hot 1.2 uA, CI ba218a8)
    * - D3
      - The extracted array, the mismatch samples and the drift run raise the
        CPU time of CI beyond 120 CPU-minutes.
      - breaks the CI time
      - Dummies form no transistor, the comparator's offset samples use a
-       short bisection deck, the dac_step codes run in one dc sweep that
-       falls back to gmin stepping early, and one calibration run with the
-       extracted array is timed.
-     - CPU time of one calibration run (255.6 s) and of CI (118.7
-       CPU-minutes, commit 94a1f01) in the README
+       short bisection deck, the DAC sweeps hold VCAS at each code before
+       freeing it, the calibration bench reads both ramps on one line, the
+       model builds all 128 codes from the lines alone (model_superposition),
+       and one calibration run with the extracted array is timed.
+     - CPU time of one calibration run (181 s) and of CI (109.9
+       CPU-minutes, commit ba218a8) in the README
    * - D4
      - The worst residual of the budget, a pedestal just under a segment
        boundary with a large step there, is shown nowhere.

@@ -31,7 +31,8 @@ The analog supply VDDA is 3.3 V (3.0 to 3.6 V), the logic supply VDDD is 1.2 V (
 | buffer | ip/buffer.spice | schematic | PMOS source follower with its n-well on OUT, cascoded current source, 50 uA |
 | level_up, level_down | ip/level_up.spice, ip/level_down.spice | schematic | VDDD to VDDA and VDDA to VDDD shifters |
 | enkor_core | ip/enkor_core.spice | schematic | the analog channel, parent of all cells above, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
-| enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus | search, code decoder, reset and line sequencing |
+| enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing |
+| enkor_channel | model/enkor_channel.sv | real-number SystemVerilog | model of enkor_core for system simulation, with its parameters from block simulations at each corner |
 
 The port list of enkor_cal follows the architecture, with one input added. A rising edge of line_start (synchronised to the 200 kHz clock) begins each line after calibration with 2 cycles of reset, so the panel controller changes rows only while RST is held. A search starts only on a synchronised rising edge of cal_start, and RST is held from rst_n until the first trial.
 
@@ -43,9 +44,21 @@ The port list of enkor_cal follows the architecture, with one input added. A ris
 
 The picture is drawn from the built GDS by layout/plot_layout.py (`make layout-png`). signoff checks the cell with the kit's DRC deck and with LVS, and extracts it with capacitance only (1111 coupling capacitors). The project's own script, layout/check_rules.py (`make rules`), measures LU.b (every N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 on the same GDS, and fails on a violation or on a GDS that it cannot read.
 
+## Model of the channel
+
+model/enkor_channel.sv models enkor_core as its equations: the DAC current is code 0's plus what each line and H add alone, scaled by the array's output conductance where the summing node leaves VREF; INT starts from VREF plus the amplifier's offset and the reset switch's injection step when RST falls, and falls by the net charge over the feedback capacitor, held between the amplifier's rails, beyond which the summing node leaves the virtual ground; the comparator decides on the strobe with its own offset. model/enkor_model_bench.sv puts it beside rtl/enkor_cal.sv with a controller that has the calibration bench's timing, and runs a calibration, the 128-code sweep or a pedestal sweep.
+
+The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simulates the blocks on transistors at the corner being judged: the DAC table with code 0, each of the eleven code lines alone, H alone and the whole codes 63, 64 and 127 (bench/model_dac.sp, with the extracted array), the integrator's offset, reset step, feedback capacitance and rails (bench/model_integrator.sp), and the comparator's offset (bench/comparator_offset.sp). It writes parameters.txt, which the model reads. Without a pedestal it sweeps the 128 codes (DNL, INL) and calibrates the model at every pedestal from 0.2 to 1.2 uA in 1 nA steps (model_residual). At each of the three pedestals it calibrates the model and replays the model's seven trial codes and its final code on the whole channel on transistors from start-up, with the logic's timing (bench/model_replay.sp), and compares the net integrator current at each strobe and on the first dark line (model_agreement, review finding D2). It shares no results with other benches.
+
+## Logic bench, reset test and flow
+
+bench/logic/enkor_logic_bench.sv is a self-checking bench of enkor_cal around the model (`make logic`, measure/logic.py). It checks RST held from rst_n until the first trial, pedestals across and beyond the DAC's range with cal_range, cal_start held past cal_done and high at reset, line_start at several phases after the search, a second search from running lines and from the end of a search, and rst_n during a search, and prints logic.failures. bench/logic/enkor_cal_reset.sv drives reset with every input unknown and prints logic.unknown_outputs, the outputs still unknown after it.
+
+flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg13g2 platform at 200 kHz (flow/config.mk, flow/constraint.sdc), times the routed design with the slow and fast Liberty corners and a 5 % derate (flow/timing.tcl), and prints flow.violations, flow.setup_slack_ns and flow.hold_slack_ns. The routed GDS stays in build/flow; flow/plot_layout.py draws doc/enkor_cal_layout.png from it (`make flow-png`).
+
 ## Results
 
-All figures below come from `.ci/run` on a fresh clone of commit 94a1f01, with an empty HOME, on 2026-12-24 (signoff 1.6c). No figure comes from the model, which is not built yet. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). In the benches marked "extracted" the DAC array is simulated from its extraction (build/layout/dac_array.gds of the same commit) and every other cell from its schematic; the rest are schematic only. signoff's own table labels every row "met on the schematic", since it names a run extracted only when no cell in it is a schematic.
+All figures below come from `.ci/run` on a fresh clone of commit ba218a8, with an empty HOME, on 2026-12-24 (signoff 1.6c). Rows marked "model" come from the real-number model with its parameters from block simulations of the same run. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). In the benches marked "extracted" the DAC array is simulated from its extraction (build/layout/dac_array.gds of the same commit) and every other cell from its schematic; the rest are schematic only. signoff's own table labels every row "met on the schematic", since it names a run extracted only when no cell in it is a schematic.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
@@ -60,9 +73,12 @@ All figures below come from `.ci/run` on a fresh clone of commit 94a1f01, with a
 | dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | met, extracted array |
 | power | at most 0.75 mW (tt only) | 0.405 mW | 0.405 mW | met, extracted array |
 | temperature_drift (stretch) | at most 20 nA | 0.645 nA (code 64 held; net current -1.24 / -1.74 / -2.39 nA at 0 / 27 / 70 C) | 0.645 nA, tt | met, extracted array |
-| model_agreement | at most 2 nA | not built | | open (signoff/pending) |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not built | | open (signoff/pending) |
-| flow_violations, flow_setup, flow_hold | 0, slack at least 0 | not built | | open (signoff/pending) |
+| model_agreement | at most 2 nA | 0.066 / 0.044 / 0.49 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | met, model against extracted array |
+| logic_bench | 0 failures | 0 | 0 | met, enkor_cal with the model in Icarus |
+| logic_reset | 0 unknown outputs | 0 | 0 | met, enkor_cal in Icarus |
+| flow_violations | 0 | 0 | 0 | met, routed enkor_cal |
+| flow_setup | at least 0 ns | 3997.8 ns | 3997.8 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
+| flow_hold | at least 0 ns | 0.137 ns | 0.137 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
 
 The project's own rows, in signoff/enkor.toml:
 
@@ -76,10 +92,12 @@ The project's own rows, in signoff/enkor.toml:
 | shifter_levels | 0 misses | 0 | 0 | met, schematic |
 | shifter_up_edge | at most 20 ns | 6.71 ns | 8.49 ns, slow_cold | met, schematic |
 | shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | met, schematic |
+| model_superposition (review finding D3) | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | met, model against extracted array |
+| model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | met, model |
 
-The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. At the code step from 0 to 64, VCAS dipped by 46.7 mV at tt (41.8 mV slow_cold, 53.2 mV fast_hot), and VBN settled to within 0.01 % in 13.5 to 13.7 us after IBIAS was switched on (dac_settle bench).
+The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner: at slow_cold and 1.2 uA its sixth trial (code 122) leaves -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe, and the two comparators decide apart, so the model's residual there is 4.89 nA against 4.95 nA on transistors. The model's DNL and INL are within 1e-4 LSB at every corner, since the array's mismatch is not in the model; the dac_step row gives it. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. At the code step from 0 to 64, VCAS dipped by 46.7 mV at tt (41.8 mV slow_cold, 53.2 mV fast_hot), and VBN settled to within 0.01 % in 13.5 to 13.7 us after IBIAS was switched on (dac_settle bench).
 
-The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/faults/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
+Both configurations ended SIGNOFF PASS, with all four planted faults of the channel caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/faults/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
 
 The column's peak comes from the reset that ends a trial in which INT reached its rail, not from start-up.
 
@@ -89,7 +107,7 @@ The pairings of process, passives, supply and temperature that CI leaves out wer
 
 ## Running it
 
-You need the tools of this machine on PATH: ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, Python 3 with numpy, scipy, pytest and klayout, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on the list of open items in signoff/pending.
+You need the tools of this machine on PATH: ngspice 45 with its XSPICE code models and d_cosim for Icarus, Icarus Verilog, KLayout with its Python module, Magic and netgen, the IHP SG13G2 kit under PDK_ROOT, the kit's OpenROAD flow under FLOW_HOME, Python 3 with numpy, scipy, pytest and klayout (and matplotlib for `make datasheet`), and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every item that failed is on the list of open items in signoff/pending.
 
 Set up and run the main job, the calibration bench at the typical corner:
 
@@ -103,12 +121,14 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the sequence cases of enkor_cal in Icarus (tests/rtl/enkor_cal_cases.sv: RST held from rst_n until the first trial, cal_start held past cal_done, line_start at 14 phases after the search), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of three deliberate logic bugs under tests/faults/ is applied to a copy and must be caught.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/faults/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test.
 
-Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make signoff` runs the whole sign-off of the channel, `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset) and switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual). The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
+
+Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the logic bench and the reset test, `make flow` runs the OpenROAD flow and `make flow-png` draws its picture, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel, `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Run time
 
-One calibration run at tt with the extracted array (iped = 0.635 uA, 1.27 ms of simulated time with the logic in Icarus through d_cosim) took 255.6 s of CPU time (254.8 s user, 0.8 s system) on 2026-12-24, run alone from the deck of the CI run above with nothing else running on the machine. The first cut's run, with the schematic array and 1.36 ms of simulated time, was recorded at 177 s earlier on the same day. Run again later beside the extracted deck, at the same time, the first cut's deck took about 300 s, as much as the extracted one, so the extraction did not slow the run and the 177 s came from a quieter machine.
+One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 181 s of CPU time on 2026-12-24, run alone by `make datasheet` at commit 3a25792. At commit c7af950 it took 207.4 s run beside one run of the deck before it (1.27 ms, 218.4 s), with nothing else on the machine. In CI ba218a8, a run of the model bench at one pedestal took 155 to 173 CPU-s of simulation, about 16 CPU-s of it in the block simulations and the rest in the replay of the model's codes on transistors, with the logic's edges as sources.
 
-`.ci/run` on a fresh clone of commit 94a1f01 with an empty HOME took 7124 s of CPU time (7089 s user, 35 s system), that is 118.7 CPU-minutes against the budget of 120, and 1132 s (18.9 min) of wall time on 8 cores, against 30 minutes. The margin on CPU time is thin; the steps that brought it under the budget and the changes that were tried and not kept are in doc/design_notes.md.
+`.ci/run` on a fresh clone of commit ba218a8 with an empty HOME took 6592 s of CPU time (6543 s user, 48 s system), that is 109.9 CPU-minutes against the budget of 120, and 1014 s (16.9 min) of wall time on 8 cores, against 30 minutes. Of that, the model bench's nine runs with a pedestal took 1466 CPU-s of simulation, and its three runs without one 49 CPU-s of simulation besides their Icarus sweeps. The steps that keep the run within the budget, and the changes that were tried and not kept, are in doc/design_notes.md.

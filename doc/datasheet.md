@@ -6,7 +6,7 @@ The IP is made of two blocks. enkor_core is the analog channel on VDDA, with the
 
 ## Normal operation
 
-The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold in the swing bench, signoff sim at commit 7a6db79). You read a line by sampling OUT twice while RST is low and taking the difference.
+The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold on the schematic, swing bench in the `make datasheet` run of commit 3a25792). You read a line by sampling OUT twice while RST is low and taking the difference.
 
 The DAC has 127 units of 10 nA. The three MSBs drive seven thermometer segments of 16 units (T0 to T6), the four LSBs drive binary groups of 8, 4, 2 and 1 units (B3 to B0), and a half-LSB cell (H) is switched on after the search. The search truncates, so H centres the residual pedestal on zero. The residual after calibration is at most 15 nA at every corner.
 
@@ -94,69 +94,92 @@ After cal_done, every synchronised rising edge of line_start begins a line. RST 
 | Line | rising edge of line_start | 2 to 3 cycles to the line, then RST high for 2 cycles, then integration |
 | Line period | line_start | 40 cycles (200 us) at 5 kHz |
 
+## Behavioural model
+
+model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for system simulation with enkor_cal in Icarus or any simulator with `real` ports. It takes the column current (`i_column`, A, into the summing node) and the logic's rst, cmp_clk, t, b and h, and gives cmp, the DAC current, the net current, INT and the summing node. It follows the channel's equations:
+
+- The DAC current is the current of code 0 plus, for each line that is on, the current of that line alone less that of code 0, and the same for H, all scaled by (1 + g_dac_rel (V_sum - VREF)) for the array's output conductance.
+- While RST is high, INT and the summing node sit at VREF plus the amplifier's offset. When RST falls, INT starts from there plus the reset switch's injection step, and then falls by the charge of the net current over the feedback capacitor. INT is held between the amplifier's rails; beyond them the summing node leaves the virtual ground and the charge lies on the column and the feedback capacitor together.
+- On a rising edge of cmp_clk, cmp becomes 1 when INT is below VREF plus the comparator's offset.
+
+Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
+
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 94a1f01 with signoff 1.6c, named CI 94a1f01 below, unless a row names another run. In the source column, "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, and "schematic" means that every cell came from its schematic. tt gives the figure at the typical corner and the worst column gives the worst figure of the three corners or samples, with where it was found.
+The figures come from `.ci/run` on a fresh clone of commit ba218a8 with an empty HOME on 2026-12-24, signoff 1.6c, named CI ba218a8 below. In the source column, "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction (build/layout/dac_array.gds of the same commit), and "schematic" means that every cell came from its schematic. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. tt gives the figure at the typical corner, and the worst column the worst figure of the three corners or of the samples, with where it was found.
 
-| Row | Limit | tt | Worst, where | Source | Run | Status |
-|---|---|---|---|---|---|---|
-| residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | extracted array | CI 94a1f01 | met |
-| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 3.30 to 7.32 nA, codes 63 (2 samples) and 64 (6) | 7.32 nA, sample 7 | extracted array | CI 94a1f01 | met |
-| signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | extracted array | CI 94a1f01 | met |
-| signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | extracted array | CI 94a1f01 | met |
-| noise | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0344 nA rms | 0.0353 nA rms, fast_hot | extracted array, estimate from .noise | CI 94a1f01 | met |
-| phase_margin | at least 55 deg | 74.4 deg | 73.1 deg, fast_hot | extracted array | CI 94a1f01 | met |
-| swing | at least 1.5 V, slow_cold only | not run | 1.94 V, slow_cold | schematic | CI 94a1f01 | met |
-| reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | schematic | CI 94a1f01 | met |
-| dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | extracted array | CI 94a1f01 | met |
-| power | at most 0.75 mW, tt only | 0.405 mW | 0.405 mW | extracted array | CI 94a1f01 | met |
-| temperature_drift (stretch) | at most 20 nA | 0.645 nA, code 64 held | 0.645 nA, tt | extracted array | CI 94a1f01 | met |
-| column_peak | at most 3.6 V | 2.08 / 2.23 / 2.89 V | 2.99 V, fast_hot 1.2 uA | extracted array | CI 94a1f01 | met |
-| boundary_residual | at most 13.35 nA in each of 30 samples | 4.75 to 8.14 nA | 8.14 nA, sample 18 | extracted array | CI 94a1f01 | met |
-| code_settle | at most 0.5 nA | 0.0004 nA | 0.0015 nA, fast_hot | extracted array | CI 94a1f01 | met |
-| comparator_rails | 0 wrong decisions | 0 | 0 | schematic | CI 94a1f01 | met |
-| comparator_offset | within -12 to 12 mV, mean and 3 sigma of 30 samples | -8.53 to 8.89 mV | 8.89 mV | schematic | CI 94a1f01 | met |
-| shifter_levels | 0 misses | 0 | 0 | schematic | CI 94a1f01 | met |
-| shifter_up_edge | at most 20 ns | 6.71 ns | 8.49 ns, slow_cold | schematic | CI 94a1f01 | met |
-| shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | schematic | CI 94a1f01 | met |
-| model_agreement | at most 2 nA | not in the run | | model against extracted array | | pending |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | not in the run | | logic in Icarus | | see below |
-| flow_violations, flow_setup, flow_hold | 0, slack at least 0 | not in the run | | routed logic | | see below |
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | extracted array | met |
+| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 3.30 to 7.32 nA, codes 63 (2 samples) and 64 (6) | 7.32 nA, sample 7 | extracted array | met |
+| signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | extracted array | met |
+| signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | extracted array | met |
+| noise | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0344 nA rms | 0.0353 nA rms, fast_hot | extracted array, estimate from .noise | met |
+| phase_margin | at least 55 deg | 74.4 deg | 73.1 deg, fast_hot | extracted array | met |
+| swing | at least 1.5 V, slow_cold only | not run at tt | 1.94 V, slow_cold | schematic | met |
+| reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | schematic | met |
+| dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | extracted array | met |
+| power | at most 0.75 mW, tt only | 0.405 mW | 0.405 mW | extracted array | met |
+| temperature_drift (stretch) | at most 20 nA | 0.645 nA, code 64 held | 0.645 nA, tt | extracted array | met |
+| model_agreement | at most 2 nA | 0.066 / 0.044 / 0.49 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | model against extracted array | met |
+| logic_bench | 0 failures | 0 | 0 | enkor_cal with the model, Icarus | met |
+| logic_reset | 0 unknown outputs | 0 | 0 | enkor_cal, Icarus | met |
+| flow_violations | 0 | 0 | 0 | routed enkor_cal | met |
+| flow_setup | at least 0 ns | 3997.8 ns | 3997.8 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
+| flow_hold | at least 0 ns | 0.137 ns | 0.137 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
+| column_peak | at most 3.6 V | 2.08 / 2.23 / 2.89 V | 2.99 V, fast_hot 1.2 uA | extracted array | met |
+| boundary_residual | at most 13.35 nA in each of 30 samples | 4.75 to 8.14 nA | 8.14 nA, sample 18 | extracted array | met |
+| code_settle | at most 0.5 nA | 0.0004 nA | 0.0015 nA, fast_hot | extracted array | met |
+| comparator_rails | 0 wrong decisions | 0 | 0 | schematic | met |
+| comparator_offset | within -12 to 12 mV, mean and 3 sigma of 30 samples | -8.53 to 8.89 mV | 8.89 mV | schematic | met |
+| shifter_levels | 0 misses | 0 | 0 | schematic | met |
+| shifter_up_edge | at most 20 ns | 6.71 ns | 8.49 ns, slow_cold | schematic | met |
+| shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | schematic | met |
+| model_superposition | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | model against extracted array | met |
+| model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | model, block parameters from the extracted array and schematic cells | met |
 
-In the same run the search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The DAC array is 123.95 um x 186.2 um (23079 um2).
+In the same run the search on transistors found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner. At slow_cold and 1.2 uA the sixth trial (code 122) leaves a net current of -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe: the model's comparator decided 0 and the transistors' 1, so the model ends one code lower, with a residual of 4.89 nA against 4.95 nA on transistors. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The model bench's block simulations gave, at tt, slow_cold and fast_hot: LSB 9.85, 9.82 and 9.87 nA, H 4.91, 4.90 and 4.93 nA, feedback capacitance 10.00, 11.00 and 9.01 pF, DAC output conductance 371, 402 and 318 ppm/V, the array's own capacitance at COL 0.109, 0.110 and 0.107 pF, and the model's DNL and INL within 1e-4 LSB, since the array's mismatch is not in the model. The DAC array is 123.95 um x 186.2 um (23079 um2). The routed enkor_cal is 183 cells after synthesis (3070 um2) on a die of 109.7 um x 109.7 um, and its power at 200 kHz is 0.00063 mW.
 
 ## Curves
 
-The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data. `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit at which its run was made.
+The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit 3a25792, whose benches and circuits are those of CI ba218a8.
 
 ![DAC transfer and DNL](datasheet_dac.png)
 
-DAC transfer with H off and its DNL, from the model with its block parameters from the model bench at tt, slow_cold and fast_hot (make datasheet run).
+DAC transfer with H off and its DNL, from the model, with its line currents from the model bench's simulation of the extracted array at tt, slow_cold and fast_hot. The array's mismatch is not in this curve; the dac_step row gives it.
 
 ![Residual against pedestal](datasheet_residual.png)
 
-Residual after calibration against the pedestal in 1 nA steps, from the model at tt, slow_cold and fast_hot (make datasheet run).
-
-![Loop gain](datasheet_loop_gain.png)
-
-Loop gain of the integrate and reset loops at tt, from the schematic with the extracted DAC array (stability bench, make datasheet run).
-
-![Input noise density](datasheet_noise.png)
-
-Input-referred noise density at tt with the DAC at full scale, an estimate from .noise on the schematic with the extracted DAC array (noise bench, make datasheet run).
-
-![Output linearity](datasheet_linearity.png)
-
-OUT against INT and its deviation from the straight-line fit over the linear window at slow_cold, from the schematic (swing bench, make datasheet run).
-
-![Calibration waveform](datasheet_calibration.png)
-
-INT, OUT, COL, RST and the code through power-up, the search and the first lines at tt with a pedestal of 0.635 uA, from transistors with the extracted DAC array and enkor_cal in Icarus (calibration bench, make datasheet run).
+Residual after calibration against the pedestal in 1 nA steps, from the model at tt, slow_cold and fast_hot.
 
 ![Model against transistors](datasheet_agreement.png)
 
-Net integrator current of the model against the transistors at the seven strobes and the first dark line, at every pedestal and corner of the model bench (make datasheet run).
+Net integrator current of the model against the transistors (extracted array) at the seven strobes and on the first dark line, at every pedestal and corner of the model bench.
+
+![Loop gain](datasheet_loop_gain.png)
+
+Loop gain of the integrate and reset loops at tt, from the schematic with the extracted DAC array (stability bench).
+
+![Input noise density](datasheet_noise.png)
+
+Input-referred noise density at tt with the DAC at full scale, an estimate from .noise on the schematic with the extracted DAC array (noise bench).
+
+![Output linearity](datasheet_linearity.png)
+
+OUT against INT and its deviation from the straight-line fit over the linear window at slow_cold, from the schematic (swing bench).
+
+![Calibration waveform](datasheet_calibration.png)
+
+INT, OUT, COL, RST and the code through power-up, the search and the first line at tt with a pedestal of 0.635 uA, from transistors with the extracted DAC array and enkor_cal in Icarus (calibration bench).
+
+![DAC array layout](dac_array_layout.png)
+
+The drawn DAC array, from build/layout/dac_array.gds (layout/plot_layout.py).
+
+![enkor_cal routed](enkor_cal_layout.png)
+
+enkor_cal routed by the kit's stock OpenROAD flow (flow/plot_layout.py, from the GDS of the flow run of commit 2700787).
 
 ## Open and missed rows
 
-No row of the CI run 94a1f01 was missed. The project's list of open items (`make pending`) holds model_agreement, which stays pending until the model bench lands, and the parts of the specification not yet built, which are the real-number model, a planted circuit fault that moves a figure of the model, and this datasheet. The model rows and the logic and flow rows were not part of the run of 94a1f01, so no figure of theirs is given here.
+No row of the specification or of the project was missed in CI ba218a8, and signoff ended SIGNOFF PASS for both configurations. signoff/pending lists no open item. The pairings of process, passives, supply and temperature that CI leaves out were run outside CI (doc/crossings.md, every row met), and the model bench and the logic's benches were not part of those runs.
