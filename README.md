@@ -18,6 +18,8 @@ ENKOR is one column of an X-ray flat-panel readout chip, in IHP SG13G2 on sg13_h
 
 The analog supply VDDA is 3.3 V (3.0 to 3.6 V), the logic supply VDDD is 1.2 V (1.08 to 1.32 V), and VREF is 1.5 V. The DAC has seven thermometer segments of 16 units for the three MSBs and binary groups of 8, 4, 2 and 1 units for the four LSBs. Each 10 nA unit is four 0.6 um x 10 um hv NMOS in series under its own cascode, and a segment is switched at its cascode gates, which a line switch drives to VCAS or to VSSA. A half-LSB cell (H) is switched on after the search, so the truncating search leaves a residual centred on zero.
 
+The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating conditions, the calibration sequence and its timing, the results by corner and the main curves.
+
 ## Blocks
 
 | Cell | File | View in the channel | Function |
