@@ -6,7 +6,7 @@ The IP is made of two blocks. enkor_core is the analog channel on VDDA, with the
 
 ## Normal operation
 
-The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold on the schematic, swing bench in the `make datasheet` run of commit 3a25792). You read a line by sampling OUT twice while RST is low and taking the difference.
+The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold on the schematic, swing bench in the `make datasheet` run of commit cc5397f). You read a line by sampling OUT twice while RST is low and taking the difference.
 
 The DAC has 127 units of 10 nA. The three MSBs drive seven thermometer segments of 16 units (T0 to T6), the four LSBs drive binary groups of 8, 4, 2 and 1 units (B3 to B0), and a half-LSB cell (H) is switched on after the search. The search truncates, so H centres the residual pedestal on zero. The residual after calibration is at most 15 nA at every corner.
 
@@ -142,7 +142,7 @@ In the same run the search on transistors found codes 20, 64 and 121 at the thre
 
 ## Curves
 
-The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit 3a25792, whose benches and circuits are those of CI ba218a8.
+The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit cc5397f, whose benches and circuits are those of CI ba218a8.
 
 ![DAC transfer and DNL](datasheet_dac.png)
 
