@@ -51,6 +51,13 @@ module enkor_cal_reset;
     cycles(36);
   endtask
 
+  // One-cycle pulse on cal_start
+  task automatic start();
+    cal_start = 1'b1;
+    cycles(1);
+    cal_start = 1'b0;
+  endtask
+
   initial begin
     // Hold reset with the clock running
     cycles(10);
@@ -58,26 +65,20 @@ module enkor_cal_reset;
     cycles(20);
 
     // Search and read two lines
-    cal_start = 1'b1;
-    cycles(1);
-    cal_start = 1'b0;
+    start();
     cycles(170);
     line();
     line();
 
     // Reset inside a second search, then search again
     i_pedestal = 1.205e-6;
-    cal_start = 1'b1;
-    cycles(1);
-    cal_start = 1'b0;
+    start();
     cycles(60);
     #1000 rst_n = 1'b0;
     cycles(5);
     rst_n = 1'b1;
     cycles(10);
-    cal_start = 1'b1;
-    cycles(1);
-    cal_start = 1'b0;
+    start();
     cycles(170);
 
     $display("reset test: %0d checks of 23 output bits, search ended with code %0d", checks, code);
