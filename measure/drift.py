@@ -72,12 +72,12 @@ def compose(deck, header, netlist, links=None, extra=""):
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{extra}{body}\n"
 
 
-def run(deck_text, folder, name):
+def run(deck_text, folder, name, bench="drift"):
     """Run one deck in ngspice and return its log, failing on any simulator error."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    print(f"drift: running {name}", file=sys.stderr)
+    print(f"{bench}: running {name}", file=sys.stderr, flush=True)
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
     text = done.stdout + done.stderr
     log.write_text(text)

@@ -7,7 +7,7 @@ import resource
 import subprocess
 import sys
 
-from measure.drift import FAILURE, compose, parse_values
+from measure.drift import compose, parse_values, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BENCH = ROOT / "bench"
@@ -44,20 +44,10 @@ def log(message):
 
 
 def run_spice(text, folder, name):
-    """Run one deck in ngspice and return its log, failing on any simulator error."""
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log(f"running {name}")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    """Run one deck in ngspice with the drift bench's runner and log the CPU time so far."""
+    output = run(text, folder, name, "model")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     log(f"{name} done, {used.ru_utime + used.ru_stime:.1f} CPU-s of simulation so far")
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    if done.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {done.returncode}, see {folder / name}.log")
-    failure = FAILURE.search(output)
-    if failure:
-        raise RuntimeError(f"{name}: {failure.group(0).strip()}, see {folder / name}.log")
     return output
 
 
