@@ -75,16 +75,30 @@ def superposition_error(table):
     return max(abs(dac_current(table, code_lines(code)) - table[f"i_code{code}"]) for code in WHOLE_CODES)
 
 
-def linearity(currents):
-    """Worst DNL and INL in LSB of a 128-code transfer, on its end-point LSB."""
+def transfer_errors(currents):
+    """End-point LSB, DNL of codes 1 to 127 and INL of codes 0 to 127, in LSB, of a 128-code transfer."""
     if len(currents) != 128:
         raise ValueError(f"the code sweep gave {len(currents)} codes, not 128")
     lsb = (currents[127] - currents[0]) / 127
-    if lsb <= 0:
+    if not lsb > 0:
         raise ValueError("the code sweep does not rise")
     dnl = [(currents[k] - currents[k - 1]) / lsb - 1 for k in range(1, 128)]
     inl = [(currents[k] - currents[0]) / lsb - k for k in range(128)]
+    return lsb, dnl, inl
+
+
+def linearity(currents):
+    """Worst DNL and INL in LSB of a 128-code transfer, on its end-point LSB."""
+    lsb, dnl, inl = transfer_errors(currents)
     return max(dnl, key=abs), max(inl, key=abs), lsb
+
+
+def amps(word):
+    """Return a pedestal written as signoff names it, such as 0.635u, in A."""
+    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([munp]?)", word.lower())
+    if not match:
+        raise ValueError(f"cannot read the pedestal {word}")
+    return float(match.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}[match.group(2)]
 
 
 def parse_trace(text):
@@ -275,9 +289,8 @@ def main():
         return
 
     # Calibrate the model at the pedestal being judged
-    amps = float(pedestal.replace("u", "e-6").replace("n", "e-9"))
     log(f"calibrating the model at {pedestal}")
-    edges, strobes, final = parse_trace(run_model(binary, parameter_file, f"+iped={amps:e}"))
+    edges, strobes, final = parse_trace(run_model(binary, parameter_file, f"+iped={amps(pedestal):e}"))
     print(f"model_code = {final['code']}")
     print(f"model_residual_na = {final['net'] * 1e9}")
 

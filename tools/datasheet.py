@@ -15,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import swing  # noqa: E402
+from measure import model, swing  # noqa: E402
 
 CONFIG = "signoff/enkor.toml"
 MODEL_CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -210,13 +210,11 @@ def read_values(folder):
 
 def dac_linearity(currents):
     """Return the end-point LSB, the DNL of codes 1 to 127 and the INL of codes 0 to 127, in LSB."""
-    currents = np.asarray(currents, dtype=float)
-    lsb = (currents[-1] - currents[0]) / (len(currents) - 1)
-    if not lsb > 0:
-        raise DatasheetDataError("the DAC current does not rise from code 0 to code 127")
-    dnl = np.diff(currents) / lsb - 1.0
-    inl = (currents - currents[0]) / lsb - np.arange(len(currents))
-    return lsb, dnl, inl
+    try:
+        lsb, dnl, inl = model.transfer_errors(list(currents))
+    except ValueError as error:
+        raise DatasheetDataError(str(error)) from error
+    return lsb, np.asarray(dnl), np.asarray(inl)
 
 
 def crossover(frequency, gain_db, phase_deg):
@@ -491,10 +489,10 @@ def draw_calibration(build, path, commit):
 
 def amps(word):
     """Return a pedestal such as 0.635u in A."""
-    match = re.fullmatch(r"([0-9.]+(?:e[+-]?[0-9]+)?)([munp]?)", word.lower())
-    if not match:
-        raise DatasheetDataError(f"cannot read the pedestal {word}")
-    return float(match.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}[match.group(2)]
+    try:
+        return model.amps(word)
+    except ValueError as error:
+        raise DatasheetDataError(str(error)) from error
 
 
 def agreement_runs(build):
@@ -517,13 +515,13 @@ def draw_agreement(build, path, commit):
     plt = _pyplot()
     figure, (net_axes, error_axes) = plt.subplots(2, 1, figsize=(WIDTH_IN, 5.6), sharex=True)
     pedestals = list(dict.fromkeys(pedestal for _, pedestal in runs))
-    for (corner, pedestal), (model, transistors) in runs.items():
+    for (corner, pedestal), (model_net, transistors) in runs.items():
         color = dict(zip(MODEL_CORNERS, COLORS)).get(corner, "black")
         style = ["-", "--", ":", "-."][pedestals.index(pedestal) % 4]
         label = f"{corner} {pedestal.replace('u', ' uA')}"
         net_axes.plot(points, transistors, "o", linestyle=style, color=color, markersize=3, linewidth=0.8, label=label)
-        net_axes.plot(points, model, "x", color=color, markersize=6)
-        error_axes.plot(points, model - transistors, "o", linestyle=style, color=color, markersize=3, linewidth=0.8)
+        net_axes.plot(points, model_net, "x", color=color, markersize=6)
+        error_axes.plot(points, model_net - transistors, "o", linestyle=style, color=color, markersize=3, linewidth=0.8)
     for limit in (-AGREEMENT_LIMIT_NA, AGREEMENT_LIMIT_NA):
         error_axes.axhline(limit, color="0.4", linestyle="--", linewidth=0.8)
     net_axes.set_yscale("symlog", linthresh=10)
