@@ -33,10 +33,10 @@ def test_logic_passes(icarus, tmp_path):
 
 @pytest.mark.parametrize("patch, figure", LOGIC_BUGS)
 def test_planted_logic_bug_is_caught(icarus, tmp_path, patch, figure):
-    print(f"applying tests/faults/{patch} to a copy")
+    print(f"applying tests/cases/{patch} to a copy")
     copy = copy_project(tmp_path / "copy")
     applied = subprocess.run(
-        ["git", "apply", str(ROOT / "tests" / "faults" / patch)],
+        ["git", "apply", str(ROOT / "tests" / "cases" / patch)],
         cwd=copy, capture_output=True, text=True,
     )
     assert applied.returncode == 0, applied.stderr

@@ -99,7 +99,7 @@ The project's own rows, in signoff/enkor.toml:
 
 The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner: at slow_cold and 1.2 uA its sixth trial (code 122) leaves -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe, and the two comparators decide apart, so the model's residual there is 4.89 nA against 4.95 nA on transistors. The model's DNL and INL are within 1e-4 LSB at every corner, since the array's mismatch is not in the model; the dac_step row gives it. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. At the code step from 0 to 64, VCAS dipped by 46.7 mV at tt (41.8 mV slow_cold, 53.2 mV fast_hot), and VBN settled to within 0.01 % in 13.5 to 13.7 us after IBIAS was switched on (dac_settle bench).
 
-Both configurations ended SIGNOFF PASS, with all four planted faults of the channel caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/faults/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
+Both configurations ended SIGNOFF PASS, with all four planted faults of the channel caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/cases/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
 
 The column's peak comes from the reset that ends a trial in which INT reached its rail, not from start-up.
 
@@ -123,7 +123,7 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/faults/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test.
 
 signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset) and switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual). The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
