@@ -35,12 +35,17 @@ Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
 
+* gain select, high gain first
+Vg g_source 0 0
+Rg g_source g 1k
+.csparam g_high={vddd}
+
 * pixel: pedestal on, signal path as the noise input
 Xpixel col sel expo pixel iped={iped} isig=1
 Vsel sel 0 1
 Vexpo expo 0 dc 0 ac 1
 
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
 
@@ -72,5 +77,14 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=6
 wrdata noise_density.txt inoise_spectrum onoise_spectrum
+
+* Repeat at low gain. The 1 GH inductor resonates with 50 pF near 0.7 Hz.
+alter vg dc = $&g_high
+noise v(out) Vexpo dec 20 50 2.5k 1
+setplot noise4
+let inoise_low_na = inoise_total * 1e9
+echo "inoise_low_na = $&inoise_low_na"
+setplot noise3
+wrdata noise_density_low.txt inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,10 +1,10 @@
 * ENKOR analog channel
 .include integrator.spice
 
-.subckt enkor_core COL OUT VREF IBIAS RST CMP_CLK CMP T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H VDDA VDDD VSSA
+.subckt enkor_core COL OUT VREF IBIAS RST CMP_CLK CMP T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H G VDDA VDDD VSSA
 
 * integrator and output
-Xintegrator COL COL VREF INT RSTH IBOTA VDDA VSSA integrator
+Xintegrator COL COL VREF INT RSTH GH IBOTA VDDA VSSA integrator
 Xbuffer INT OUT IBBUF VDDA VSSA buffer
 
 * pedestal subtraction
@@ -32,6 +32,7 @@ Xup_b2 B2 B2H VDDD VDDA VSSA level_up
 Xup_b1 B1 B1H VDDD VDDA VSSA level_up
 Xup_b0 B0 B0H VDDD VDDA VSSA level_up
 Xup_h H HH VDDD VDDA VSSA level_up
+Xup_g G GH VDDD VDDA VSSA level_up
 
 * VREF decoupling, 5 pF against the 1 kOhm source and comparator kickback
 XCref VREF VSSA cap_cmim w=57.7u l=57.7u
