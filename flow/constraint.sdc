@@ -23,10 +23,10 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]
 
 # Give a fifth of the period to the outside
-# rst_n, cal_start and line_start are asynchronous and enter two-flop
-# synchronisers, and cmp changes only after the cmp_clk edge a cycle before it
-# is sampled, so these delays only keep the paths timed.
-set inputs [get_ports {rst_n cal_start line_start cmp}]
+# rst_n, cal_start, line_start and gain_low are asynchronous and enter
+# two-flop synchronisers, and cmp changes only after the cmp_clk edge a cycle
+# before it is sampled, so these delays only keep the paths timed.
+set inputs [get_ports {rst_n cal_start line_start gain_low cmp}]
 set_input_delay -clock clk -max 1000 $inputs
 set_input_delay -clock clk -min 0 $inputs
 set_output_delay -clock clk -max 1000 [all_outputs]

@@ -7,12 +7,14 @@ module enkor_cal (
     input  logic       rst_n,
     input  logic       cal_start,
     input  logic       line_start,
+    input  logic       gain_low,
     input  logic       cmp,
     output logic       rst,
     output logic       cmp_clk,
     output logic [6:0] t,
     output logic [3:0] b,
     output logic       h,
+    output logic       g,
     output logic [6:0] code,
     output logic       cal_done,
     output logic       cal_range
@@ -41,6 +43,8 @@ module enkor_cal (
   logic [2:0] line_sync;
   logic       start_rise;
   logic       line_rise;
+
+  logic [1:0] gain_sync;
 
   // Release reset on a clock edge
   always_ff @(posedge clk or negedge rst_n) begin
@@ -142,6 +146,24 @@ module enkor_cal (
           cmp_clk <= 1'b0;
         end
       endcase
+    end
+  end
+
+  // Synchronise the gain setting
+  always_ff @(posedge clk or negedge reset_q_n) begin
+    if (!reset_q_n) gain_sync <= 2'b00;
+    else gain_sync <= {gain_sync[0], gain_low};
+  end
+
+  // Switch the gain inside the reset
+  // g moves on the edge that ends the first RST cycle of a line or a trial,
+  // so RST is high for a whole cycle on either side of it. Searches run at
+  // high gain. rst_n clears g at once, as it raises RST.
+  always_ff @(posedge clk or negedge reset_q_n) begin
+    if (!reset_q_n) g <= 1'b0;
+    else if (!start_rise && count == '0) begin
+      if (state == SEARCH) g <= 1'b0;
+      else if (state == LINE && !line_rise) g <= gain_sync[1];
     end
   end
 
