@@ -32,6 +32,8 @@ Vcal_start cal_start_source 0 PWL(0 0 135u 0 135.01u {vddd} 145u {vddd} 145.01u 
 Rcal_start cal_start_source cal_start 1k
 Vline line_source 0 PULSE(0 {vddd} 930u 10n 10n 20u 200u)
 Rline line_source line_start 1k
+Vgain_low gain_low_source 0 0
+Rgain_low gain_low_source gain_low 1k
 
 * Dark row selected from power-up. The exposure starts 95.5 us into the first
 * line, which is released at 952.5 us, so one line carries the dark and the
@@ -42,7 +44,7 @@ Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h vdda vddd vssa enkor_core
-Xlogic clk rst_n cal_start line_start cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
+Xlogic clk rst_n cal_start line_start gain_low cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g
 + code6 code5 code4 code3 code2 code1 code0 cal_done cal_range vddd cal_logic
 
 * output load
