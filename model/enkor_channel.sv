@@ -8,6 +8,7 @@ module enkor_channel (
     input  logic [6:0] t,
     input  logic [3:0] b,
     input  logic       h,
+    input  logic       g,
     input  real        i_column,
     output logic       cmp,
     output real        i_dac,
@@ -25,6 +26,7 @@ module enkor_channel (
   real i_half = 5e-9;
   real g_dac_rel = 0.0;
   real c_f = 10e-12;
+  real c_f_low = 50e-12;
   real c_column = 20e-12;
   real v_ref = 1.5;
   real v_os_ota = 0.0;
@@ -57,6 +59,7 @@ module enkor_channel (
       else if (name == "i_half") i_half = value;
       else if (name == "g_dac_rel") g_dac_rel = value;
       else if (name == "c_f") c_f = value;
+      else if (name == "c_f_low") c_f_low = value;
       else if (name == "c_column") c_column = value;
       else if (name == "v_ref") v_ref = value;
       else if (name == "v_os_ota") v_os_ota = value;
@@ -80,10 +83,15 @@ module enkor_channel (
     return sum * (1.0 + g_dac_rel * (v_column - v_ref));
   endfunction
 
+  // Feedback capacitance at the present gain
+  function automatic real feedback();
+    return g === 1'b1 ? c_f_low : c_f;
+  endfunction
+
   // INT from the charge, held between the OTA's rails
   function automatic real int_voltage(input real charge);
     real free;
-    free = v_start - charge / c_f;
+    free = v_start - charge / feedback();
     if (free < v_int_min) return v_int_min;
     if (free > v_int_max) return v_int_max;
     return free;
@@ -93,8 +101,8 @@ module enkor_channel (
   // The charge that Cf could not take then lies on the column and on Cf.
   function automatic real sum_voltage(input real charge);
     real excess;
-    excess = charge - c_f * (v_start - int_voltage(charge));
-    return v_ref + v_os_ota + excess / (c_column + c_f);
+    excess = charge - feedback() * (v_start - int_voltage(charge));
+    return v_ref + v_os_ota + excess / (c_column + feedback());
   endfunction
 
   // Bring the state up to now with the last net current
@@ -121,6 +129,15 @@ module enkor_channel (
   end
 
   always @(lines or h or i_column) update();
+
+  // Switch the feedback capacitance
+  // A change of G during a ramp is flagged, since the logic never makes one.
+  // The model then spreads the ramp's whole charge over the new capacitance,
+  // which holds only for a switch to low gain.
+  always @(g) begin
+    if (rst === 1'b0) $warning("enkor_channel: G changed to %b while RST was low at %0.1f ns", g, $realtime);
+    update();
+  end
 
   // Decide on the strobe, with the comparator's own offset
   always @(posedge cmp_clk) begin

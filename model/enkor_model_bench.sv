@@ -13,12 +13,13 @@ module enkor_model_bench;
   logic rst_n = 1'b0;
   logic cal_start = 1'b0;
   logic line_start = 1'b0;
+  logic gain_low = 1'b0;
   logic selected = 1'b0;
   real  i_pedestal = 0.635e-6;
   real  i_column = 0.0;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
@@ -26,7 +27,7 @@ module enkor_model_bench;
   enkor_cal logic_block (.*);
 
   enkor_channel channel (
-      .rst, .cmp_clk, .t, .b, .h, .i_column,
+      .rst, .cmp_clk, .t, .b, .h, .g, .i_column,
       .cmp, .i_dac, .i_net, .v_int, .v_sum
   );
 
@@ -37,7 +38,7 @@ module enkor_model_bench;
   real        sweep_i_dac, sweep_i_net, sweep_v_int, sweep_v_sum;
 
   enkor_channel code_channel (
-      .rst(1'b1), .cmp_clk(1'b0), .t(sweep_t), .b(sweep_b), .h(1'b0), .i_column(0.0),
+      .rst(1'b1), .cmp_clk(1'b0), .t(sweep_t), .b(sweep_b), .h(1'b0), .g(1'b0), .i_column(0.0),
       .cmp(sweep_cmp), .i_dac(sweep_i_dac), .i_net(sweep_i_net), .v_int(sweep_v_int), .v_sum(sweep_v_sum)
   );
 
