@@ -13,10 +13,11 @@ module enkor_cal_reset;
   logic rst_n = 1'b0;
   logic cal_start = 1'b0;
   logic line_start = 1'b0;
+  logic gain_low = 1'b0;
   real  i_pedestal = 0.635e-6;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
@@ -24,7 +25,7 @@ module enkor_cal_reset;
   enkor_cal logic_block (.*);
 
   enkor_channel channel (
-      .rst, .cmp_clk, .t, .b, .h, .i_column(i_pedestal),
+      .rst, .cmp_clk, .t, .b, .h, .g, .i_column(i_pedestal),
       .cmp, .i_dac, .i_net, .v_int, .v_sum
   );
 
@@ -36,7 +37,7 @@ module enkor_cal_reset;
 
   always @(posedge clk) begin
     #1;
-    unknown += $countbits({rst, cmp_clk, t, b, h, code, cal_done, cal_range}, 'x, 'z);
+    unknown += $countbits({rst, cmp_clk, t, b, h, g, code, cal_done, cal_range}, 'x, 'z);
     checks++;
   end
 
@@ -64,10 +65,11 @@ module enkor_cal_reset;
     rst_n = 1'b1;
     cycles(20);
 
-    // Search and read two lines
+    // Search and read two lines, the second at low gain
     start();
     cycles(170);
     line();
+    gain_low = 1'b1;
     line();
 
     // Reset inside a second search, then search again
@@ -81,7 +83,7 @@ module enkor_cal_reset;
     start();
     cycles(170);
 
-    $display("reset test: %0d checks of 23 output bits, search ended with code %0d", checks, code);
+    $display("reset test: %0d checks of 24 output bits, search ended with code %0d", checks, code);
     $display("unknown_outputs = %0d", unknown);
     $finish;
   end

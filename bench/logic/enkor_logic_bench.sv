@@ -18,10 +18,11 @@ module enkor_logic_bench;
   logic rst_n = 1'b0;
   logic cal_start = 1'b0;
   logic line_start = 1'b0;
+  logic gain_low = 1'b0;
   real  i_pedestal = 0.0;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
@@ -29,7 +30,7 @@ module enkor_logic_bench;
   enkor_cal logic_block (.*);
 
   enkor_channel channel (
-      .rst, .cmp_clk, .t, .b, .h, .i_column(i_pedestal),
+      .rst, .cmp_clk, .t, .b, .h, .g, .i_column(i_pedestal),
       .cmp, .i_dac, .i_net, .v_int, .v_sum
   );
 
@@ -58,6 +59,30 @@ module enkor_logic_bench;
   always @(t or b or h) begin
     #1;
     if (rst !== 1'b1) fail($sformatf("code %0d and H %b applied while RST low", code, h));
+  end
+
+  // Check that G moves only inside a reset
+  // RST must have risen a whole cycle before the edge and still be high just
+  // after it. The step out of X at reset is not an edge.
+  realtime rst_rise = 0.0;
+  logic    g_last = 1'bx;
+  int      gain_edges = 0;
+
+  always @(posedge rst) rst_rise = $realtime;
+
+  always @(g) begin
+    realtime moment;
+    logic    previous;
+    moment = $realtime;
+    previous = g_last;
+    g_last = g;
+    if (previous !== 1'bx && g === 1'bx) fail("G unknown");
+    if (previous !== 1'bx && g !== 1'bx) begin
+      gain_edges++;
+      #1;
+      if (rst !== 1'b1 || rst_rise > moment - PERIOD)
+        fail($sformatf("G %b with RST %b, which rose %0.1f us before", g, rst, (moment - rst_rise) / 1000.0));
+    end
   end
 
   task automatic cycles(input int n);
@@ -98,6 +123,7 @@ module enkor_logic_bench;
   logic       seen_strobe[WINDOW];
   logic       seen_cmp[WINDOW];
   logic       seen_h[WINDOW];
+  logic       seen_g[WINDOW];
   logic       seen_done[WINDOW];
   logic       seen_range[WINDOW];
   logic       seen_decoded[WINDOW];
@@ -109,6 +135,7 @@ module enkor_logic_bench;
     seen_strobe[index] = cmp_clk;
     seen_cmp[index] = cmp;
     seen_h[index] = h;
+    seen_g[index] = g;
     seen_done[index] = cal_done;
     seen_range[index] = cal_range;
     seen_decoded[index] = decoded();
@@ -133,10 +160,12 @@ module enkor_logic_bench;
     logic       decision;
     logic [6:0] decisions;
     logic       wanted_range;
+    logic       gain_before;
 
     i_pedestal = pedestal;
     expected = ideal_code(pedestal);
     previous = {code, h, cal_done};
+    gain_before = g;
     held = rst;
     first_strobe = strobes;
     cal_start = 1'b1;
@@ -196,6 +225,7 @@ module enkor_logic_bench;
         if (seen_strobe[index] === 1'b1) begin
           trial_strobes++;
           decision = seen_cmp[index];
+          if (seen_g[index] !== 1'b0) fail($sformatf("G %b at the strobe of trial %0d", seen_g[index], k + 1));
         end
         index++;
         low++;
@@ -220,70 +250,138 @@ module enkor_logic_bench;
       end
     end
 
+    // Check that G falls, if high, one cycle into the first trial
+    if (seen_g[0] !== gain_before) fail($sformatf("G %b at the start of the search, was %b", seen_g[0], gain_before));
+    for (int i = 1; i < length; i++) begin
+      if (seen_g[i] !== 1'b0) begin
+        fail($sformatf("G %b in cycle %0d of the search", seen_g[i], i));
+        break;
+      end
+    end
+
     // Check the result
     result = int'(code);
     wanted_range = (result == 127 && decisions == 7'h7f) || (result == 0 && decisions == 7'h00);
     if (result != kept) fail($sformatf("code %0d after the search, decisions keep %0d", result, kept));
     if (result != expected) fail($sformatf("code %0d for %.4g A, the ideal search gives %0d", result, pedestal, expected));
     if (cal_range !== wanted_range) fail($sformatf("cal_range %b at code %0d", cal_range, result));
-    if (h !== 1'b1 || rst !== 1'b1) fail($sformatf("H %b and RST %b at cal_done", h, rst));
+    if (h !== 1'b1 || rst !== 1'b1 || g !== 1'b0) fail($sformatf("H %b, RST %b and G %b at cal_done", h, rst, g));
   endtask
 
   // Check that nothing moves: RST held, no strobe, outputs kept
   task automatic quiet(input int n, input string what);
-    logic [9:0] previous;
-    int         first_strobe;
-    int         moved;
-    previous = {code, h, cal_done, cal_range};
+    logic [10:0] previous;
+    int          first_strobe;
+    int          moved;
+    previous = {code, h, g, cal_done, cal_range};
     first_strobe = strobes;
     moved = 0;
     if (rst !== 1'b1) moved++;
     repeat (n) begin
       cycles(1);
-      if (rst !== 1'b1 || {code, h, cal_done, cal_range} !== previous) moved++;
+      if (rst !== 1'b1 || {code, h, g, cal_done, cal_range} !== previous) moved++;
     end
     if (moved > 0) fail($sformatf("%s: RST released or outputs moved in %0d of %0d cycles", what, moved, n + 1));
     if (strobes != first_strobe) fail($sformatf("%s: %0d strobes", what, strobes - first_strobe));
   endtask
 
-  // Raise line_start offset ns after a falling clock edge, record RST
+  // Raise line_start offset ns after a falling clock edge, record RST and G
   // after each of the next rising edges, and return at the falling edge
   // that ends the line's eighth cycle
-  task automatic line(input real offset, output logic [LINE_EDGES-1:0] pattern);
+  task automatic line(input real offset, output logic [LINE_EDGES-1:0] pattern, output logic [LINE_EDGES-1:0] gains);
     real start;
     start = $realtime;
     #(offset) line_start = 1'b1;
     pattern = '0;
+    gains = '0;
     repeat (LINE_EDGES) begin
       @(posedge clk);
-      #1 pattern = {pattern[LINE_EDGES-2:0], rst};
+      #1;
+      pattern = {pattern[LINE_EDGES-2:0], rst};
+      gains = {gains[LINE_EDGES-2:0], g};
     end
     #(start + 8 * PERIOD - $realtime) line_start = 1'b0;
   endtask
 
-  // Run lines after a search and check their RST
+  // Run lines after a search and check their RST and G
+  // G takes gain_low on the edge that ends the first RST cycle, the fourth
+  // rising edge after line_start.
   task automatic lines(input int count, input real offset, input string what);
     logic [LINE_EDGES-1:0] pattern;
     logic [LINE_EDGES-1:0] wanted;
+    logic [LINE_EDGES-1:0] gains;
+    logic [LINE_EDGES-1:0] wanted_gains;
     logic [7:0]            previous;
     int                    first_strobe;
     int                    held;
+    int                    moved;
     previous = {code, h};
     first_strobe = strobes;
     for (int n = 0; n < count; n++) begin
       wanted = (n == 0) ? 7'b1111000 : 7'b0011000;
-      line(offset, pattern);
+      wanted_gains = {{3{g}}, {4{gain_low}}};
+      line(offset, pattern, gains);
       if (pattern !== wanted)
         fail($sformatf("%s: RST %b after line_start %0d, not %b", what, pattern, n + 1, wanted));
+      if (gains !== wanted_gains)
+        fail($sformatf("%s: G %b after line_start %0d, not %b", what, gains, n + 1, wanted_gains));
       held = 0;
+      moved = 0;
       repeat (LINE_CYCLES - 8) begin
         if (rst !== 1'b0) held++;
+        if (g !== gain_low) moved++;
         cycles(1);
       end
       if (held > 0) fail($sformatf("%s: RST high in %0d cycles of line %0d", what, held, n + 1));
+      if (moved > 0) fail($sformatf("%s: G off gain_low in %0d cycles of line %0d", what, moved, n + 1));
     end
     if ({code, h} !== previous) fail($sformatf("%s: code %0d and H %b after the lines", what, code, h));
     if (strobes != first_strobe) fail($sformatf("%s: %0d strobes during lines", what, strobes - first_strobe));
+  endtask
+
+  // Run lines at the gains in settings
+  // Line n runs at settings[3-n], and gain_low moves to the next line's
+  // setting change cycles after the line's eighth. G must keep the line's own
+  // setting to the end of the line, and INT must ramp on the matching
+  // feedback capacitance.
+  task automatic gain_lines(input logic [3:0] settings, input int count, input int change, input real offset);
+    logic [LINE_EDGES-1:0] pattern;
+    logic [LINE_EDGES-1:0] gains;
+    logic [LINE_EDGES-1:0] wanted;
+    logic [LINE_EDGES-1:0] wanted_gains;
+    logic                  setting;
+    int                    moved;
+    real                   v_first;
+    real                   t_first;
+    real                   ramp;
+    real                   expected;
+    gain_low = settings[3];
+    for (int n = 0; n < count; n++) begin
+      setting = settings[3-n];
+      wanted = rst === 1'b1 ? 7'b1111000 : 7'b0011000;
+      wanted_gains = {{3{g}}, {4{setting}}};
+      line(offset, pattern, gains);
+      if (pattern !== wanted) fail($sformatf("RST %b after line_start %0d, not %b", pattern, n + 1, wanted));
+      if (gains !== wanted_gains)
+        fail($sformatf("G %b after line_start %0d at gain_low %b, not %b", gains, n + 1, setting, wanted_gains));
+
+      // Move gain_low in mid-line
+      moved = 0;
+      v_first = channel.int_now();
+      t_first = $realtime;
+      for (int k = 0; k < LINE_CYCLES - 8; k++) begin
+        if (k == change && n < count - 1) gain_low = settings[2-n];
+        if (k == RELEASE_CYCLES) begin
+          ramp = v_first - channel.int_now();
+          expected = channel.i_net * ($realtime - t_first) * 1e-9 / (setting ? channel.c_f_low : channel.c_f);
+          if (ramp - expected > 1e-6 || expected - ramp > 1e-6)
+            fail($sformatf("INT ramped %.4g V at G %b in line %0d, not %.4g V", ramp, setting, n + 1, expected));
+        end
+        if (rst !== 1'b0 || g !== setting) moved++;
+        cycles(1);
+      end
+      if (moved > 0) fail($sformatf("RST or G moved in %0d cycles of line %0d at G %b", moved, n + 1, setting));
+    end
   endtask
 
   // Interrupt a search with rst_n and check that nothing restarts
@@ -299,8 +397,8 @@ module enkor_logic_bench;
     if (rst !== 1'b0) fail("the search was not in its third trial");
     #1000 rst_n = 1'b0;
     #1;
-    if (rst !== 1'b1 || cmp_clk !== 1'b0 || code !== 7'd0 || h !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
-      fail($sformatf("rst_n left RST %b, CMP_CLK %b, code %0d, H %b, cal_done %b", rst, cmp_clk, code, h, cal_done));
+    if (rst !== 1'b1 || cmp_clk !== 1'b0 || code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
+      fail($sformatf("rst_n left RST %b, CMP_CLK %b, code %0d, H %b, G %b, cal_done %b", rst, cmp_clk, code, h, g, cal_done));
     cycles(1);
     quiet(10, "rst_n low");
 
@@ -314,6 +412,7 @@ module enkor_logic_bench;
 
   real pedestals[10] = '{0.0, 5e-9, 15e-9, 0.205e-6, 0.635e-6, 0.645e-6, 1.205e-6, 1.265e-6, 1.3e-6, 2e-6};
   real offsets[4] = '{0.0, 1000.0, 3500.0, 4000.0};
+  logic [6:0] searched;
 
   // Stop a run that hangs
   initial begin
@@ -328,8 +427,8 @@ module enkor_logic_bench;
       if (rst !== 1'b1) fail("RST low while rst_n is low");
     end
     rst_n = 1'b1;
-    if (code !== 7'd0 || h !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
-      fail($sformatf("code %0d, H %b, cal_done %b, cal_range %b after reset", code, h, cal_done, cal_range));
+    if (code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
+      fail($sformatf("code %0d, H %b, G %b, cal_done %b, cal_range %b after reset", code, h, g, cal_done, cal_range));
     quiet(300, "before cal_start");
     search(1.005e-6, 1);
 
@@ -394,6 +493,50 @@ module enkor_logic_bench;
     cycles(5);
     interrupt(1'b0);
 
+    // gain_low moved in mid-line, at several cycles and line_start phases
+    scenario = "gain in mid-line";
+    cycles(5);
+    search(0.635e-6, 1);
+    i_pedestal = 0.655e-6;
+    gain_lines(4'b1010, 4, 0, 0.0);
+    gain_lines(4'b1100, 4, 15, 1000.0);
+    gain_lines(4'b0110, 4, LINE_CYCLES - 9, 3500.0);
+
+    // A search from a low-gain line runs at high gain
+    // A 4 mV comparator offset is about 0.4 nA of net current over a trial's
+    // ramp on 10 pF and 2 nA on 50 pF, so a pedestal 1.2 nA under code 64
+    // keeps trial 1's bit only at low gain.
+    scenario = "search from a low-gain line";
+    channel.v_os_cmp = 4e-3;
+    gain_lines(4'b0000, 1, 0, 0.0);
+    search(0.6388e-6, 1);
+    searched = code;
+    gain_lines(4'b1100, 2, 0, 0.0);
+    if (g !== 1'b1) fail("no low-gain line before the search");
+    search(0.6388e-6, 1);
+    if (code !== searched) fail($sformatf("code %0d from a low-gain line, %0d from a high-gain line", code, searched));
+    channel.v_os_cmp = 0.0;
+
+    // rst_n in the reset at the head of a low-gain line
+    scenario = "rst_n at low gain";
+    lines(1, 0.0, "low-gain line");
+    line_start = 1'b1;
+    cycles(4);
+    if (rst !== 1'b1 || g !== 1'b1) fail($sformatf("RST %b and G %b in the line's reset", rst, g));
+    rst_n = 1'b0;
+    #1;
+    if (rst !== 1'b1 || g !== 1'b0) fail($sformatf("rst_n left RST %b and G %b", rst, g));
+    line_start = 1'b0;
+    cycles(5);
+    rst_n = 1'b1;
+    quiet(20, "after reset at low gain");
+    search(0.635e-6, 1);
+    lines(2, 1000.0, "low-gain lines after reset");
+    gain_lines(4'b0000, 1, 0, 1000.0);
+
+    // Check that the monitor saw the gain switch
+    if (gain_edges < 10) fail($sformatf("only %0d G edges checked", gain_edges));
+    $display("G edges checked: %0d", gain_edges);
     $display("failures = %0d", failures);
     $finish;
   end
