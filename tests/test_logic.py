@@ -15,6 +15,7 @@ LOGIC_BUGS = [
     ("line_without_start.patch", "failures"),
     ("h_on_second_search.patch", "failures"),
     ("cal_range_unreset.patch", "unknown_outputs"),
+    ("g_follows_gain_low.patch", "failures"),
 ]
 
 
