@@ -16,14 +16,6 @@ spec = importlib.util.spec_from_file_location("datasheet", SCRIPT)
 datasheet = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(datasheet)
 
-LOOP = """\
- frequency     gain_integrate phase_integrate gain_reset    phase_reset
- 1.000000e+02  7.064557e+01 -6.906973e+01  8.023267e+01 -7.226682e+01
- 1.000000e+03  5.000000e+01 -8.900000e+01  6.000000e+01 -8.900000e+01
- 1.000000e+04  3.000000e+01 -9.000000e+01  4.000000e+01 -9.200000e+01
-"""
-
-
 def codes_text(currents, header=False):
     lines = ["code current_A"] if header else []
     lines += [f"{code} {current:.9e}" for code, current in enumerate(currents)]
@@ -41,30 +33,32 @@ def write(path, text):
 
 # wrdata files
 
-def test_wrdata_columns_by_name(tmp_path):
+def test_wrdata_columns_by_name(tmp_path, case):
     print("loop gain file read by column name")
-    data = datasheet.read_wrdata(write(tmp_path / "loop_gain.txt", LOOP), datasheet.LOOP_COLUMNS)
+    loop = case("datasheet/loop_gain.txt")
+    data = datasheet.read_wrdata(write(tmp_path / "loop_gain.txt", loop), datasheet.LOOP_COLUMNS)
     assert list(data) == datasheet.LOOP_COLUMNS
     assert data["frequency"] == pytest.approx([100.0, 1000.0, 10000.0])
     assert data["gain_reset"][1] == pytest.approx(60.0)
     assert data["phase_integrate"][2] == pytest.approx(-90.0)
 
 
-@pytest.mark.parametrize("text, why", [
-    ("", "empty"),
-    ("\n\n", "blank lines only"),
-    (LOOP.splitlines()[0] + "\n", "names and no data"),
-    (LOOP.replace("gain_reset", "gain_other"), "other column names"),
-    (LOOP.replace("frequency     ", ""), "no scale name"),
-    (LOOP.replace(" -9.200000e+01", ""), "short row"),
-    (LOOP.replace("3.000000e+01", "3.0e+01 7.0"), "long row"),
-    (LOOP.replace("5.000000e+01", "fifty"), "a word"),
-    (LOOP.replace("5.000000e+01", "nan"), "not a number"),
-    (LOOP.replace("1.000000e+04", "1.000000e+02"), "scale that does not increase"),
-    ("\n".join(LOOP.splitlines()[:2]) + "\n", "one row"),
+@pytest.mark.parametrize("change, why", [
+    (lambda loop: "", "empty"),
+    (lambda loop: "\n\n", "blank lines only"),
+    (lambda loop: loop.splitlines()[0] + "\n", "names and no data"),
+    (lambda loop: loop.replace("gain_reset", "gain_other"), "other column names"),
+    (lambda loop: loop.replace("frequency     ", ""), "no scale name"),
+    (lambda loop: loop.replace(" -9.200000e+01", ""), "short row"),
+    (lambda loop: loop.replace("3.000000e+01", "3.0e+01 7.0"), "long row"),
+    (lambda loop: loop.replace("5.000000e+01", "fifty"), "a word"),
+    (lambda loop: loop.replace("5.000000e+01", "nan"), "not a number"),
+    (lambda loop: loop.replace("1.000000e+04", "1.000000e+02"), "scale that does not increase"),
+    (lambda loop: "\n".join(loop.splitlines()[:2]) + "\n", "one row"),
 ])
-def test_wrdata_garbled_fails(tmp_path, text, why):
+def test_wrdata_garbled_fails(tmp_path, case, change, why):
     print(f"garbled loop gain file: {why}")
+    text = change(case("datasheet/loop_gain.txt"))
     with pytest.raises(datasheet.DatasheetDataError):
         datasheet.read_wrdata(write(tmp_path / "loop_gain.txt", text), datasheet.LOOP_COLUMNS)
 
@@ -123,17 +117,9 @@ def test_codes_missing_fails(tmp_path):
         datasheet.read_codes(tmp_path / "codes.txt")
 
 
-SWEEP = """\
-2.000000e-07 19 1.5e-09 1 0
-2.010000e-07 20 -3.5e-09 1 0
-2.020000e-07 20 -2.5e-09 1 0
-1.300000e-06 127 1.2e-08 1 1
-"""
-
-
-def test_sweep(tmp_path):
+def test_sweep(tmp_path, case):
     print("pedestal sweep")
-    sweep = datasheet.read_sweep(write(tmp_path / "sweep.txt", SWEEP))
+    sweep = datasheet.read_sweep(write(tmp_path / "sweep.txt", case("datasheet/sweep.txt")))
     assert sweep["pedestal_A"] == pytest.approx([200e-9, 201e-9, 202e-9, 1300e-9])
     assert list(sweep["code"]) == [19, 20, 20, 127]
     assert sweep["residual_A"][1] == pytest.approx(-3.5e-9)
@@ -148,50 +134,49 @@ def test_sweep(tmp_path):
     ("127 1.2e-08", "128 1.2e-08", "code 128"),
     ("-3.5e-09", "nan", "residual that is not a number"),
     ("-3.5e-09 1 0", "-3.5e-09 1", "four fields"),
-    (SWEEP, "2.0e-07 19 1.5e-09 1 0\n", "one pedestal"),
-    (SWEEP, "", "empty"),
+    (None, "2.0e-07 19 1.5e-09 1 0\n", "one pedestal"),
+    (None, "", "empty"),
 ])
-def test_sweep_garbled_fails(tmp_path, old, new, why):
+def test_sweep_garbled_fails(tmp_path, case, old, new, why):
     print(f"garbled sweep file: {why}")
+    sweep = case("datasheet/sweep.txt")
+    text = new if old is None else sweep.replace(old, new, 1)
     with pytest.raises(datasheet.DatasheetDataError):
-        datasheet.read_sweep(write(tmp_path / "sweep.txt", SWEEP.replace(old, new, 1)))
-
-
-AGREEMENT = "".join(f"{point} {value} {value + 0.25}\n"
-                    for point, value in enumerate((612.0, -305.0, 148.0, -76.5, 35.1, -18.2, 8.4, 1.7), 1))
+        datasheet.read_sweep(write(tmp_path / "sweep.txt", text))
 
 
 @pytest.mark.parametrize("header", [False, True])
-def test_agreement(tmp_path, header):
+def test_agreement(tmp_path, case, header):
     print(f"model against transistors, name line {header}")
-    text = ("point model_nA transistor_nA\n" if header else "") + AGREEMENT
+    text = ("point model_nA transistor_nA\n" if header else "") + case("datasheet/agreement.txt")
     model, transistors = datasheet.read_agreement(write(tmp_path / "agreement.txt", text))
     assert model[0] == pytest.approx(612.0)
     assert transistors[-1] == pytest.approx(1.95)
     assert len(model) == len(transistors) == 8
 
 
-@pytest.mark.parametrize("text, why", [
-    ("\n".join(AGREEMENT.splitlines()[:7]) + "\n", "seven points"),
-    (AGREEMENT + "9 1.0 1.0\n", "nine points"),
-    (AGREEMENT.replace("8 1.7", "9 1.7"), "point 9 in place of 8"),
-    (AGREEMENT.replace("-305.0 ", "- "), "a dash for a number"),
-    (AGREEMENT.replace("1.7 1.95", "1.7"), "a missing transistor figure"),
-    ("", "empty"),
+@pytest.mark.parametrize("change, why", [
+    (lambda agreement: "\n".join(agreement.splitlines()[:7]) + "\n", "seven points"),
+    (lambda agreement: agreement + "9 1.0 1.0\n", "nine points"),
+    (lambda agreement: agreement.replace("8 1.7", "9 1.7"), "point 9 in place of 8"),
+    (lambda agreement: agreement.replace("-305.0 ", "- "), "a dash for a number"),
+    (lambda agreement: agreement.replace("1.7 1.95", "1.7"), "a missing transistor figure"),
+    (lambda agreement: "", "empty"),
 ])
-def test_agreement_garbled_fails(tmp_path, text, why):
+def test_agreement_garbled_fails(tmp_path, case, change, why):
     print(f"garbled agreement file: {why}")
+    text = change(case("datasheet/agreement.txt"))
     with pytest.raises(datasheet.DatasheetDataError):
         datasheet.read_agreement(write(tmp_path / "agreement.txt", text))
 
 
-def test_agreement_runs_by_corner_and_pedestal(tmp_path):
+def test_agreement_runs_by_corner_and_pedestal(tmp_path, case):
     print("agreement runs found by folder, in corner and pedestal order")
     base = tmp_path / "model" / "spec" / "model"
     for name in ("tt", "fast_hot_iped_0.2u", "tt_iped_1.2u", "tt_iped_0.635u"):
         (base / name).mkdir(parents=True)
     for name in ("fast_hot_iped_0.2u", "tt_iped_1.2u", "tt_iped_0.635u"):
-        write(base / name / "agreement.txt", AGREEMENT)
+        write(base / name / "agreement.txt", case("datasheet/agreement.txt"))
     runs = datasheet.agreement_runs(tmp_path)
     assert list(runs) == [("tt", "0.635u"), ("tt", "1.2u"), ("fast_hot", "0.2u")]
 
@@ -246,11 +231,10 @@ def test_steps_garbled_fails(tmp_path, samples, log, why):
         datasheet.read_steps(step_runs(tmp_path, samples, log))
 
 
-def test_values(tmp_path):
+def test_values(tmp_path, case):
     print("run values and one figure of a row")
     (tmp_path / "noise" / "spec").mkdir(parents=True)
-    write(tmp_path / "noise" / "spec" / "values.csv",
-          "row,where,value,unit,netlist\nnoise,tt,0.0344489,nA rms,schematic\n")
+    write(tmp_path / "noise" / "spec" / "values.csv", case("datasheet/values.csv"))
     assert datasheet.bench_figure(tmp_path, "noise", "noise") == pytest.approx(0.0344489)
     with pytest.raises(datasheet.DatasheetDataError):
         datasheet.bench_figure(tmp_path, "noise", "phase_margin")
@@ -335,10 +319,10 @@ def test_plot_only_without_runs_fails(tmp_path):
     assert not (tmp_path / "doc").exists()
 
 
-def test_plot_only_without_data_fails(tmp_path):
+def test_plot_only_without_data_fails(tmp_path, case):
     print("redraw with a commit label and no run data")
     (tmp_path / "build").mkdir()
-    write(tmp_path / "build" / "commit.txt", "0000000\n")
+    write(tmp_path / "build" / "commit.txt", case("datasheet/commit.txt"))
     done = subprocess.run([sys.executable, str(SCRIPT), "--plot-only", "--build", str(tmp_path / "build"),
                            "--root", str(tmp_path)], capture_output=True, text=True)
     print(done.stdout)

@@ -4,18 +4,9 @@ import pytest
 
 from measure import drift
 
-LOG = """\
-Doing analysis at TEMP = 70.000000
-net_na = 2.5
-code = 64
-cal_done = 1
-cal_range = 0
-"""
-
-
-def test_values_are_read_by_name():
+def test_values_are_read_by_name(case):
     print("reading figures from a known log")
-    values = drift.parse_values(LOG, ["net_na", "code"])
+    values = drift.parse_values(case("drift/run.log"), ["net_na", "code"])
     assert values == {"net_na": 2.5, "code": 64.0}
 
 

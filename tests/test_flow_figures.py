@@ -11,77 +11,34 @@ from flow import figures
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-DRC_REPORT = """\
-violation type: Short
-\tsrcs: net:_066_ net:_116_
-\tbbox = (60.3800, 34.7600) - (60.5800, 34.9600) on Layer Metal2
-violation type: Metal Spacing
-\tsrcs: net:count\\[1\\]
-\tbbox = (65.6600, 81.1600) - (65.8650, 81.3350) on Layer Metal2
-"""
-
-FINAL_REPORT = """\
-==========================================================================
-finish max_slew_violation_count
---------------------------------------------------------------------------
-max slew violation count 1
-
-==========================================================================
-finish max_fanout_violation_count
---------------------------------------------------------------------------
-max fanout violation count 0
-
-==========================================================================
-finish max_cap_violation_count
---------------------------------------------------------------------------
-max cap violation count 0
-
-==========================================================================
-finish setup_violation_count
---------------------------------------------------------------------------
-setup violation count 0
-
-==========================================================================
-finish hold_violation_count
---------------------------------------------------------------------------
-hold violation count 3
-
-==========================================================================
-finish report_power
---------------------------------------------------------------------------
-Corner: slow
-Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Total                  3.78e-07   7.30e-08   2.06e-07   6.57e-07 100.0%
-                          57.6%      11.1%      31.3%
-Corner: typ
-Group                  Internal  Switching    Leakage      Total
-                          Power      Power      Power      Power (Watts)
-----------------------------------------------------------------
-Sequential             3.80e-07   7.62e-09   2.35e-08   4.12e-07  64.7%
-Total                  4.72e-07   9.02e-08   7.39e-08   6.36e-07 100.0%
-                          74.2%      14.2%      11.6%
-"""
-
-TIMING_SLOW = "check_setup clean\nworst slack max 3997.8296\nworst slack min 0.3984\n"
-TIMING_FAST = "check_setup clean\nworst slack max 3998.9968\nworst slack min -0.0210\n"
+REPORTS = {
+    "drc": "drc_report.txt",
+    "metrics": "route_metrics.json",
+    "final": "final_report.txt",
+    "slow": "timing_slow.log",
+    "fast": "timing_fast.log",
+}
 
 
-def write_run(folder, drc=DRC_REPORT, metrics=None, final=FINAL_REPORT, slow=TIMING_SLOW, fast=TIMING_FAST):
+def known_reports(case):
+    return {name: case(f"flow/{file}") for name, file in REPORTS.items()}
+
+
+def write_run(folder, reports, **changes):
     """Lay out a run folder as run_flow.sh leaves it; None leaves a file out."""
-    reports = folder / "reports" / "ihp-sg13g2" / "enkor_cal" / "base"
+    texts = dict(reports, **changes)
+    if isinstance(texts["metrics"], dict):
+        texts["metrics"] = json.dumps(texts["metrics"])
+    reports_folder = folder / "reports" / "ihp-sg13g2" / "enkor_cal" / "base"
     logs = folder / "logs" / "ihp-sg13g2" / "enkor_cal" / "base"
-    reports.mkdir(parents=True)
+    reports_folder.mkdir(parents=True)
     logs.mkdir(parents=True)
-    if metrics is None:
-        metrics = {"detailedroute__route__drc_errors": 2, "detailedroute__antenna__violating__nets": 4}
     files = {
-        reports / "5_route_drc.rpt": drc,
-        logs / "5_2_route.json": json.dumps(metrics) if metrics != "" else "",
-        reports / "6_finish.rpt": final,
-        folder / "timing_slow.log": slow,
-        folder / "timing_fast.log": fast,
+        reports_folder / "5_route_drc.rpt": texts["drc"],
+        logs / "5_2_route.json": texts["metrics"],
+        reports_folder / "6_finish.rpt": texts["final"],
+        folder / "timing_slow.log": texts["slow"],
+        folder / "timing_fast.log": texts["fast"],
     }
     for path, text in files.items():
         if text is not None:
@@ -89,9 +46,10 @@ def write_run(folder, drc=DRC_REPORT, metrics=None, final=FINAL_REPORT, slow=TIM
     return folder
 
 
-def test_known_run_gives_known_figures(tmp_path):
+def test_known_run_gives_known_figures(tmp_path, case):
     print("reading a run with 2 DRC markers, 4 antenna nets, 1 slew and 3 hold violations")
-    found, counts, corners = figures.collect(write_run(tmp_path))
+    reports = known_reports(case)
+    found, counts, corners = figures.collect(write_run(tmp_path, reports))
     assert counts == {"drc": 2, "antenna": 4, "max slew": 1, "max fanout": 0, "max cap": 0, "setup": 0, "hold": 3}
     assert found["violations"] == 10
     assert found["setup_slack_ns"] == pytest.approx(3997.8296)
@@ -100,11 +58,12 @@ def test_known_run_gives_known_figures(tmp_path):
     assert corners["slow"] == pytest.approx((3997.8296, 0.3984))
 
 
-def test_clean_run_has_no_violations(tmp_path):
+def test_clean_run_has_no_violations(tmp_path, case):
     print("reading a run with an empty DRC report and zero counts")
-    final = FINAL_REPORT.replace("count 1", "count 0").replace("count 3", "count 0")
+    reports = known_reports(case)
+    final = reports["final"].replace("count 1", "count 0").replace("count 3", "count 0")
     metrics = {"detailedroute__route__drc_errors": 0, "detailedroute__antenna__violating__nets": 0}
-    found, _, _ = figures.collect(write_run(tmp_path, drc="", metrics=metrics, final=final))
+    found, _, _ = figures.collect(write_run(tmp_path, reports, drc="", metrics=metrics, final=final))
     assert found["violations"] == 0
 
 
@@ -119,27 +78,28 @@ def test_clean_run_has_no_violations(tmp_path):
     ],
     ids=["no DRC report", "empty route metrics", "no final report", "no slow timing", "empty fast timing"],
 )
-def test_missing_report_fails(tmp_path, change):
+def test_missing_report_fails(tmp_path, case, change):
     print(f"reading a run with {change}")
+    reports = known_reports(case)
     with pytest.raises((OSError, ValueError)):
-        figures.collect(write_run(tmp_path, **change))
+        figures.collect(write_run(tmp_path, reports, **change))
 
 
 @pytest.mark.parametrize(
-    "change",
+    "name, change",
     [
-        {"drc": DRC_REPORT + "Segmentation fault\n"},
-        {"metrics": {"detailedroute__route__drc_errors": 2}},
-        {"metrics": {"detailedroute__route__drc_errors": 5, "detailedroute__antenna__violating__nets": 0}},
-        {"final": FINAL_REPORT.replace("max cap violation count 0", "")},
-        {"final": FINAL_REPORT.replace("hold violation count 3", "hold violation count many")},
-        {"final": FINAL_REPORT.replace("Corner: typ", "Corner: fast")},
-        {"final": FINAL_REPORT.replace("6.36e-07 100.0%", "nan 100.0%")},
-        {"slow": TIMING_SLOW.replace("check_setup clean\n", "")},
-        {"slow": TIMING_SLOW.replace("0.3984", "INF")},
-        {"slow": "Warning 138: constraint.sdc line 34, clock arg 'nosuch' clock not found.\n" + TIMING_SLOW},
-        {"fast": TIMING_FAST.replace("worst slack min -0.0210\n", "")},
-        {"fast": TIMING_FAST + "worst slack min 0.5\n"},
+        ("drc", lambda text: text + "Segmentation fault\n"),
+        ("metrics", lambda text: {"detailedroute__route__drc_errors": 2}),
+        ("metrics", lambda text: {"detailedroute__route__drc_errors": 5, "detailedroute__antenna__violating__nets": 0}),
+        ("final", lambda text: text.replace("max cap violation count 0", "")),
+        ("final", lambda text: text.replace("hold violation count 3", "hold violation count many")),
+        ("final", lambda text: text.replace("Corner: typ", "Corner: fast")),
+        ("final", lambda text: text.replace("6.36e-07 100.0%", "nan 100.0%")),
+        ("slow", lambda text: text.replace("check_setup clean\n", "")),
+        ("slow", lambda text: text.replace("0.3984", "INF")),
+        ("slow", lambda text: "Warning 138: constraint.sdc line 34, clock arg 'nosuch' clock not found.\n" + text),
+        ("fast", lambda text: text.replace("worst slack min -0.0210\n", "")),
+        ("fast", lambda text: text + "worst slack min 0.5\n"),
     ],
     ids=[
         "DRC report with a stray line",
@@ -156,15 +116,17 @@ def test_missing_report_fails(tmp_path, change):
         "hold slack twice",
     ],
 )
-def test_garbled_report_fails(tmp_path, change):
-    print(f"reading a run with {list(change)[0]} changed")
+def test_garbled_report_fails(tmp_path, case, name, change):
+    print(f"reading a run with {name} changed")
+    reports = known_reports(case)
     with pytest.raises(ValueError):
-        figures.collect(write_run(tmp_path, **change))
+        figures.collect(write_run(tmp_path, reports, **{name: change(reports[name])}))
 
 
-def test_command_prints_figures_or_fails(tmp_path):
+def test_command_prints_figures_or_fails(tmp_path, case):
     print("running python3 -m flow.figures on a good and a broken run")
-    good = write_run(tmp_path / "good")
+    reports = known_reports(case)
+    good = write_run(tmp_path / "good", reports)
     result = subprocess.run(
         [sys.executable, "-m", "flow.figures", str(good)], cwd=ROOT, capture_output=True, text=True
     )
@@ -176,7 +138,7 @@ def test_command_prints_figures_or_fails(tmp_path):
         "power_mw = 0.000636",
     ]
 
-    broken = write_run(tmp_path / "broken", slow=None)
+    broken = write_run(tmp_path / "broken", reports, slow=None)
     result = subprocess.run(
         [sys.executable, "-m", "flow.figures", str(broken)], cwd=ROOT, capture_output=True, text=True
     )

@@ -8,22 +8,6 @@ NOMINAL = {"i_zero": 0.0, "i_half": 5e-9}
 NOMINAL.update({f"i_line{k}": 160e-9 for k in range(7)})
 NOMINAL.update({"i_line7": 80e-9, "i_line8": 40e-9, "i_line9": 20e-9, "i_line10": 10e-9})
 
-TRACE = """edge 2500.0 rst 1
-edge 2500.0 t 0
-edge 152500.0 t 15
-edge 162500.0 rst 0
-edge 252500.0 cmp_clk 1
-strobe 1 252501.0 64 -6.5e-09 1.56 0
-strobe 2 362501.0 32 3.1e-07 0.2 1
-strobe 3 472501.0 48 1.5e-07 0.2 1
-strobe 4 582501.0 56 7.3e-08 0.8 1
-strobe 5 692501.0 60 3.3e-08 1.1 1
-strobe 6 802501.0 62 1.3e-08 1.3 1
-strobe 7 912501.0 63 3.5e-09 1.4 1
-final 967500.0 63 -1.5e-09 1 0
-"""
-
-
 def test_code_lines_decode_thermometer_over_binary():
     print("decoding codes 0, 15, 63, 64 and 127")
     assert model.code_lines(0) == []
@@ -65,19 +49,20 @@ def test_linearity_of_a_known_transfer():
         model.linearity(ideal[::-1])
 
 
-def test_trace_is_read_and_a_short_one_fails():
+def test_trace_is_read_and_a_short_one_fails(case):
     print("reading a trace of seven strobes, then one with six and one unfinished")
-    edges, strobes, final = model.parse_trace(TRACE)
+    trace = case("model/trace.txt")
+    edges, strobes, final = model.parse_trace(trace)
     assert [strobe["code"] for strobe in strobes] == [64, 32, 48, 56, 60, 62, 63]
     assert strobes[1]["net"] == pytest.approx(3.1e-07) and strobes[0]["cmp"] == 0
     assert final["code"] == 63 and final["net"] == pytest.approx(-1.5e-09)
     assert ("t", 15) == edges[2][1:]
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE.replace("strobe 7 912501.0 63 3.5e-09 1.4 1\n", ""))
+        model.parse_trace(trace.replace("strobe 7 912501.0 63 3.5e-09 1.4 1\n", ""))
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE.replace("final 967500.0 63 -1.5e-09 1 0", "final 967500.0 63 -1.5e-09 0 0"))
+        model.parse_trace(trace.replace("final 967500.0 63 -1.5e-09 1 0", "final 967500.0 63 -1.5e-09 0 0"))
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE + "final 967500.0 63 -1.5e-09 1 0\n")
+        model.parse_trace(trace + "final 967500.0 63 -1.5e-09 1 0\n")
 
 
 def test_line_sources_follow_the_edges_with_the_logic_delay():

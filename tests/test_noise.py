@@ -10,26 +10,13 @@ import pytest
 from measure import noise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-
-SUMMARY = """\
-inoise_total = 3.0e-11
-inoise_total_n.xcore.xdac.xu000s1.nsg13_hv_nmos = 3.0e-12
-inoise_total_n.xcore.xdac.xu000s1.nsg13_hv_nmos_flicker = 2.0e-12
-inoise_total_n.xcore.xdac.xu001s1.nsg13_hv_nmos = 4.0e-12
-inoise_total_n.xcore.xbias.xmra.nsg13_hv_nmos = 1.0e-12
-inoise_total_n.xcore.xbias.xmn1a.nsg13_hv_nmos = 6.0e-12
-inoise_total_n.xcore.xbias.xmp2d.nsg13_hv_pmos = 8.0e-12
-inoise_total_n.xcore.xbias.xmn3a.nsg13_hv_nmos = 9.0e-12
-inoise_total_n.xcore.xintegrator.xa.xm1.nsg13_hv_pmos = 2.0e-12
-inoise_total_n.xcore.xintegrator.xa.xrz.nr1 = 1.5e-12
-inoise_total_n.xcore.xintegrator.xa.xrz.nr1_body thermal noise = 1.5e-12
-inoise_total_rbias_shunt = 12.0e-12
-"""
+SUMMARY = "noise/noise_devices.txt"
 
 
-def test_groups_add_in_power():
+def test_groups_add_in_power(case):
     print("checking group sums of a known summary")
-    shares = noise.group_shares(noise.parse(SUMMARY))
+    summary = case(SUMMARY)
+    shares = noise.group_shares(noise.parse(summary))
     assert shares["array"] == pytest.approx(5.0e-12)
     assert shares["reference"] == pytest.approx(1.0e-12)
     assert shares["feed"] == pytest.approx(10.0e-12)
@@ -37,37 +24,41 @@ def test_groups_add_in_power():
     assert shares["other"] == pytest.approx(15.0e-12)
 
 
-def test_sources_inside_a_device_are_not_counted_twice():
+def test_sources_inside_a_device_are_not_counted_twice(case):
     print("checking that a device's own noise sources are dropped")
-    devices = noise.parse(SUMMARY)
+    summary = case(SUMMARY)
+    devices = noise.parse(summary)
     assert "n.xcore.xdac.xu000s1.nsg13_hv_nmos_flicker" not in devices
     assert "n.xcore.xintegrator.xa.xrz.nr1_body thermal noise" not in devices
     assert devices["n.xcore.xdac.xu000s1.nsg13_hv_nmos"] == 3.0e-12
 
 
-def test_bias_devices_outside_the_feed_are_other():
+def test_bias_devices_outside_the_feed_are_other(case):
     print("checking that the OTA and buffer sinks are not feed")
-    swapped = SUMMARY.replace("xmn1a", "xmn4a").replace("xmn3a", "xmn1a")
+    summary = case(SUMMARY)
+    swapped = summary.replace("xmn1a", "xmn4a").replace("xmn3a", "xmn1a")
     shares = noise.group_shares(noise.parse(swapped))
     assert shares["feed"] == pytest.approx(math.hypot(9.0e-12, 8.0e-12))
     assert shares["other"] == pytest.approx(math.hypot(6.0e-12, 12.0e-12))
 
 
-def test_negative_or_missing_noise_fails():
+def test_negative_or_missing_noise_fails(case):
     print("checking that negative, nan and empty input fail")
+    summary = case(SUMMARY)
     with pytest.raises(ValueError):
-        noise.parse(SUMMARY.replace("= 1.0e-12", "= -1.0e-12"))
+        noise.parse(summary.replace("= 1.0e-12", "= -1.0e-12"))
     with pytest.raises(ValueError):
-        noise.parse(SUMMARY.replace("= 1.0e-12", "= nan"))
+        noise.parse(summary.replace("= 1.0e-12", "= nan"))
     with pytest.raises(ValueError):
         noise.parse("inoise_total = oops\n")
     with pytest.raises(ValueError):
         noise.parse("")
 
 
-def test_missing_group_fails():
+def test_missing_group_fails(case):
     print("checking that a summary without the reference fails")
-    lines = [line for line in SUMMARY.splitlines() if "xmra" not in line]
+    summary = case(SUMMARY)
+    lines = [line for line in summary.splitlines() if "xmra" not in line]
     with pytest.raises(ValueError):
         noise.group_shares(noise.parse("\n".join(lines)))
 
@@ -83,9 +74,10 @@ def run_command(folder):
     )
 
 
-def test_command_prints_figures(tmp_path):
+def test_command_prints_figures(tmp_path, case):
     print("checking the printed figures of the command")
-    (tmp_path / "noise_devices.txt").write_text(SUMMARY)
+    summary = case(SUMMARY)
+    (tmp_path / "noise_devices.txt").write_text(summary)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
     assert "noise_feed_na = 0.01" in result.stdout
