@@ -101,6 +101,30 @@ def amps(word):
     return float(match.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "": 1.0}[match.group(2)]
 
 
+def set_pedestal(deck, pedestal):
+    """Return the replay deck with its one .param iped line set to the pedestal.
+
+    A deck that sets iped on no .param line, on two, or in another spelling is
+    refused, because a substitution that found nothing would replay every
+    pedestal at the deck's own value."""
+    # Check the pedestal word
+    amps(pedestal)
+
+    # Find every .param line that sets iped
+    lines = deck.splitlines(keepends=True)
+    found = [k for k, line in enumerate(lines) if re.match(r"(?i)\s*\.param\b.*\biped\b", line)]
+    if len(found) != 1:
+        raise ValueError(f"the replay deck sets iped on {len(found)} .param lines, not on one")
+
+    # Refuse any spelling but .param iped=VALUE
+    line = lines[found[0]]
+    body = line.rstrip("\r\n")
+    if not re.fullmatch(r"\.param iped=\S+", body):
+        raise ValueError(f"the replay deck sets its pedestal as '{body.strip()}', not as .param iped=VALUE")
+    lines[found[0]] = f".param iped={pedestal}" + line[len(body):]
+    return "".join(lines)
+
+
 def parse_trace(text):
     """Read the model bench's edges, strobes and final line."""
     edges, strobes, final = [], [], None
@@ -300,7 +324,7 @@ def main():
     channel = f".include {ROOT / 'ip' / 'integrator.spice'}\n" + open_core((ROOT / "ip" / "enkor_core.spice").read_text())
     extra = channel + line_sources(edges) + times + f".param t_stop = {(final['time'] + 1000) * 1e-9:.9e}\n"
     deck = compose(BENCH / "model_replay.sp", header, netlist, extra=extra)
-    deck = deck.replace(".param iped=0.635u", f".param iped={pedestal}")
+    deck = set_pedestal(deck, pedestal)
     names = [f"{name}_{point}" for point in range(1, 9) for name in ("pixel_less_pin_na", "col_slope")]
     names += [f"cmp_{point}" for point in range(1, 8)]
     transistor = parse_values(run_spice(deck, folder, "replay"), names)

@@ -107,6 +107,55 @@ def test_transistor_net_takes_the_array_charging_current_off_the_sink():
     assert model.agreement(strobes, final, measured, 0.0)[0] == pytest.approx(2.0)
 
 
+def replay_deck(tmp_path):
+    return model.compose(model.BENCH / "model_replay.sp", tmp_path / "header.spice", tmp_path / "cells.spice",
+                         extra=".param t_stop = 1e-3\n")
+
+
+def test_pedestal_goes_into_the_replay_deck(tmp_path):
+    print("setting 1.2u and 0.2u on the composed replay deck")
+    deck = replay_deck(tmp_path)
+    for pedestal in ("1.2u", "0.2u"):
+        replay = model.set_pedestal(deck, pedestal)
+        assert [line for line in replay.splitlines() if line.startswith(".param iped")] == [f".param iped={pedestal}"]
+        assert replay == deck.replace(".param iped=0.635u\n", f".param iped={pedestal}\n")
+
+
+def test_replay_deck_without_its_pedestal_line_fails(tmp_path):
+    print("replay deck with the .param iped line taken out")
+    deck = replay_deck(tmp_path).replace(".param iped=0.635u\n", "")
+    with pytest.raises(ValueError, match="on 0 .param lines"):
+        model.set_pedestal(deck, "1.2u")
+
+
+@pytest.mark.parametrize("line, why", [
+    (".param iped = 0.635u", "spaces around the equals sign"),
+    (".PARAM IPED=0.635u", "capitals"),
+    (".param iped=0.635u isig=1n", "a second parameter after it"),
+    (".param isig=1n iped=0.635u", "a second parameter before it"),
+    ("  .param iped=0.635u", "indented"),
+])
+def test_replay_deck_with_its_pedestal_line_written_differently_fails(tmp_path, line, why):
+    print(f"replay deck with the pedestal line written with {why}")
+    deck = replay_deck(tmp_path).replace(".param iped=0.635u\n", line + "\n")
+    with pytest.raises(ValueError, match="not as .param iped=VALUE"):
+        model.set_pedestal(deck, "1.2u")
+
+
+def test_replay_deck_with_two_pedestal_lines_fails(tmp_path):
+    print("replay deck that sets iped twice")
+    deck = replay_deck(tmp_path)
+    for second in (".param iped=0.635u\n", ".param iped=1.2u\n", ".param  iped=0.2u\n"):
+        with pytest.raises(ValueError, match="on 2 .param lines"):
+            model.set_pedestal(deck + second, "1.2u")
+
+
+def test_pedestal_that_is_no_current_fails(tmp_path):
+    print("pedestal word that does not read as a current")
+    with pytest.raises(ValueError):
+        model.set_pedestal(replay_deck(tmp_path), "lots")
+
+
 def test_model_calibrates_and_sweeps_at_nominal_parameters(icarus, tmp_path):
     print("building the model with enkor_cal and running it at nominal parameters")
     binary = model.build_model(tmp_path)
