@@ -117,13 +117,23 @@ Set up and run the main job, the calibration bench at the typical corner:
 python3 -m pip install numpy scipy pytest klayout && make bench BENCH=calibration CORNER=tt
 ```
 
+This runs every calibration that the bench's rows ask for at tt, each a simulation of the whole channel on transistors from power-up with the logic in Icarus: one at each of the three pedestals (0.2, 0.635 and 1.2 uA) and eight mismatch samples at 0.63 uA, eleven runs in all. make lists the runs before they start, and signoff prints nothing more until the last one has ended. The review measured the job on a fresh clone with an empty HOME, before commit 2659386, at 6 min 40 s of wall time and 2199 CPU-s on 8 cores.
+
+To run one calibration at one pedestal, without the mismatch samples:
+
+```
+make bench BENCH=calibration AT=iped=0.635u SAMPLES=0
+```
+
+AT and SAMPLES are passed to `signoff sim` as `--at` and `--samples`, as CORNER is passed as `--corner`. AT can hold several conditions separated by spaces, and commas in a value make a sweep (AT=iped=0.2u,1.2u). SAMPLES=0 leaves the mismatch rows out. At commit 2659386 the command above, with the layout and logic already built, took 279 CPU-s (278.1 s user, 1.3 s system) and 4 min 39 s of wall time, including the extraction of the DAC array, on the shared 8-core machine. It gave code 64, a residual of 1.74 nA and a signal of 0.996 nA.
+
 Run the tests:
 
 ```
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
 signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset) and switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual). The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
