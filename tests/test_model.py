@@ -8,22 +8,6 @@ NOMINAL = {"i_zero": 0.0, "i_half": 5e-9}
 NOMINAL.update({f"i_line{k}": 160e-9 for k in range(7)})
 NOMINAL.update({"i_line7": 80e-9, "i_line8": 40e-9, "i_line9": 20e-9, "i_line10": 10e-9})
 
-TRACE = """edge 2500.0 rst 1
-edge 2500.0 t 0
-edge 152500.0 t 15
-edge 162500.0 rst 0
-edge 252500.0 cmp_clk 1
-strobe 1 252501.0 64 -6.5e-09 1.56 0
-strobe 2 362501.0 32 3.1e-07 0.2 1
-strobe 3 472501.0 48 1.5e-07 0.2 1
-strobe 4 582501.0 56 7.3e-08 0.8 1
-strobe 5 692501.0 60 3.3e-08 1.1 1
-strobe 6 802501.0 62 1.3e-08 1.3 1
-strobe 7 912501.0 63 3.5e-09 1.4 1
-final 967500.0 63 -1.5e-09 1 0
-"""
-
-
 def test_code_lines_decode_thermometer_over_binary():
     print("decoding codes 0, 15, 63, 64 and 127")
     assert model.code_lines(0) == []
@@ -65,19 +49,20 @@ def test_linearity_of_a_known_transfer():
         model.linearity(ideal[::-1])
 
 
-def test_trace_is_read_and_a_short_one_fails():
+def test_trace_is_read_and_a_short_one_fails(case):
     print("reading a trace of seven strobes, then one with six and one unfinished")
-    edges, strobes, final = model.parse_trace(TRACE)
+    trace = case("model/trace.txt")
+    edges, strobes, final = model.parse_trace(trace)
     assert [strobe["code"] for strobe in strobes] == [64, 32, 48, 56, 60, 62, 63]
     assert strobes[1]["net"] == pytest.approx(3.1e-07) and strobes[0]["cmp"] == 0
     assert final["code"] == 63 and final["net"] == pytest.approx(-1.5e-09)
     assert ("t", 15) == edges[2][1:]
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE.replace("strobe 7 912501.0 63 3.5e-09 1.4 1\n", ""))
+        model.parse_trace(trace.replace("strobe 7 912501.0 63 3.5e-09 1.4 1\n", ""))
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE.replace("final 967500.0 63 -1.5e-09 1 0", "final 967500.0 63 -1.5e-09 0 0"))
+        model.parse_trace(trace.replace("final 967500.0 63 -1.5e-09 1 0", "final 967500.0 63 -1.5e-09 0 0"))
     with pytest.raises(ValueError):
-        model.parse_trace(TRACE + "final 967500.0 63 -1.5e-09 1 0\n")
+        model.parse_trace(trace + "final 967500.0 63 -1.5e-09 1 0\n")
 
 
 def test_line_sources_follow_the_edges_with_the_logic_delay():
@@ -120,6 +105,55 @@ def test_transistor_net_takes_the_array_charging_current_off_the_sink():
     measured["pixel_less_pin_na_8"] = -1.5
     measured["pixel_less_pin_na_3"] = 4.0
     assert model.agreement(strobes, final, measured, 0.0)[0] == pytest.approx(2.0)
+
+
+def replay_deck(tmp_path):
+    return model.compose(model.BENCH / "model_replay.sp", tmp_path / "header.spice", tmp_path / "cells.spice",
+                         extra=".param t_stop = 1e-3\n")
+
+
+def test_pedestal_goes_into_the_replay_deck(tmp_path):
+    print("setting 1.2u and 0.2u on the composed replay deck")
+    deck = replay_deck(tmp_path)
+    for pedestal in ("1.2u", "0.2u"):
+        replay = model.set_pedestal(deck, pedestal)
+        assert [line for line in replay.splitlines() if line.startswith(".param iped")] == [f".param iped={pedestal}"]
+        assert replay == deck.replace(".param iped=0.635u\n", f".param iped={pedestal}\n")
+
+
+def test_replay_deck_without_its_pedestal_line_fails(tmp_path):
+    print("replay deck with the .param iped line taken out")
+    deck = replay_deck(tmp_path).replace(".param iped=0.635u\n", "")
+    with pytest.raises(ValueError, match="on 0 .param lines"):
+        model.set_pedestal(deck, "1.2u")
+
+
+@pytest.mark.parametrize("line, why", [
+    (".param iped = 0.635u", "spaces around the equals sign"),
+    (".PARAM IPED=0.635u", "capitals"),
+    (".param iped=0.635u isig=1n", "a second parameter after it"),
+    (".param isig=1n iped=0.635u", "a second parameter before it"),
+    ("  .param iped=0.635u", "indented"),
+])
+def test_replay_deck_with_its_pedestal_line_written_differently_fails(tmp_path, line, why):
+    print(f"replay deck with the pedestal line written with {why}")
+    deck = replay_deck(tmp_path).replace(".param iped=0.635u\n", line + "\n")
+    with pytest.raises(ValueError, match="not as .param iped=VALUE"):
+        model.set_pedestal(deck, "1.2u")
+
+
+def test_replay_deck_with_two_pedestal_lines_fails(tmp_path):
+    print("replay deck that sets iped twice")
+    deck = replay_deck(tmp_path)
+    for second in (".param iped=0.635u\n", ".param iped=1.2u\n", ".param  iped=0.2u\n"):
+        with pytest.raises(ValueError, match="on 2 .param lines"):
+            model.set_pedestal(deck + second, "1.2u")
+
+
+def test_pedestal_that_is_no_current_fails(tmp_path):
+    print("pedestal word that does not read as a current")
+    with pytest.raises(ValueError):
+        model.set_pedestal(replay_deck(tmp_path), "lots")
 
 
 def test_model_calibrates_and_sweeps_at_nominal_parameters(icarus, tmp_path):
