@@ -44,54 +44,14 @@ test: all rules
 
 # One bench at one corner, while designing. AT sets conditions in place of
 # the rows' own (AT=iped=0.635u), and SAMPLES=0 leaves the mismatch rows out.
+# tools/bench_plan.py lists the runs first, since signoff sim prints nothing
+# until the last one has ended.
 AT ?=
 SAMPLES ?=
 BENCH_OPTIONS = $(strip --corner $(CORNER) $(foreach condition,$(AT),--at $(condition)) $(if $(SAMPLES),--samples $(SAMPLES)))
 
-# List the runs that signoff sim will start, from the bench's rows, since it
-# prints nothing until the last one has ended.
-define BENCH_PLAN
-import itertools, sys, tomllib
-
-config, name, corners, conditions, samples = sys.argv[1:]
-
-def rows(path):
-    with open(path, "rb") as stream:
-        data = tomllib.load(stream)
-    found = list(data.get("spec", []))
-    for include in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        found += rows(include)
-    return found
-
-override = {key.lower(): value.split(",") for key, value in (word.split("=", 1) for word in conditions.split())}
-given = int(samples) if samples else None
-chosen = [row for row in rows(config) if row.get("figure", "").split(".")[0] == name
-          and not (row.get("samples") and given == 0)]
-if not any(row.get("samples") or not given for row in chosen):
-    chosen.append({"samples": given or 0})
-plain, mismatch = {}, {}
-for row in chosen:
-    count = row.get("samples", 0) and (given or row["samples"])
-    at = {key.lower(): value if isinstance(value, list) else [value] for key, value in row.get("at", {}).items()}
-    at.update(override)
-    for corner in corners.split(","):
-        for values in itertools.product(*(at[key] for key in sorted(at))):
-            point = " ".join([corner] + [f"{key}={value}" for key, value in zip(sorted(at), values)])
-            if count:
-                mismatch[point] = max(mismatch.get(point, 0), count)
-            else:
-                plain[point] = 1
-total = len(plain) + sum(mismatch.values())
-print(f"bench: signoff sim starts {total} run{'s' * (total != 1)} of {name}, with no output until the last has ended:")
-for point in plain:
-    print(f"bench:   {point}")
-for point, count in mismatch.items():
-    print(f"bench:   {point}, {count} mismatch samples")
-endef
-export BENCH_PLAN
-
 bench: all
-	@$(PYTHON) -c "$$BENCH_PLAN" $(CONFIG) $(BENCH) $(CORNER) "$(AT)" "$(SAMPLES)"
+	@$(PYTHON) tools/bench_plan.py $(CONFIG) $(BENCH) $(CORNER) "$(AT)" "$(SAMPLES)"
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) $(BENCH_OPTIONS)
 
 # logic bench and reset test in Icarus

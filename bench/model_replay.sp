@@ -20,6 +20,10 @@ Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 PWL(0 0 10u 0 30u 1.5)
 Rref vref_source vref 1k
 
+* high gain, as in every search
+Vg g_source 0 0
+Rg g_source g 1k
+
 * dark row selected from power-up
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
 Vexpo expo 0 0

@@ -24,12 +24,13 @@ XCF2C CFS CFI cap_cmim w=81.6u l=81.6u
 XCF2D CFS CFI cap_cmim w=81.6u l=81.6u
 
 * CF2 plate switches, closed while GH is high
-* G changes only while RST shorts SUM and INT, so their injection returns
-* through the reset loop and sets no size. Ron in series with 40 pF must stay
-* far above the low-gain loop's crossover.
-XMGS SUM GH CFS VSSA sg13_hv_nmos w=20u l=0.5u ; 0.3 kOhm at ss, 3.0 V, 0 C; SUM side sits at VREF
-XMGN CFI GH INT VSSA sg13_hv_nmos w=20u l=0.5u ; passes INT from its low rail to VREF
-XMGP CFI GB INT VDDA sg13_hv_pmos w=40u l=0.5u ; passes INT above VREF, where the NMOS fades
+* Both in series with 40 pF put a pole at 5.7 MHz or more, seven times the
+* low-gain loop's crossover. G changes only while RST shorts SUM and INT, so
+* their injection returns through the reset loop. Off, each sees about 0 V and
+* leaks 0.05 pA at 70 C.
+XMGS SUM GH CFS VSSA sg13_hv_nmos w=20u l=0.5u ; 0.32 kOhm at VREF, ss, 3.0 V, 0 C
+XMGN CFI GH INT VSSA sg13_hv_nmos w=20u l=0.5u ; passes INT below VREF
+XMGP CFI GB INT VDDA sg13_hv_pmos w=40u l=0.5u ; above VREF, where the NMOS fades; pair 0.39 kOhm at most, ss
 
 * Hold both plates at VREF in high gain, so CF2 holds no charge and loads
 * neither SUM nor INT. Each hold switch only keeps a static plate, so it is small.

@@ -15,7 +15,7 @@ SOURCES = [ROOT / "model" / "enkor_model_bench.sv", ROOT / "model" / "enkor_chan
 
 LINES = ["t6", "t5", "t4", "t3", "t2", "t1", "t0", "b3", "b2", "b1", "b0"]
 DAC_NAMES = ["i_zero"] + [f"i_line{k}" for k in range(11)] + ["i_half", "i_code63", "i_code64", "i_code127", "g_dac_rel", "c_dac"]
-INTEGRATOR_NAMES = ["v_os_ota", "v_reset_step", "c_f", "v_int_min", "v_int_max"]
+INTEGRATOR_NAMES = ["v_os_ota", "v_reset_step", "c_f", "c_f_low", "v_int_min", "v_int_max"]
 WHOLE_CODES = (63, 64, 127)
 
 # Column seen by the summing node, besides the array's own capacitance: the
@@ -35,8 +35,13 @@ STROBE_LEAD_NS = 50.0
 
 SWEEP = (0.2e-6, 1.2e-6, 1e-9)
 
+# Low-gain line at a held code near the middle pedestal, with a 200 nA signal
+# that ramps INT by about 0.7 V over the read window. Times in ns.
+LOW_GAIN_LINE = {"code": 64, "half": 1, "gain_low": 1, "iped": 0.635e-6, "isig": 200e-9,
+                 "release": 30000.0, "read_a": 10000.0, "read_b": 180000.0}
+
 PORTS = ["COL", "OUT", "VREF", "IBIAS", "RST", "CMP_CLK", "CMP", "T6", "T5", "T4", "T3", "T2", "T1", "T0",
-         "B3", "B2", "B1", "B0", "H", "VDDA", "VDDD", "VSSA"]
+         "B3", "B2", "B1", "B0", "H", "G", "VDDA", "VDDD", "VSSA"]
 
 
 def log(message):
@@ -231,6 +236,30 @@ def agreement(strobes, final, transistor, c_dac):
     return max(abs(a - b) for a, b in zip(model, measured)), list(zip(model, measured))
 
 
+def held_line_model(binary, parameters, line):
+    """Run one line at a held code on the model and return INT at the two read times."""
+    arguments = [f"+mode=line", f"+code={line['code']}", f"+half={line['half']}", f"+gain_low={line['gain_low']}",
+                 f"+iped={line['iped']:e}", f"+isig={line['isig']:e}", f"+release={line['release']}",
+                 f"+read_a={line['read_a']}", f"+read_b={line['read_b']}"]
+    rows = [line.split() for line in run_model(binary, parameters, *arguments).splitlines() if line.startswith("held ")]
+    if len(rows) != 2:
+        raise RuntimeError(f"the model's held line gave {len(rows)} reads, not 2")
+    return [float(fields[2]) for fields in rows]
+
+
+def held_line_deck(line):
+    """Parameters that set the transistor deck of the held line, times in seconds."""
+    return (f".param code = {line['code']}\n.param half = {line['half']}\n.param gain_low = {line['gain_low']}\n"
+            f".param iped = {line['iped']:e}\n.param isig = {line['isig']:e}\n"
+            f".param t_release = {line['release'] * 1e-9:e}\n.param t_read_a = {line['read_a'] * 1e-9:e}\n"
+            f".param t_read_b = {line['read_b'] * 1e-9:e}\n")
+
+
+def ramp_current(int_a, int_b, line, capacitance):
+    """Net current that an INT ramp shows through a feedback capacitance, in nA."""
+    return -(int_b - int_a) / ((line["read_b"] - line["read_a"]) * 1e-9) * capacitance * 1e9
+
+
 def build_model(folder):
     binary = folder / "enkor_model.vvp"
     done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES],
@@ -278,6 +307,7 @@ def main():
     print(f"dac_output_ppm_per_v = {dac['g_dac_rel'] * 1e6}")
     print(f"dac_column_pf = {dac['c_dac'] * 1e12}")
     print(f"cf_pf = {parameters['c_f'] * 1e12}")
+    print(f"cf_low_pf = {parameters['c_f_low'] * 1e12}")
     print(f"ota_offset_mv = {parameters['v_os_ota'] * 1e3}")
     print(f"reset_step_mv = {parameters['v_reset_step'] * 1e3}")
     print(f"comparator_offset_mv = {parameters['v_os_cmp'] * 1e3}")
@@ -310,6 +340,19 @@ def main():
         print(f"sweep_residual_na = {residuals[worst]}")
         print(f"sweep_worst_pedestal_ua = {float(rows[worst][1]) * 1e6}")
         print(f"sweep_range_flags = {sum(int(fields[5]) for fields in rows)}")
+
+        # Run one low-gain line on the model and on transistors, and refer
+        # both INT ramps to the input through the model's own c_f_low
+        line = LOW_GAIN_LINE
+        log(f"running a low-gain line at code {line['code']} on the model and on transistors")
+        model_a, model_b = held_line_model(binary, parameter_file, line)
+        deck = compose(BENCH / "model_low_gain.sp", header, netlist, extra=held_line_deck(line))
+        transistor = parse_values(run_spice(deck, folder, "low_gain"), ["int_a", "int_b"])
+        model_ramp = ramp_current(model_a, model_b, line, parameters["c_f_low"])
+        transistor_ramp = ramp_current(transistor["int_a"], transistor["int_b"], line, parameters["c_f_low"])
+        print(f"low_gain_model_na = {model_ramp}")
+        print(f"low_gain_transistor_na = {transistor_ramp}")
+        print(f"low_gain_agreement_na = {abs(model_ramp - transistor_ramp)}")
         return
 
     # Calibrate the model at the pedestal being judged

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-DATA_FILE = "swing.txt"
+DATA_FILES = ("swing.txt", "swing_low_gain.txt")
+PREFIXES = ("", "low_gain_")
 LINEAR_TOLERANCE = 0.002
 MINIMUM_POINTS = 20
 BLOCK = 64
@@ -112,18 +113,26 @@ def measure(path):
 def main(argv=None):
     arguments = sys.argv[1:] if argv is None else argv
     if arguments:
-        path = arguments[0]
+        paths = arguments
     else:
-        path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), DATA_FILE)
-    print(f"swing: reading {path}", flush=True)
-    try:
-        swing, below, level = measure(path)
-    except SwingDataError as error:
-        print(f"swing: error: {error}", file=sys.stderr)
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        paths = [os.path.join(folder, name) for name in DATA_FILES]
+    if len(paths) > len(PREFIXES):
+        print(f"swing: error: {len(paths)} ramp files given, at most {len(PREFIXES)}", file=sys.stderr)
         return 1
-    print(f"swing: OUT at INT = VREF is {level:.4f} V", flush=True)
-    print(f"swing_v = {swing:.4f}")
-    print(f"swing_below_vref_v = {below:.4f}")
+
+    # Measure the high-gain ramp, then the low-gain one
+    for path, prefix in zip(paths, PREFIXES):
+        print(f"swing: reading {path}", flush=True)
+        try:
+            swing, below, level = measure(path)
+        except SwingDataError as error:
+            print(f"swing: error: {error}", file=sys.stderr)
+            return 1
+        print(f"swing: OUT at INT = VREF is {level:.4f} V", flush=True)
+        print(f"{prefix}swing_v = {swing:.4f}")
+        print(f"{prefix}swing_below_vref_v = {below:.4f}")
+        print(f"{prefix}swing_above_vref_v = {swing - below:.4f}")
     return 0
 
 

@@ -42,6 +42,21 @@ module enkor_model_bench;
       .cmp(sweep_cmp), .i_dac(sweep_i_dac), .i_net(sweep_i_net), .v_int(sweep_v_int), .v_sum(sweep_v_sum)
   );
 
+  // A third channel for one line at a held code, its lines set by the bench
+  logic       held_rst = 1'b1;
+  logic       held_g = 1'b0;
+  logic       held_h = 1'b0;
+  logic [6:0] held_t = '0;
+  logic [3:0] held_b = '0;
+  real        held_i_column = 0.0;
+  logic       held_cmp;
+  real        held_i_dac, held_i_net, held_v_int, held_v_sum;
+
+  enkor_channel held_channel (
+      .rst(held_rst), .cmp_clk(1'b0), .t(held_t), .b(held_b), .h(held_h), .g(held_g), .i_column(held_i_column),
+      .cmp(held_cmp), .i_dac(held_i_dac), .i_net(held_i_net), .v_int(held_v_int), .v_sum(held_v_sum)
+  );
+
   // Clock as in the transistor bench, first rising edge at 2.5 us
   initial begin
     #(PERIOD / 2);
@@ -98,16 +113,39 @@ module enkor_model_bench;
     residual = i_net;
   endtask
 
+  // Hold a code, release RST and read INT at two times after the release
+  // The pixel's current follows the summing node through its 1 GOhm leak.
+  task automatic held_line(input int value, input logic half, input logic low_gain, input real pedestal,
+                           input real signal, input real release_at, input real read_a, input real read_b);
+    held_t = 7'((1 << (value >> 4)) - 1);
+    held_b = 4'(value & 15);
+    held_h = half;
+    held_g = low_gain;
+    held_rst = 1'b1;
+    held_i_column = pedestal + signal - held_channel.sum_now() / R_PIXEL;
+    #(release_at) held_rst = 1'b0;
+    while ($realtime < release_at + read_b) begin
+      #(100.0) held_i_column = pedestal + signal - held_channel.sum_now() / R_PIXEL;
+      if ($realtime == release_at + read_a || $realtime == release_at + read_b) begin
+        held_channel.update();
+        $display("held %0.1f %.9f %.6e", $realtime - release_at, held_v_int, held_i_net);
+      end
+    end
+  endtask
+
   // Select the run from plusargs
   string params;
   string mode;
   real   residual;
   real   from, to, step;
+  int    value, half, low_gain;
+  real   signal, release_at, read_a, read_b;
 
   initial begin
     if ($value$plusargs("params=%s", params)) begin
       channel.load_parameters(params);
       code_channel.load_parameters(params);
+      held_channel.load_parameters(params);
     end
     if (!$value$plusargs("mode=%s", mode)) mode = "calibrate";
 
@@ -134,6 +172,15 @@ module enkor_model_bench;
         calibrate(residual);
         $display("pedestal %.6e %0d %.6e %0d %0d", i_pedestal, code, residual, cal_done, cal_range);
       end
+
+    end else if (mode == "line") begin
+      // One line at a held code, as the low-gain line on transistors
+      if (!$value$plusargs("code=%d", value) || !$value$plusargs("half=%d", half)
+          || !$value$plusargs("gain_low=%d", low_gain) || !$value$plusargs("iped=%f", i_pedestal)
+          || !$value$plusargs("isig=%f", signal) || !$value$plusargs("release=%f", release_at)
+          || !$value$plusargs("read_a=%f", read_a) || !$value$plusargs("read_b=%f", read_b))
+        $fatal(1, "line needs +code, +half, +gain_low, +iped, +isig, +release, +read_a and +read_b");
+      held_line(value, half[0], low_gain[0], i_pedestal, signal, release_at, read_a, read_b);
 
     end else $fatal(1, "unknown mode %s", mode);
     $finish;

@@ -122,3 +122,25 @@ def test_matches_exhaustive_search():
     low, high = swing.widest_linear_window(time, out)
     assert best > 0.2
     assert high - low == pytest.approx(best, rel=1e-9)
+
+
+def test_main_reads_both_gains(tmp_path, capsys, monkeypatch):
+    print("post script reads the high-gain and the low-gain ramp")
+    time, out, integrator_out = falling_ramp(1.1, 2.7)
+    write_ramp(tmp_path / "swing.txt", time, out, integrator_out)
+    time, out, integrator_out = falling_ramp(1.2, 2.6)
+    write_ramp(tmp_path / "swing_low_gain.txt", time, out, integrator_out)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert swing.main([]) == 0
+    printed = capsys.readouterr().out
+    assert "swing_v = 1.6" in printed
+    assert "low_gain_swing_v = 1.39" in printed
+    assert "low_gain_swing_above_vref_v" in printed
+
+
+def test_missing_low_gain_ramp_fails(tmp_path, monkeypatch):
+    print("a run without the low-gain ramp fails")
+    time, out, integrator_out = falling_ramp(1.1, 2.7)
+    write_ramp(tmp_path / "swing.txt", time, out, integrator_out)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert swing.main([]) != 0

@@ -117,7 +117,7 @@ Set up and run the main job, the calibration bench at the typical corner:
 python3 -m pip install numpy scipy pytest klayout && make bench BENCH=calibration CORNER=tt
 ```
 
-This runs every calibration that the bench's rows ask for at tt, each a simulation of the whole channel on transistors from power-up with the logic in Icarus: one at each of the three pedestals (0.2, 0.635 and 1.2 uA) and eight mismatch samples at 0.63 uA, eleven runs in all. make lists the runs before they start, and signoff prints nothing more until the last one has ended. The review measured the job on a fresh clone with an empty HOME, before commit 2659386, at 6 min 40 s of wall time and 2199 CPU-s on 8 cores.
+This runs every calibration that the bench's rows ask for at tt, each a simulation of the whole channel on transistors from power-up with the logic in Icarus: one at each of the three pedestals (0.2, 0.635 and 1.2 uA) and eight mismatch samples at 0.63 uA, eleven runs in all. make lists the runs before they start, and signoff prints nothing more until the last one has ended. The job was measured on a fresh clone of commit 22f89dc with an empty HOME at 6 min 40 s of wall time and 2199 CPU-s on 8 cores.
 
 To run one calibration at one pedestal, without the mismatch samples:
 
