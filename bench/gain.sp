@@ -170,5 +170,11 @@ echo "low_full_scale_pct = $&low_full_scale_pct"
 echo "low_full_scale_span_v = $&low_full_scale_span_v"
 echo "low_full_scale_negative_pct = $&low_full_scale_negative_pct"
 echo "low_full_scale_negative_span_v = $&low_full_scale_negative_span_v"
+
+* write OUT for the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata gain_waves.txt v(out)
 .endc
 .end

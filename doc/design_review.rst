@@ -157,3 +157,54 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        transistor. Every dummy piece, its poly and the ring rows' gates are
        tied to VSSA, since floating islands stalled the simulator.
      - lvs of signoff/dac_array.toml (645 devices match)
+   * - E1
+     - The low-gain rows took 40 pF as exact. The feedback capacitance moves
+       10 % with the corner (9.0 pF at fast_hot), so 40 pF would hold only
+       227 nA of a 250 nA full scale there, a 200 nA read through the
+       nominal capacitance would miss its 10 % band, and a full scale
+       computed on the nominal capacitance would always pass.
+     - breaks two low-gain rows at fast_hot; false pass
+     - CF2 is four units of CF's geometry (50 pF in all, gain ratio 5). The
+       full-scale rows apply a known net current and judge the straightness
+       of the ramp that it gives. The 200 nA read keeps the signal rows'
+       bands.
+     - gain bench at every corner: rows gain_ratio, signal_low,
+       signal_low_tt, low_full_scale, low_full_scale_negative and
+       column_peak_low
+   * - E2
+     - In a bank of columns sharing one bias, the chain from IBIAS through
+       the NMOS mirror and the PMOS diode reaches every column unchanged,
+       about 0.011 nA of noise common to all columns, which an image shows
+       as lines.
+     - misses the bank's common-noise row
+     - The shared PMOS gate line is filtered below 50 Hz, with a bypass
+       closed by bias_settle from rst_n to the first trial, and each column
+       has its own PMOS feed and reference diode.
+     - the bank's noise bench (bank of eight columns, not built yet; open in
+       signoff/pending)
+   * - E3
+     - Columns share VSSA. A column at the upper rail draws about 88 uA less,
+       and with VBN made at one end of the bank the far column's DAC moves by
+       0.35 to 2.8 nA, against 0.05 nA for crosstalk.
+     - breaks the bank's crosstalk row
+     - Each column makes its own VBN and VCAS from a current, against its
+       own VSSA. The crosstalk bench drives the neighbours to both rails.
+     - the bank's crosstalk bench (not built yet; open in signoff/pending)
+   * - E4
+     - A capacitance-only extraction drops the resistance of the bank's
+       shared VSSA, VDDA, VREF and gate line, so the crosstalk bench would
+       run on ideal nets.
+     - false pass of the bank's crosstalk row
+     - The bank's schematic keeps estimated resistance on those nets until
+       the assembled bank is extracted with resistance.
+     - the bank's crosstalk bench on the bank's schematic (not built yet;
+       open in signoff/pending)
+   * - E5
+     - The budgets after the specification add up to 34 to 36 minutes of
+       wall time in CI on 8 cores, and a 2-core machine cannot hold them.
+     - breaks the CI wall-time aim
+     - One ceiling for all of CI, 190 CPU-minutes and 30 minutes of wall
+       time on 8 cores: the channel 120 CPU-minutes with the low-gain rows,
+       the bank 30, the drawn cells together 20, build, tests, logic and
+       flow 15. The 2-core claim is dropped.
+     - CPU and wall time of CI recorded in the README at every landing

@@ -41,6 +41,7 @@ def test_wrdata_columns_by_name(tmp_path, case):
     assert data["frequency"] == pytest.approx([100.0, 1000.0, 10000.0])
     assert data["gain_reset"][1] == pytest.approx(60.0)
     assert data["phase_integrate"][2] == pytest.approx(-90.0)
+    assert data["gain_low"][1] == pytest.approx(56.0)
 
 
 @pytest.mark.parametrize("change, why", [
@@ -327,5 +328,5 @@ def test_plot_only_without_data_fails(tmp_path, case):
                            "--root", str(tmp_path)], capture_output=True, text=True)
     print(done.stdout)
     assert done.returncode != 0
-    assert "not drawn: dac, residual, loop_gain, noise, linearity, calibration, agreement" in done.stdout
+    assert "not drawn: dac, residual, loop_gain, noise, linearity, calibration, agreement, gain" in done.stdout
     assert not (tmp_path / "doc").exists()

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import model, swing  # noqa: E402
+from measure import drift, model, swing  # noqa: E402
 
 CONFIG = "signoff/enkor.toml"
 MODEL_CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -33,6 +33,7 @@ RUNS = {
     "stability": ["stability", "--corner", "tt"],
     "noise": ["noise", "--corner", "tt"],
     "swing": ["swing", "--corner", "slow_cold"],
+    "gain": ["gain", "--corner", "tt"],
     "dac_step": ["dac_step", "--corner", "tt"],
     "model": ["model", "--corner", ",".join(MODEL_CORNERS)],
 }
@@ -45,12 +46,25 @@ PICTURES = {
     "linearity": "doc/datasheet_linearity.png",
     "calibration": "doc/datasheet_calibration.png",
     "agreement": "doc/datasheet_agreement.png",
+    "gain": "doc/datasheet_gain.png",
 }
 
-LOOP_COLUMNS = ["frequency", "gain_integrate", "phase_integrate", "gain_reset", "phase_reset"]
+LOOP_COLUMNS = ["frequency", "gain_integrate", "phase_integrate", "gain_reset", "phase_reset", "gain_low", "phase_low"]
+LOOPS = {"integrate": "integrate loop", "reset": "reset loop", "low": "integrate loop at low gain"}
 NOISE_COLUMNS = ["frequency", "inoise_spectrum", "onoise_spectrum"]
 CODE_BITS = [f"v(code{bit})" for bit in range(6, -1, -1)]
 WAVE_COLUMNS = ["time", "v(xcore.int)", "v(out)", "v(col)", "v(rst)"] + CODE_BITS
+GAIN_COLUMNS = ["time", "v(out)"]
+
+# Lines of the gain bench: RST release, the end of the line and the net
+# current, in nA or as the dark figure that it adds to a signal, as in
+# bench/gain.sp
+GAIN_LINES = {
+    "high gain, 40 nA signal": (220e-6, 410e-6, 40.0, "dark_high_na"),
+    "low gain, 200 nA signal": (620e-6, 810e-6, 200.0, "dark_low_na"),
+    "low gain, 250 nA net": (820e-6, 1010e-6, 250.0, None),
+    "low gain, -100 nA net": (1020e-6, 1210e-6, -100.0, None),
+}
 
 CODE_COLUMNS = ["code", "current_A"]
 SWEEP_COLUMNS = ["pedestal_A", "code", "residual_A", "cal_done", "cal_range"]
@@ -394,10 +408,10 @@ def draw_loop_gain(build, path, commit):
     data = read_wrdata(run_folder(build, "stability", "tt") / "loop_gain.txt", LOOP_COLUMNS)
     plt = _pyplot()
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=(WIDTH_IN, 5.6), sharex=True)
-    for loop in ("integrate", "reset"):
+    for loop, name in LOOPS.items():
         gain, phase = data[f"gain_{loop}"], data[f"phase_{loop}"]
         unity, margin = crossover(data["frequency"], gain, phase)
-        label = f"{loop} loop, {unity / 1e6:.3g} MHz, {margin:.1f} deg margin"
+        label = f"{name}, {unity / 1e6:.3g} MHz, {margin:.1f} deg margin"
         gain_axes.semilogx(data["frequency"], gain, label=label)
         phase_axes.semilogx(data["frequency"], phase, label=label)
     gain_axes.axhline(0, color="0.4", linewidth=0.8)
@@ -487,6 +501,33 @@ def draw_calibration(build, path, commit):
     _save(figure, path, f"{source}, enkor_cal in Icarus, signoff sim calibration at tt", commit)
 
 
+def draw_gain(build, path, commit):
+    folder = run_folder(build, "gain", "tt")
+    waves = read_wrdata(folder / "gain_waves.txt", GAIN_COLUMNS)
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        raise DatasheetDataError(f"no log at {log_path}")
+    try:
+        dark = drift.parse_values(log_path.read_text(), ["dark_high_na", "dark_low_na"])
+    except ValueError as error:
+        raise DatasheetDataError(f"{log_path}: {error}") from error
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.6))
+    for (label, (start, end, current, offset)), color in zip(GAIN_LINES.items(), COLORS + ("tab:red",)):
+        net = current + (dark[offset] if offset else 0.0)
+        inside = (waves["time"] > start + 1e-6) & (waves["time"] < end)
+        if inside.sum() < 2:
+            raise DatasheetDataError(f"the gain run holds no data for the line from {start * 1e6:.0f} us")
+        charge = net * 1e-9 * (waves["time"][inside] - start) * 1e12
+        axes.plot(charge, waves["v(out)"][inside], color=color, label=f"{label}, {net:.1f} nA net")
+    axes.set_xlabel("integrated charge (pC)")
+    axes.set_ylabel("OUT (V)")
+    axes.set_title("Output against integrated charge over a 38-cycle line at tt, both gains")
+    axes.legend(loc="lower left")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    _save(figure, path, f"{extracted(build, 'gain')}, signoff sim gain at tt", commit)
+
+
 def amps(word):
     """Return a pedestal such as 0.635u in A."""
     try:
@@ -543,6 +584,7 @@ DRAWINGS = {
     "linearity": draw_linearity,
     "calibration": draw_calibration,
     "agreement": draw_agreement,
+    "gain": draw_gain,
 }
 
 
