@@ -1,19 +1,19 @@
 # ENKOR
 
-ENKOR is one column of an X-ray flat-panel readout chip, in IHP SG13G2 on sg13_hv devices at 3.3 V. A current-mediated amorphous-silicon pixel drives the column with a DC pedestal of 0.2 to 1.2 uA and a signal near 1 nA. The channel holds the column at a virtual ground and sinks the pedestal there with an on-chip 7-bit current DAC, so the 10 pF integrator sees only the signal and what is left of the pedestal. At power-up a successive-approximation search trims the DAC during a dark read, from the sign of the integrator's ramp. The main figure is the pedestal left after calibration, at most 15 nA at every corner.
+ENKOR is one column of an X-ray flat-panel readout chip, in IHP SG13G2 on sg13_hv devices at 3.3 V. A current-mediated amorphous-silicon pixel drives the column with a DC pedestal of 0.2 to 1.2 uA and a signal near 1 nA. The channel holds the column at a virtual ground and sinks the pedestal there with an on-chip 7-bit current DAC, so the 10 pF integrator sees only the signal and what is left of the pedestal. At power-up a successive-approximation search trims the DAC during a dark read, from the sign of the integrator's ramp. A low-gain setting for radiography adds 40 pF beside the 10 pF feedback capacitor, so that a line holds 250 nA of net current. The main figure is the pedestal left after calibration, at most 15 nA at every corner.
 
 ```
  pixel (bench)          +------------------ cap_cmim 10 pF -------------------+
  Ipedestal + Isignal    |  +--------------- reset switch (RSTH) --------------+
  20 pF, 5 kOhm    COL   |  |                                                  |
- ---------------------+-+--+-- INN                                            |
+ ---------------------+-+--+-- INN       (CF2 40 pF switched in by G)       |
                       |        ota >--------------------------------+---------+-- INT
                       |  VREF --- INP                               |         |
                       |                          comparator <-------+         +--> buffer --> OUT
                       +-- dac_array <-- VBN, VCAS (bias <-- IBIAS)       |
                              ^ T6..T0 B3..B0 H          CMP_CLK, CMP      |
                              |                                            v
-                      level_up x 14  <---- enkor_cal (VDDD) ----> level_down
+                      level_up x 15  <---- enkor_cal (VDDD) ----> level_down
 ```
 
 The analog supply VDDA is 3.3 V (3.0 to 3.6 V), the logic supply VDDD is 1.2 V (1.08 to 1.32 V), and VREF is 1.5 V. The DAC has seven thermometer segments of 16 units for the three MSBs and binary groups of 8, 4, 2 and 1 units for the four LSBs. Each 10 nA unit is four 0.6 um x 10 um hv NMOS in series under its own cascode, and a segment is switched at its cascode gates, which a line switch drives to VCAS or to VSSA. A half-LSB cell (H) is switched on after the search, so the truncating search leaves a residual centred on zero.
@@ -25,18 +25,18 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 | Cell | File | View in the channel | Function |
 |---|---|---|---|
 | ota | ip/ota.spice | schematic | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, 60 uA |
-| integrator | ip/integrator.spice | schematic | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
+| integrator | ip/integrator.spice | schematic | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
 | dac_array | ip/dac_array.spice, layout/dac_array.py | drawn and extracted | 127 units and the half-LSB cell, each with its cascode, 645 devices; netlist typed out by tools/gen_dac_array.py |
 | dac_switch | ip/dac_switch.spice | schematic | the twelve cascode-gate line switches (inverter, pass device to VCAS, pull-down), 48 devices, typed out by the same script |
 | bias | ip/bias.spice | schematic | IBIAS mirrors for the OTA and buffer, reference diode of 254 unit areas for VBN, cascode level VCAS decoupled by 10 pF of cap_cmim on chip |
 | comparator | ip/comparator.spice | schematic | hv StrongARM with SR latch, compares INT with VREF |
 | buffer | ip/buffer.spice | schematic | PMOS source follower with its n-well on OUT, cascoded current source, 50 uA |
 | level_up, level_down | ip/level_up.spice, ip/level_down.spice | schematic | VDDD to VDDA and VDDA to VDDD shifters |
-| enkor_core | ip/enkor_core.spice | schematic | the analog channel, parent of all cells above, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
+| enkor_core | ip/enkor_core.spice | schematic | the analog channel, parent of all cells above, with the gain select G through its own level_up, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
 | enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing |
 | enkor_channel | model/enkor_channel.sv | real-number SystemVerilog | model of enkor_core for system simulation, with its parameters from block simulations at each corner |
 
-The port list of enkor_cal follows the architecture, with one input added. A rising edge of line_start (synchronised to the 200 kHz clock) begins each line after calibration with 2 cycles of reset, so the panel controller changes rows only while RST is held. A search starts only on a synchronised rising edge of cal_start, and RST is held from rst_n until the first trial.
+The port list of enkor_cal follows the architecture, with one input added. A rising edge of line_start (synchronised to the 200 kHz clock) begins each line after calibration with 2 cycles of reset, so the panel controller changes rows only while RST is held. A search starts only on a synchronised rising edge of cal_start, and RST is held from rst_n until the first trial. The input gain_low and the output g select the gain line by line: g takes the synchronised gain_low at the clock edge that ends the first RST cycle of a line, so G changes only while the feedback capacitors are shorted, and g is low through every search and after rst_n.
 
 ## Layout of the DAC array
 
@@ -48,9 +48,9 @@ The picture is drawn from the built GDS by layout/plot_layout.py (`make layout-p
 
 ## Model of the channel
 
-model/enkor_channel.sv models enkor_core as its equations: the DAC current is code 0's plus what each line and H add alone, scaled by the array's output conductance where the summing node leaves VREF; INT starts from VREF plus the amplifier's offset and the reset switch's injection step when RST falls, and falls by the net charge over the feedback capacitor, held between the amplifier's rails, beyond which the summing node leaves the virtual ground; the comparator decides on the strobe with its own offset. model/enkor_model_bench.sv puts it beside rtl/enkor_cal.sv with a controller that has the calibration bench's timing, and runs a calibration, the 128-code sweep or a pedestal sweep.
+model/enkor_channel.sv models enkor_core as its equations: the DAC current is code 0's plus what each line and H add alone, scaled by the array's output conductance where the summing node leaves VREF; INT starts from VREF plus the amplifier's offset and the reset switch's injection step when RST falls, and falls by the net charge over the feedback capacitance (c_f, or c_f_low when g is high), held between the amplifier's rails, beyond which the summing node leaves the virtual ground; the comparator decides on the strobe with its own offset. model/enkor_model_bench.sv puts it beside rtl/enkor_cal.sv with a controller that has the calibration bench's timing, and runs a calibration, the 128-code sweep, a pedestal sweep or one line at a held code.
 
-The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simulates the blocks on transistors at the corner being judged: the DAC table with code 0, each of the eleven code lines alone, H alone and the whole codes 63, 64 and 127 (bench/model_dac.sp, with the extracted array), the integrator's offset, reset step, feedback capacitance and rails (bench/model_integrator.sp), and the comparator's offset (bench/comparator_offset.sp). It writes parameters.txt, which the model reads. Without a pedestal it sweeps the 128 codes (DNL, INL) and calibrates the model at every pedestal from 0.2 to 1.2 uA in 1 nA steps (model_residual). At each of the three pedestals it calibrates the model and replays the model's seven trial codes and its final code on the whole channel on transistors from start-up, with the logic's timing (bench/model_replay.sp), and compares the net integrator current at each strobe and on the first dark line (model_agreement, review finding D2). It shares no results with other benches.
+The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simulates the blocks on transistors at the corner being judged: the DAC table with code 0, each of the eleven code lines alone, H alone and the whole codes 63, 64 and 127 (bench/model_dac.sp, with the extracted array), the integrator's offset, reset step, feedback capacitance at both gains and rails (bench/model_integrator.sp), and the comparator's offset (bench/comparator_offset.sp). It writes parameters.txt, which the model reads. Without a pedestal it sweeps the 128 codes (DNL, INL), calibrates the model at every pedestal from 0.2 to 1.2 uA in 1 nA steps (model_residual), and runs one low-gain line at code 64 with H, a 0.635 uA pedestal and a 200 nA signal on the model and on transistors (bench/model_low_gain.sp), whose INT ramps it refers to the input through the model's c_f_low (model_low_gain_agreement). At each of the three pedestals it calibrates the model and replays the model's seven trial codes and its final code on the whole channel on transistors from start-up, with the logic's timing (bench/model_replay.sp), and compares the net integrator current at each strobe and on the first dark line (model_agreement, review finding D2). It shares no results with other benches.
 
 ## Logic bench, reset test and flow
 
@@ -133,9 +133,9 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of five deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of six deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
-signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset) and switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual). The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
+signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
 Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the logic bench and the reset test, `make flow` runs the OpenROAD flow and `make flow-png` draws its picture, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel, `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 

@@ -1,6 +1,6 @@
 # ENKOR column channel datasheet
 
-ENKOR is one column of an X-ray flat-panel readout chip in IHP SG13G2, built on sg13_hv devices for a 3.3 V analog supply and a 1.2 V logic supply. A current-mediated amorphous-silicon pixel drives the column with a DC pedestal of 0.2 to 1.2 uA and a signal near 1 nA. The channel holds the column at a virtual ground at VREF and integrates the column current on a 10 pF capacitor. An on-chip 7-bit current DAC sinks the pedestal at the summing node, so the integrator sees only the signal and what is left of the pedestal. At power-up the calibration logic enkor_cal trims the DAC by a successive-approximation search during a dark read, from the sign of the integrator's ramp.
+ENKOR is one column of an X-ray flat-panel readout chip in IHP SG13G2, built on sg13_hv devices for a 3.3 V analog supply and a 1.2 V logic supply. A current-mediated amorphous-silicon pixel drives the column with a DC pedestal of 0.2 to 1.2 uA and a signal near 1 nA. The channel holds the column at a virtual ground at VREF and integrates the column current on a 10 pF capacitor. An on-chip 7-bit current DAC sinks the pedestal at the summing node, so the integrator sees only the signal and what is left of the pedestal. At power-up the calibration logic enkor_cal trims the DAC by a successive-approximation search during a dark read, from the sign of the integrator's ramp. For radiography, where the signal reaches a few hundred nanoamps, a low-gain setting adds 40 pF beside the 10 pF feedback capacitor.
 
 The IP is made of two blocks. enkor_core is the analog channel on VDDA, with the integrator, the output buffer, the DAC array and its bias, the comparator and the level shifters. enkor_cal is the synthesised logic on VDDD, which sequences the search, the reset of the integrator and the lines.
 
@@ -11,6 +11,14 @@ The pixel's current flows into COL. The integrator's amplifier holds COL at VREF
 The DAC has 127 units of 10 nA. The three MSBs drive seven thermometer segments of 16 units (T0 to T6), the four LSBs drive binary groups of 8, 4, 2 and 1 units (B3 to B0), and a half-LSB cell (H) is switched on after the search. The search truncates, so H centres the residual pedestal on zero. The residual after calibration is at most 15 nA at every corner.
 
 Each line starts with 2 clock cycles of reset, during which the panel controller changes rows. With a 200 kHz clock and 5 kHz lines, a line is 40 cycles long, and the integrator integrates for the 38 cycles after the reset.
+
+### Low gain for radiography
+
+At 10 pF the integrator holds about 65 nA of net current over a 38-cycle line. For radiography exposures you select low gain, which switches CF2, four more units of the 10 pF capacitor's geometry, beside the feedback capacitor. The feedback capacitance is then 50 pF, and INT ramps five times slower for the same current. Because CF and CF2 are units of one geometry, the gain ratio is set by drawing and stays near 5 at every corner, while the capacitance itself moves by about 10 % with the process (45 to 55 pF).
+
+In low gain the channel integrates 250 nA of net current over a whole line with OUT straight within 0.2 % of its span, and -100 nA the other way, which drives INT above VREF. A pixel whose exposure lowers its current can therefore be read up to 100 nA below its dark level. Twice full scale (500 nA) rails INT, and the column then stays below 3.6 V.
+
+In high gain both plates of CF2 are held at VREF, so the capacitor holds no charge and loads neither the summing node nor INT, and every figure of the high-gain channel is unchanged. The gain is set per line with enkor_cal's gain_low input (see Calibration). The search always runs at high gain, where a decision offset costs a fifth of the current.
 
 ## Pins
 
@@ -28,6 +36,7 @@ enkor_core:
 | T6 to T0 | input | VDDD | Thermometer segments of the DAC, 16 units each |
 | B3 to B0 | input | VDDD | Binary groups of the DAC, 8, 4, 2 and 1 units |
 | H | input | VDDD | Half-LSB cell of the DAC |
+| G | input | VDDD | Low gain, asserted high: CF2 beside the feedback capacitor. Change it only while RST is high |
 | VDDA | supply | | Analog supply, 3.3 V |
 | VDDD | supply | | Logic supply of the level shifters, 1.2 V |
 | VSSA | ground | | Common ground of both domains |
@@ -40,12 +49,14 @@ enkor_cal:
 | rst_n | input | VDDD | Reset, asserted low, released on a clock edge |
 | cal_start | input | VDDD | A synchronised rising edge starts a search |
 | line_start | input | VDDD | A synchronised rising edge starts a line after the search |
+| gain_low | input | VDDD | Low gain for the following lines, asserted high, synchronised and sampled once a line |
 | cmp | input | VDDD | Comparator decision, from CMP |
 | rst | output | VDDD | Integrator reset, to RST |
 | cmp_clk | output | VDDD | Comparator strobe, to CMP_CLK |
 | t[6:0] | output | VDDD | Thermometer segments, to T6 to T0 |
 | b[3:0] | output | VDDD | Binary groups, to B3 to B0 |
 | h | output | VDDD | Half-LSB cell, to H |
+| g | output | VDDD | Gain select, to G. Changes only while rst is high, and is low through a search and after rst_n |
 | code[6:0] | output | VDDD | DAC code, the trial code during the search and the found code after it |
 | cal_done | output | VDDD | Set when the search has finished, cleared by the next search |
 | cal_range | output | VDDD | Set with cal_done when the search ended at code 0 or 127, so the pedestal may lie outside the DAC's range |
@@ -84,6 +95,8 @@ Only a rising edge of cal_start counts. You can hold cal_start high past cal_don
 
 After cal_done, every synchronised rising edge of line_start begins a line. RST is held for 2 cycles, and the channel integrates until the next edge. Change the panel's rows only while RST is high. line_start is ignored during the search.
 
+gain_low selects the gain of a line. It enters a two-flop synchroniser and is sampled once a line, at the clock edge after the one at which line_start is first seen high. Set it with or before the rising edge of line_start and hold it for at least two clock periods (10 us) after that edge. enkor_cal changes g on the clock edge that ends the first of the line's two RST cycles, so G always switches while the feedback capacitors are shorted, with RST high for a whole cycle on either side of the edge. A change of gain_low later in a line takes effect at the next line. A search always runs at high gain: g falls one cycle into the first trial and stays low through the search and until the first line after it. g is low after rst_n. Note that rst_n asserted in a low-gain line while RST is low clears g in the same event that raises RST, so G then falls without a cycle of RST before it. The charge that this moves is cleared by the reset that follows.
+
 | Step | Signals | Timing at 200 kHz |
 |---|---|---|
 | Reset | rst_n low, RST held high | until the first trial |
@@ -93,16 +106,17 @@ After cal_done, every synchronised rising edge of line_start begins a line. RST 
 | End of search | H on, cal_done, cal_range | at the edge that ends the seventh trial, 154 cycles (770 us) after the first |
 | Line | rising edge of line_start | 2 to 3 cycles to the line, then RST high for 2 cycles, then integration |
 | Line period | line_start | 40 cycles (200 us) at 5 kHz |
+| Gain of a line | gain_low, sampled once a line | set before line_start and held 2 cycles; g changes at the end of the line's first RST cycle |
 
 ## Behavioural model
 
-model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for system simulation with enkor_cal in Icarus or any simulator with `real` ports. It takes the column current (`i_column`, A, into the summing node) and the logic's rst, cmp_clk, t, b and h, and gives cmp, the DAC current, the net current, INT and the summing node. It follows the channel's equations:
+model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for system simulation with enkor_cal in Icarus or any simulator with `real` ports. It takes the column current (`i_column`, A, into the summing node) and the logic's rst, cmp_clk, t, b, h and g, and gives cmp, the DAC current, the net current, INT and the summing node. It follows the channel's equations:
 
 - The DAC current is the current of code 0 plus, for each line that is on, the current of that line alone less that of code 0, and the same for H, all scaled by (1 + g_dac_rel (V_sum - VREF)) for the array's output conductance.
-- While RST is high, INT and the summing node sit at VREF plus the amplifier's offset. When RST falls, INT starts from there plus the reset switch's injection step, and then falls by the charge of the net current over the feedback capacitor. INT is held between the amplifier's rails; beyond them the summing node leaves the virtual ground and the charge lies on the column and the feedback capacitor together.
+- While RST is high, INT and the summing node sit at VREF plus the amplifier's offset. When RST falls, INT starts from there plus the reset switch's injection step, and then falls by the charge of the net current over the feedback capacitance, c_f with g low and c_f_low with g high. INT is held between the amplifier's rails; beyond them the summing node leaves the virtual ground and the charge lies on the column and the feedback capacitor together.
 - On a rising edge of cmp_clk, cmp becomes 1 when INT is below VREF plus the comparator's offset.
 
-Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
+Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_f_low, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
 
 ## Results
 

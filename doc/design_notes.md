@@ -85,3 +85,9 @@ A bench slip on the way: in ngspice's control language, `let a = b > c` writes b
 ## CI budget with the model bench
 
 The model bench adds twelve runs to CI: at each corner one run with the 128-code and pedestal sweeps, and three replays of about 130 CPU-s each, near 25 CPU minutes together, against a whole run of 107 to 119 CPU minutes before it. Three changes win part of it back. The dac_step and model DAC sweeps hold VCAS at each code (above). The calibration bench reads the dark and the light ramp on one line: the exposure starts 95.5 us into the first line, the dark window runs from 10 us after the line's release to the exposure, and the light window takes 85 us from 4 us after it, so a run ends at 1138 us instead of 1270 us. Run side by side at tt and 0.635 uA, the old deck took 218.4 CPU-s and the new one 207.4 CPU-s, with the residual 1.7441 nA against 1.74413 nA, the signal 0.99623 nA against 0.9962 nA, and code 64 in both. The drift bench's held code reads both ramps on one line in the same way (340 us instead of 400 us), with shift_na 0.6447 nA at tt as before.
+
+## INT-side plate switch as an NMOS alone passes the -100 nA line
+
+The planted slip int_switch_nmos_alone leaves out the PMOS of CF2's INT-side pair, so the plate is passed by a 20 um hv NMOS alone with its gate at VDDA. It was meant to bend the low-gain ramp of the -100 nA line, which drives INT above VREF. In the gain bench it did not: the line's largest error from its straight-line fit was 0.0106 % of its span at slow_cold, against 0.0016 % with the pair, and 0.0010 % at tt and fast_hot (limit 0.2 %). The line takes INT only to 1.845 V at slow_cold, where the NMOS is still 1.3 kOhm at 1.8 V and 4.3 kOhm at 1.9 V, and it cuts off only near 2.0 V (69 kOhm), from a DC sweep of the device at ss, 3.0 V and 0 C. At the line's slow ramp, 1.8 V/ms with 73 nA through CF2, such a resistance moves INT by far less than the 0.7 mV that the row allows.
+
+The swing bench's ramp is fifty times faster (5 uA into 50 pF at low gain, 4 uA through CF2), and there the NMOS alone shrinks the low-gain linear window above VREF from 0.62 V to 0.30 V at slow_cold, below the 0.35 V that the -100 nA line needs on 55 pF. The fault stays aimed at low_full_scale_negative, as a listed miss in signoff/pending, and a second entry aims the same patch at the project row low_gain_swing_above_vref, which catches it. The pair stays in the design: it holds 0.39 kOhm at most over INT's whole range at slow_cold, and it keeps the margin for VREF up to 1.6 V and for the crossings.
