@@ -119,18 +119,21 @@ delete all
 resume
 
 * column in overload, through the last line and its reset
-meas tran column_peak_low_v max v(col) from=1220u to=1440u
-meas tran int_low_fs_v min v(xcore.int) from=820u to=1010u
-meas tran int_high_fs_v max v(xcore.int) from=1020u to=1210u
+meas tran column_peak max v(col) from=1220u to=1440u
+meas tran int_low_full_scale min v(xcore.int) from=820u to=1010u
+meas tran int_high_full_scale max v(xcore.int) from=1020u to=1210u
 
 echo "gain_ratio = $&gain_ratio"
 echo "signal_low_na = $&signal_low_na"
 echo "signal_high_na = $&signal_high_na"
 echo "dark_high_na = $&dark_high_na"
 echo "dark_low_na = $&dark_low_na"
+let column_peak_low_v = column_peak
+let int_low_full_scale_v = int_low_full_scale
+let int_high_full_scale_v = int_high_full_scale
 echo "column_peak_low_v = $&column_peak_low_v"
-echo "int_low_fs_v = $&int_low_fs_v"
-echo "int_high_fs_v = $&int_high_fs_v"
+echo "int_low_full_scale_v = $&int_low_full_scale_v"
+echo "int_high_full_scale_v = $&int_high_full_scale_v"
 
 * Fit a straight line to OUT over each full-scale line, from 1 us after the
 * release to the next RST, and take the worst error over the ramp's span.

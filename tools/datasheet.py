@@ -513,17 +513,19 @@ def draw_gain(build, path, commit):
         raise DatasheetDataError(f"{log_path}: {error}") from error
     plt = _pyplot()
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.6))
-    for (label, (start, end, current, offset)), color in zip(GAIN_LINES.items(), COLORS + ("tab:red",)):
+    styles = zip(COLORS + ("tab:red",), ("-", "--", "-", "-"), (1.2, 2.4, 1.2, 1.2))
+    for (label, (start, end, current, offset)), (color, style, width) in zip(GAIN_LINES.items(), styles):
         net = current + (dark[offset] if offset else 0.0)
         inside = (waves["time"] > start + 1e-6) & (waves["time"] < end)
         if inside.sum() < 2:
             raise DatasheetDataError(f"the gain run holds no data for the line from {start * 1e6:.0f} us")
         charge = net * 1e-9 * (waves["time"][inside] - start) * 1e12
-        axes.plot(charge, waves["v(out)"][inside], color=color, label=f"{label}, {net:.1f} nA net")
+        axes.plot(charge, waves["v(out)"][inside], color=color, linestyle=style, linewidth=width,
+                  label=f"{label}, {net:.1f} nA net")
     axes.set_xlabel("integrated charge (pC)")
     axes.set_ylabel("OUT (V)")
     axes.set_title("Output against integrated charge over a 38-cycle line at tt, both gains")
-    axes.legend(loc="lower left")
+    axes.legend(loc="upper right")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     _save(figure, path, f"{extracted(build, 'gain')}, signoff sim gain at tt", commit)
 
