@@ -23,8 +23,10 @@ Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 PWL(0 0 10u 0 30u 1.5)
 Rref vref_source vref 1k
 
-* panel controller: 200 kHz clock, reset, start and line strobes through 1 kOhm
-Vclk clk_source 0 PULSE(0 {vddd} 2.5u 10n 10n 2.49u 5u)
+* Panel controller: 200 kHz clock, reset, start and line strobes through
+* 1 kOhm. The clock's 50 ns edges leave the time step fewer points to climb
+* back after each edge than 10 ns edges.
+Vclk clk_source 0 PULSE(0 {vddd} 2.5u 50n 50n 2.45u 5u)
 Rclk clk_source clk 1k
 Vrst_n rst_n_source 0 PWL(0 0 15u 0 15.01u {vddd})
 Rrst_n rst_n_source rst_n 1k
@@ -54,6 +56,10 @@ Cout out 0 10p
 .csparam isig_amps={isig}
 .csparam cf_farads={cf_nominal}
 .csparam t_light_edge={t_light}
+
+* Factor with KLU, which takes a run from 252 to 212 CPU-s with the same
+* figures. The noise bench keeps the default solver, since KLU breaks .noise.
+.option klu
 
 .tran 1u 1138u
 .save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)

@@ -72,6 +72,10 @@ Ccmp cmp 0 20f
 
 .csparam isig_amps={isig}
 
+* Tighten the truncation error of the time step. At 0 C the step stalled at
+* 31.6 us, while IBIAS ramps, under the default trtol of 7.
+.option trtol=1
+
 .tran 1u 340u
 .save v(out)
 

@@ -36,6 +36,7 @@ Cout out 0 10p
 .csparam iped_amps={iped}
 * Hold the time step to 0.5 us. At 1 us Newton failed as IBIAS ramped at
 * slow_cold, where the co-simulated bench's clock edges keep the step short.
+.option klu
 .tran 1u {t_stop} 0 0.5u
 .save xdac:col#branch v(xpixel.line) v(col) v(cmp) v(vddd)
 

@@ -152,11 +152,11 @@ The figures come from `.ci/run` on a fresh clone of commit ba218a8 with an empty
 | model_superposition | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | model against extracted array | met |
 | model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | model, block parameters from the extracted array and schematic cells | met |
 
-In the same run the search on transistors found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner. At slow_cold and 1.2 uA the sixth trial (code 122) leaves a net current of -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe: the model's comparator decided 0 and the transistors' 1, so the model ends one code lower, with a residual of 4.89 nA against 4.95 nA on transistors. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The model bench's block simulations gave, at tt, slow_cold and fast_hot: LSB 9.85, 9.82 and 9.87 nA, H 4.91, 4.90 and 4.93 nA, feedback capacitance 10.00, 11.00 and 9.01 pF, DAC output conductance 371, 402 and 318 ppm/V, the array's own capacitance at COL 0.109, 0.110 and 0.107 pF, and the model's DNL and INL within 1e-4 LSB, since the array's mismatch is not in the model. The DAC array is 123.95 um x 186.2 um (23079 um2). The routed enkor_cal is 183 cells after synthesis (3070 um2) on a die of 109.7 um x 109.7 um, and its power at 200 kHz is 0.00063 mW.
+In the same run the search on transistors found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner. At slow_cold and 1.2 uA the sixth trial (code 122) leaves a net current of -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe: the model's comparator decided 0 and the transistors' 1, so the model ends one code lower, with a residual of 4.89 nA against 4.95 nA on transistors. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The model bench's block simulations gave, at tt, slow_cold and fast_hot: LSB 9.85, 9.82 and 9.87 nA, H 4.91, 4.90 and 4.93 nA, feedback capacitance 10.00, 11.00 and 9.01 pF, DAC output conductance 371, 402 and 318 ppm/V, the array's own capacitance at COL 0.109, 0.110 and 0.107 pF, and the model's DNL and INL within 1e-4 LSB, since the array's mismatch is not in the model. The DAC array is 123.95 um x 186.2 um (23079 um2). The routed enkor_cal with gain_low and g is 199 cells after synthesis (3280 um2, 37 flip-flops) on a die of 112.2 um x 112.2 um, and its power at 200 kHz is 0.00068 mW (flow run of commit 18450f6).
 
 ## Curves
 
-The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit cc5397f, whose benches and circuits are those of CI ba218a8.
+The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit f682632, whose circuits and benches are those of the CI run quoted in the results, except that the gain bench there printed its column peak twice.
 
 ![DAC transfer and DNL](datasheet_dac.png)
 
@@ -172,7 +172,11 @@ Net integrator current of the model against the transistors (extracted array) at
 
 ![Loop gain](datasheet_loop_gain.png)
 
-Loop gain of the integrate and reset loops at tt, from the schematic with the extracted DAC array (stability bench).
+Loop gain of the integrate loop at both gains and of the reset loop at tt, from the schematic with the extracted DAC array (stability bench).
+
+![Output against integrated charge](datasheet_gain.png)
+
+OUT against the charge integrated since the release of RST, over whole 38-cycle lines at high and low gain at tt, from the schematic with the extracted DAC array (gain bench). The slope is about 0.1 V/pC at high gain and 0.02 V/pC at low gain. The signal lines' net currents include the dark current that the bench measured, and the full-scale lines' net currents are set to 250 nA and -100 nA.
 
 ![Input noise density](datasheet_noise.png)
 
@@ -192,7 +196,7 @@ The drawn DAC array, from build/layout/dac_array.gds (layout/plot_layout.py).
 
 ![enkor_cal routed](enkor_cal_layout.png)
 
-enkor_cal routed by the kit's stock OpenROAD flow (flow/plot_layout.py, from the GDS of the flow run of commit 2700787).
+enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plot_layout.py, from the GDS of the flow run of commit 18450f6).
 
 ## Open and missed rows
 

@@ -91,3 +91,15 @@ The model bench adds twelve runs to CI: at each corner one run with the 128-code
 The planted slip int_switch_nmos_alone leaves out the PMOS of CF2's INT-side pair, so the plate is passed by a 20 um hv NMOS alone with its gate at VDDA. It was meant to bend the low-gain ramp of the -100 nA line, which drives INT above VREF. In the gain bench it did not: the line's largest error from its straight-line fit was 0.0106 % of its span at slow_cold, against 0.0016 % with the pair, and 0.0010 % at tt and fast_hot (limit 0.2 %). The line takes INT only to 1.845 V at slow_cold, where the NMOS is still 1.3 kOhm at 1.8 V and 4.3 kOhm at 1.9 V, and it cuts off only near 2.0 V (69 kOhm), from a DC sweep of the device at ss, 3.0 V and 0 C. At the line's slow ramp, 1.8 V/ms with 73 nA through CF2, such a resistance moves INT by far less than the 0.7 mV that the row allows.
 
 The swing bench's ramp is fifty times faster (5 uA into 50 pF at low gain, 4 uA through CF2), and there the NMOS alone shrinks the low-gain linear window above VREF from 0.62 V to 0.30 V at slow_cold, below the 0.35 V that the -100 nA line needs on 55 pF. The fault stays aimed at low_full_scale_negative, as a listed miss in signoff/pending, and a second entry aims the same patch at the project row low_gain_swing_above_vref, which catches it. The pair stays in the design: it holds 0.39 kOhm at most over INT's whole range at slow_cold, and it keeps the margin for VREF up to 1.6 V and for the crossings.
+
+## Held line at 0 C stalls as IBIAS ramps
+
+With CF2 and its switches in the integrator, the drift bench's held line at 0 C (tt models) stopped with 'timestep too small' at 31.6 us, while IBIAS ramped from 0 to 10 uA, in the CI run of commit 2f02b95. The calibration at 27 C and the held line at 27 C ran through. The same deck ran through with trtol 1 (38.6 s) or with chgtol 1e-17 (40.8 s) and gave the same net current, -1.238 nA, so the held-line deck now sets trtol 1, as the dac_settle and comparator decks do.
+
+## Channel over its CPU budget with the low-gain rows
+
+The first whole run with the low-gain rows (`.ci/run` on a fresh clone of commit 2f02b95) took 8304 CPU-s for the channel's configuration, 138 CPU-minutes against 120, and 1381 s of wall time for all of CI. The gain bench and its planted fault added about 500 CPU-s and the model bench's low-gain line about 150 CPU-s. The rest came from the calibration runs, 17 in the configuration and one in the drift bench, which took 253 CPU-s each for the channel before CF2 and 269 CPU-s with it, run alone on this machine, where the README's earlier figure of 181 CPU-s was measured on another.
+
+Of a calibration run at tt, 186 of 250 CPU-s went into loading the device models and 43 CPU-s into factoring the matrix, in 34775 Newton iterations over 10518 time points. Five changes were tried on that run. KLU factors in 18.5 CPU-s and took the run to 212 CPU-s with the same code, residual (1.7443 against 1.7444 nA) and signal. Clock edges of 50 ns in place of 10 ns cut the time points by 8 %, and together with KLU the run took 188 CPU-s with the residual at 1.7441 nA. A trtol of 10 or 15 saved 4 to 6 % but loosens the truncation error, and a reltol of 1e-3 stopped the run with 'timestep too small'. The calibration deck now uses KLU and 50 ns clock edges, and the replay deck KLU (about 10 % less). The gain bench hung in its first steps with KLU and keeps the default solver, as does the noise bench, whose .noise KLU breaks.
+
+With both changes, 33 calibration runs (the three corners at the three pedestals, and eight mismatch samples at each corner) took 183 CPU-s each on average. One of them, mismatch sample 6 at fast_hot, stopped with 'timestep too small' at 12.3 us as VDDA ramps. It ran through with KLU alone or with 50 ns edges alone (code 63, residual 0.628 nA). CI runs the mismatch samples at tt only, where all eight ran through, so that run is not part of CI, but a calibration run at another corner or seed can meet the same stall.
