@@ -128,7 +128,7 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        code on transistors with the logic's timing, from start-up, and
        compares the net integrator current at each strobe and on the first
        dark line.
-     - model_agreement row, 0.73 nA worst (fast_hot 1.2 uA, CI ba218a8)
+     - model_agreement row, 0.73 nA worst (fast_hot 1.2 uA, CI ea57531)
    * - D3
      - The extracted array, the mismatch samples and the drift run raise the
        CPU time of CI beyond 120 CPU-minutes.
@@ -138,8 +138,9 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        freeing it, the calibration bench reads both ramps on one line, the
        model builds all 128 codes from the lines alone (model_superposition),
        and one calibration run with the extracted array is timed.
-     - CPU time of one calibration run (181 s) and of CI (109.9
-       CPU-minutes, commit ba218a8) in the README
+     - CPU time of one calibration run (183 s on average over 33 runs)
+       and of CI (113.7 CPU-minutes, the channel's configuration 110.1,
+       CI ea57531) in the README
    * - D4
      - The worst residual of the budget, a pedestal just under a segment
        boundary with a large step there, is shown nowhere.
@@ -168,9 +169,10 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        full-scale rows apply a known net current and judge the straightness
        of the ramp that it gives. The 200 nA read keeps the signal rows'
        bands.
-     - gain bench at every corner: rows gain_ratio, signal_low,
-       signal_low_tt, low_full_scale, low_full_scale_negative and
-       column_peak_low
+     - gain bench at every corner: rows gain_ratio (5.000), signal_low
+       (181.2 to 221.3 nA), signal_low_tt (199.2 nA), low_full_scale
+       (0.0051 % worst), low_full_scale_negative (0.0016 % worst) and
+       column_peak_low (1.93 V worst), CI ea57531
    * - E2
      - In a bank of columns sharing one bias, the chain from IBIAS through
        the NMOS mirror and the PMOS diode reaches every column unchanged,
@@ -207,4 +209,6 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        time on 8 cores: the channel 120 CPU-minutes with the low-gain rows,
        the bank 30, the drawn cells together 20, build, tests, logic and
        flow 15. The 2-core claim is dropped.
-     - CPU and wall time of CI recorded in the README at every landing
+     - CPU and wall time of CI recorded in the README at every landing;
+       CI ea57531 took 113.7 CPU-minutes (the channel 110.1) and 19.9
+       minutes of wall time

@@ -54,35 +54,35 @@ The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simul
 
 ## Logic bench, reset test and flow
 
-bench/logic/enkor_logic_bench.sv is a self-checking bench of enkor_cal around the model (`make logic`, measure/logic.py). It checks RST held from rst_n until the first trial, pedestals across and beyond the DAC's range with cal_range, cal_start held past cal_done and high at reset, line_start at several phases after the search, a second search from running lines and from the end of a search, and rst_n during a search, and prints logic.failures. bench/logic/enkor_cal_reset.sv drives reset with every input unknown and prints logic.unknown_outputs, the outputs still unknown after it.
+bench/logic/enkor_logic_bench.sv is a self-checking bench of enkor_cal around the model (`make logic`, measure/logic.py). It checks RST held from rst_n until the first trial, pedestals across and beyond the DAC's range with cal_range, cal_start held past cal_done and high at reset, line_start at several phases after the search, a second search from running lines and from the end of a search, rst_n during a search, and the gain select (G changing only while RST is high, gain_low changed in mid-line taking effect at the next line, G low through every search and after rst_n, a search started from a low-gain line running at high gain and finding the same code), and prints logic.failures. bench/logic/enkor_cal_reset.sv drives reset with every input unknown and prints logic.unknown_outputs, the outputs still unknown after it.
 
 flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg13g2 platform at 200 kHz (flow/config.mk, flow/constraint.sdc), times the routed design with the slow and fast Liberty corners and a 5 % derate (flow/timing.tcl), and prints flow.violations, flow.setup_slack_ns and flow.hold_slack_ns. The routed GDS stays in build/flow; flow/plot_layout.py draws doc/enkor_cal_layout.png from it (`make flow-png`).
 
 ## Results
 
-All figures below come from `.ci/run` on a fresh clone of commit ba218a8, with an empty HOME, on 2026-12-24 (signoff 1.6c). Rows marked "model" come from the real-number model with its parameters from block simulations of the same run. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). In the benches marked "extracted" the DAC array is simulated from its extraction (build/layout/dac_array.gds of the same commit) and every other cell from its schematic; the rest are schematic only. signoff's own table labels every row "met on the schematic", since it names a run extracted only when no cell in it is a schematic.
+All figures below come from `.ci/run` on a fresh clone of commit ea57531, with an empty HOME, on 2026-12-25 (signoff 1.6c), named CI ea57531 below. Rows marked "model" come from the real-number model with its parameters from block simulations of the same run. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). In the benches marked "extracted" the DAC array is simulated from its extraction (build/layout/dac_array.gds of the same commit) and every other cell from its schematic; the rest are schematic only. signoff's own table labels every row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. Every row of the specification is judged with G low (high gain).
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
 | residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | met, extracted array |
-| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 3.30 to 7.32 nA, codes 63 (2 samples) and 64 (6) | 7.32 nA, sample 7 | met, extracted array |
+| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 1.05 to 7.99 nA, codes 63 (3 samples) and 64 (5) | 7.99 nA, sample 7 | met, extracted array |
 | signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | met, extracted array |
 | signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | met, extracted array |
 | noise | at most 0.05 nA rms | 0.0344 nA rms | 0.0353 nA rms, fast_hot | met, extracted array (estimate from .noise) |
-| phase_margin | at least 55 deg | 74.4 deg | 73.1 deg, fast_hot | met, extracted array |
+| phase_margin | at least 55 deg, every loop | 74.3 deg (reset loop) | 73.1 deg, fast_hot, reset loop | met, extracted array |
 | swing | at least 1.5 V (slow_cold only) | not run (the row is at slow_cold) | 1.94 V, slow_cold | met, schematic |
 | reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | met, schematic |
 | dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | met, extracted array |
 | power | at most 0.75 mW (tt only) | 0.405 mW | 0.405 mW | met, extracted array |
 | temperature_drift (stretch) | at most 20 nA | 0.645 nA (code 64 held; net current -1.24 / -1.74 / -2.39 nA at 0 / 27 / 70 C) | 0.645 nA, tt | met, extracted array |
-| model_agreement | at most 2 nA | 0.066 / 0.044 / 0.49 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | met, model against extracted array |
+| model_agreement | at most 2 nA | 0.066 / 0.043 / 0.48 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | met, model against extracted array |
 | logic_bench | 0 failures | 0 | 0 | met, enkor_cal with the model in Icarus |
 | logic_reset | 0 unknown outputs | 0 | 0 | met, enkor_cal in Icarus |
 | flow_violations | 0 | 0 | 0 | met, routed enkor_cal |
-| flow_setup | at least 0 ns | 3997.8 ns | 3997.8 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
-| flow_hold | at least 0 ns | 0.137 ns | 0.137 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
+| flow_setup | at least 0 ns | 3998.2 ns | 3998.2 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
+| flow_hold | at least 0 ns | 0.141 ns | 0.141 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
 
-The project's own rows, in signoff/enkor.toml:
+The project's own rows of the high-gain channel, in signoff/enkor.toml:
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
@@ -97,15 +97,34 @@ The project's own rows, in signoff/enkor.toml:
 | model_superposition (review finding D3) | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | met, model against extracted array |
 | model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | met, model |
 
+The project's rows of the low-gain setting (G high), in signoff/enkor.toml:
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| gain_ratio | 4.8 to 5.2 | 5.000 | 5.000 at every corner | met, extracted array |
+| signal_low (review finding E1) | 160 to 240 nA | 199.2 nA | 181.2 nA slow_cold, 221.3 nA fast_hot | met, extracted array |
+| signal_low_tt | 180 to 220 nA (tt only) | 199.2 nA | 199.2 nA | met, extracted array |
+| low_full_scale (E1) | at most 0.2 % of the span, 250 nA net | 0.0029 % (0.94 V of OUT) | 0.0051 %, fast_hot (1.04 V) | met, extracted array |
+| low_full_scale_negative | at most 0.2 % of the span, -100 nA net | 0.0012 % (0.38 V) | 0.0016 %, slow_cold (0.34 V) | met, extracted array |
+| column_peak_low | at most 3.6 V, 500 nA net | 1.80 V | 1.93 V, fast_hot | met, extracted array |
+| low_gain_swing | at least 1.5 V (slow_cold only) | not run | 1.96 V, slow_cold | met, schematic |
+| low_gain_swing_above_vref | at least 0.35 V (slow_cold only) | not run | 0.62 V, slow_cold | met, schematic |
+| reset_settling_low | at most 5 us | 2.73 us | 2.88 us, slow_cold | met, schematic |
+| noise_low | at most 0.05 nA rms | 0.0348 nA rms | 0.0355 nA rms, fast_hot | met, extracted array (estimate from .noise) |
+| phase margin of the low-gain integrate loop (in phase_margin) | at least 55 deg | 84.7 deg at 0.75 MHz | 84.7 deg, tt | met, extracted array |
+| model_low_gain_agreement | at most 2 nA | 0.0073 nA | 0.0093 nA, fast_hot | met, model against extracted array |
+
 The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner: at slow_cold and 1.2 uA its sixth trial (code 122) leaves -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe, and the two comparators decide apart, so the model's residual there is 4.89 nA against 4.95 nA on transistors. The model's DNL and INL are within 1e-4 LSB at every corner, since the array's mismatch is not in the model; the dac_step row gives it. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. At the code step from 0 to 64, VCAS dipped by 46.7 mV at tt (41.8 mV slow_cold, 53.2 mV fast_hot), and VBN settled to within 0.01 % in 13.5 to 13.7 us after IBIAS was switched on (dac_settle bench).
 
-Both configurations ended SIGNOFF PASS, with all four planted faults of the channel caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/cases/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
+The model bench measured the feedback capacitance at 10.00, 11.00 and 9.01 pF in high gain and 50.01, 55.00 and 45.02 pF in low gain at tt, slow_cold and fast_hot. The gain bench applies its full-scale net currents exactly: it measures the dark net current of the low-gain lines (-1.75, -0.16 and -3.42 nA) and takes it off the pixel current of the lines that follow. At 250 nA INT fell to 0.55 V at tt and 0.45 V at fast_hot, and at -100 nA it rose to 1.88 V at tt and 1.92 V at fast_hot.
+
+The channel ended SIGNOFF OPEN, with its one open item listed in signoff/pending: the planted fault int_switch_nmos_alone (CF2's INT-side plate switch as an NMOS alone) is not caught by low_full_scale_negative, which read 0.0106 % at slow_cold with the fault (0.0010 % at tt and fast_hot), because the -100 nA line does not take INT high enough for the NMOS to fade (doc/design_notes.md). The same patch is caught by low_gain_swing_above_vref (0.301 V against 0.35 V). The other six planted faults were caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/cases/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
 
 The column's peak comes from the reset that ends a trial in which INT reached its rail, not from start-up.
 
 ### Corner crossings
 
-The pairings of process, passives, supply and temperature that CI leaves out were run once outside CI with `make crossings` (crossings/enkor_crossings.toml); doc/crossings.md records every figure with its date and commit. Every row was met at every crossing: phase margin 72.1 deg or more, reset settling 3.01 us or less, swing 1.93 V or more, noise 0.0353 nA rms or less, boundary_residual 4.95 nA or less, comparator and shifters with no errors and edges within 9.6 ns, and the calibration at 0.63 uA with residual 6.31 nA at slow_hot and 1.46 nA at fast_slowpassive.
+The pairings of process, passives, supply and temperature that CI leaves out were run once outside CI with `make crossings` (crossings/enkor_crossings.toml); doc/crossings.md records every figure with its date and commit. They were run on the channel before CF2 was added and have not been run again since, so the low-gain rows have no figures at the crossings. Every row was met at every crossing: phase margin 72.1 deg or more, reset settling 3.01 us or less, swing 1.93 V or more, noise 0.0353 nA rms or less, boundary_residual 4.95 nA or less, comparator and shifters with no errors and edges within 9.6 ns, and the calibration at 0.63 uA with residual 6.31 nA at slow_hot and 1.46 nA at fast_slowpassive.
 
 ## Running it
 
@@ -141,6 +160,6 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 ## Run time
 
-One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 181 s of CPU time on 2026-12-24, run alone by `make datasheet` at commit 3a25792. At commit c7af950 it took 207.4 s run beside one run of the deck before it (1.27 ms, 218.4 s), with nothing else on the machine. In CI ba218a8, a run of the model bench at one pedestal took 155 to 173 CPU-s of simulation, about 16 CPU-s of it in the block simulations and the rest in the replay of the model's codes on transistors, with the logic's edges as sources.
+One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit ba218a8 with an empty HOME took 6592 s of CPU time (6543 s user, 48 s system), that is 109.9 CPU-minutes against the budget of 120, and 1014 s (16.9 min) of wall time on 8 cores, against 30 minutes. Of that, the model bench's nine runs with a pedestal took 1466 CPU-s of simulation, and its three runs without one 49 CPU-s of simulation besides their Icarus sweeps. The steps that keep the run within the budget, and the changes that were tried and not kept, are in doc/design_notes.md.
+`.ci/run` on a fresh clone of commit ea57531 with an empty HOME took 6821 s of CPU time (6769 s user, 52 s system), that is 113.7 CPU-minutes against the budget of 190 for all of CI, and 1195 s (19.9 min) of wall time on 8 cores, against 30 minutes. Of that, the channel's configuration (signoff/enkor.toml) took 6608 CPU-s (6566 s user, 42 s system), 110.1 CPU-minutes against its budget of 120, in 1140 s of wall time, and the DAC array's configuration 184 CPU-s in 30 s. The steps that keep the run within the budget, and the changes that were tried and not kept, are in doc/design_notes.md.

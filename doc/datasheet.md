@@ -6,7 +6,7 @@ The IP is made of two blocks. enkor_core is the analog channel on VDDA, with the
 
 ## Normal operation
 
-The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold on the schematic, swing bench in the `make datasheet` run of commit cc5397f). You read a line by sampling OUT twice while RST is low and taking the difference.
+The pixel's current flows into COL. The integrator's amplifier holds COL at VREF (1.5 V), and the DAC sinks a current set by its code from the same node. The difference charges the 10 pF feedback capacitor, so INT ramps down by about 0.1 V per ms for every nA that the pixel delivers beyond the DAC current. OUT follows INT through a PMOS source follower and sits about 0.8 V above it (OUT is 2.28 V at INT = VREF at slow_cold on the schematic, swing bench in the `make datasheet` run of commit f682632). You read a line by sampling OUT twice while RST is low and taking the difference.
 
 The DAC has 127 units of 10 nA. The three MSBs drive seven thermometer segments of 16 units (T0 to T6), the four LSBs drive binary groups of 8, 4, 2 and 1 units (B3 to B0), and a half-LSB cell (H) is switched on after the search. The search truncates, so H centres the residual pedestal on zero. The residual after calibration is at most 15 nA at every corner.
 
@@ -120,27 +120,27 @@ Its parameters are read with `load_parameters(path)` from lines of the form `nam
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit ba218a8 with an empty HOME on 2026-12-24, signoff 1.6c, named CI ba218a8 below. In the source column, "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction (build/layout/dac_array.gds of the same commit), and "schematic" means that every cell came from its schematic. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. tt gives the figure at the typical corner, and the worst column the worst figure of the three corners or of the samples, with where it was found.
+The figures come from `.ci/run` on a fresh clone of commit ea57531 with an empty HOME on 2026-12-25, signoff 1.6c, named CI ea57531 below. In the source column, "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction (build/layout/dac_array.gds of the same commit), and "schematic" means that every cell came from its schematic. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. tt gives the figure at the typical corner, and the worst column the worst figure of the three corners or of the samples, with where it was found. The first table holds the rows of the high-gain channel (G low), the second those of low gain (G high).
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |---|---|---|---|---|---|
 | residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | extracted array | met |
-| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 3.30 to 7.32 nA, codes 63 (2 samples) and 64 (6) | 7.32 nA, sample 7 | extracted array | met |
+| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 1.05 to 7.99 nA, codes 63 (3 samples) and 64 (5) | 7.99 nA, sample 7 | extracted array | met |
 | signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | extracted array | met |
 | signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | extracted array | met |
 | noise | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0344 nA rms | 0.0353 nA rms, fast_hot | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 deg | 74.4 deg | 73.1 deg, fast_hot | extracted array | met |
+| phase_margin | at least 55 deg, every loop | 74.3 deg, reset loop | 73.1 deg, fast_hot, reset loop | extracted array | met |
 | swing | at least 1.5 V, slow_cold only | not run at tt | 1.94 V, slow_cold | schematic | met |
 | reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | schematic | met |
 | dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | extracted array | met |
 | power | at most 0.75 mW, tt only | 0.405 mW | 0.405 mW | extracted array | met |
 | temperature_drift (stretch) | at most 20 nA | 0.645 nA, code 64 held | 0.645 nA, tt | extracted array | met |
-| model_agreement | at most 2 nA | 0.066 / 0.044 / 0.49 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | model against extracted array | met |
+| model_agreement | at most 2 nA | 0.066 / 0.043 / 0.48 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | model against extracted array | met |
 | logic_bench | 0 failures | 0 | 0 | enkor_cal with the model, Icarus | met |
 | logic_reset | 0 unknown outputs | 0 | 0 | enkor_cal, Icarus | met |
 | flow_violations | 0 | 0 | 0 | routed enkor_cal | met |
-| flow_setup | at least 0 ns | 3997.8 ns | 3997.8 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
-| flow_hold | at least 0 ns | 0.137 ns | 0.137 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
+| flow_setup | at least 0 ns | 3998.2 ns | 3998.2 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
+| flow_hold | at least 0 ns | 0.141 ns | 0.141 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
 | column_peak | at most 3.6 V | 2.08 / 2.23 / 2.89 V | 2.99 V, fast_hot 1.2 uA | extracted array | met |
 | boundary_residual | at most 13.35 nA in each of 30 samples | 4.75 to 8.14 nA | 8.14 nA, sample 18 | extracted array | met |
 | code_settle | at most 0.5 nA | 0.0004 nA | 0.0015 nA, fast_hot | extracted array | met |
@@ -151,6 +151,25 @@ The figures come from `.ci/run` on a fresh clone of commit ba218a8 with an empty
 | shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | schematic | met |
 | model_superposition | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | model against extracted array | met |
 | model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | model, block parameters from the extracted array and schematic cells | met |
+
+Low gain (G high):
+
+| Row | Limit | tt | Worst, where | Source | Status |
+|---|---|---|---|---|---|
+| gain_ratio | 4.8 to 5.2, from the light lines | 5.000 | 5.000 at every corner | extracted array | met |
+| signal_low | 160 to 240 nA, 200 nA through the nominal 50 pF | 199.2 nA | 181.2 nA slow_cold, 221.3 nA fast_hot | extracted array | met |
+| signal_low_tt | 180 to 220 nA, tt only | 199.2 nA | 199.2 nA | extracted array | met |
+| low_full_scale | OUT within 0.2 % of its span of a straight line, 250 nA net over a 38-cycle line | 0.0029 %, 0.94 V of OUT | 0.0051 %, fast_hot, 1.04 V | extracted array | met |
+| low_full_scale_negative | the same at -100 nA net | 0.0012 %, 0.38 V | 0.0016 %, slow_cold, 0.34 V | extracted array | met |
+| column_peak_low | at most 3.6 V, 500 nA net | 1.80 V | 1.93 V, fast_hot | extracted array | met |
+| low_gain_swing | at least 1.5 V, slow_cold only | not run at tt | 1.96 V, slow_cold | schematic | met |
+| low_gain_swing_above_vref | at least 0.35 V, slow_cold only | not run at tt | 0.62 V, slow_cold | schematic | met |
+| reset_settling_low | at most 5 us | 2.73 us | 2.88 us, slow_cold | schematic | met |
+| noise_low | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0348 nA rms | 0.0355 nA rms, fast_hot | extracted array, estimate from .noise | met |
+| phase margin, low-gain integrate loop | at least 55 deg, part of phase_margin | 84.7 deg at 0.75 MHz | 84.7 deg, tt | extracted array | met |
+| model_low_gain_agreement | at most 2 nA | 0.0073 nA | 0.0093 nA, fast_hot | model against extracted array | met |
+
+The feedback capacitance was 50.01, 55.00 and 45.02 pF at low gain (10.00, 11.00 and 9.01 pF at high gain) at tt, slow_cold and fast_hot, so INT fell to 0.55 V at tt and 0.45 V at fast_hot with 250 nA, and rose to 1.88 V and 1.92 V with -100 nA. The gain bench sets its full-scale net currents exactly: it measures the dark net current of its low-gain lines (-1.75, -0.16 and -3.42 nA) and takes it off the pixel current of the lines that follow.
 
 In the same run the search on transistors found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner. At slow_cold and 1.2 uA the sixth trial (code 122) leaves a net current of -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe: the model's comparator decided 0 and the transistors' 1, so the model ends one code lower, with a residual of 4.89 nA against 4.95 nA on transistors. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The model bench's block simulations gave, at tt, slow_cold and fast_hot: LSB 9.85, 9.82 and 9.87 nA, H 4.91, 4.90 and 4.93 nA, feedback capacitance 10.00, 11.00 and 9.01 pF, DAC output conductance 371, 402 and 318 ppm/V, the array's own capacitance at COL 0.109, 0.110 and 0.107 pF, and the model's DNL and INL within 1e-4 LSB, since the array's mismatch is not in the model. The DAC array is 123.95 um x 186.2 um (23079 um2). The routed enkor_cal with gain_low and g is 199 cells after synthesis (3280 um2, 37 flip-flops) on a die of 112.2 um x 112.2 um, and its power at 200 kHz is 0.00068 mW (flow run of commit 18450f6).
 
@@ -200,4 +219,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-No row of the specification or of the project was missed in CI ba218a8, and signoff ended SIGNOFF PASS for both configurations. signoff/pending lists no open item. The pairings of process, passives, supply and temperature that CI leaves out were run outside CI (doc/crossings.md, every row met), and the model bench and the logic's benches were not part of those runs.
+No row of the specification or of the project was missed in CI ea57531. The DAC array's configuration ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with one open item in signoff/pending: the planted fault int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, is not caught by low_full_scale_negative. The -100 nA line takes INT only to 1.85 V at slow_cold, where a 20 um hv NMOS with its gate at 3.0 V still conducts, so the ramp stays straight (0.0106 % with the fault). The same patch is caught by low_gain_swing_above_vref, whose faster ramp sees the NMOS's resistance (0.30 V against 0.35 V). The complementary pair stays in the design for its margin above VREF. The pairings of process, passives, supply and temperature that CI leaves out were run outside CI (doc/crossings.md, every row met), and the model bench and the logic's benches were not part of those runs. The crossings were run before CF2 was added and have not been run again, so the low-gain rows have no figures there.
