@@ -38,7 +38,7 @@ XMHS CFS GB REF VSSA sg13_hv_nmos w=1u l=0.5u
 XMHI CFI GB REF VSSA sg13_hv_nmos w=1u l=0.5u
 
 * gate complement for the PMOS and the hold switches
-XMGBP GB GH VDDA VDDA sg13_hv_pmos w=2u l=0.5u
-XMGBN GB GH VSSA VSSA sg13_hv_nmos w=1u l=0.5u
+XMGBP GB GH VDDA VDDA sg13_hv_pmos w=2u l=0.5u ; twice the NMOS for even edges
+XMGBN GB GH VSSA VSSA sg13_hv_nmos w=1u l=0.5u ; drives the 40u PMOS gate and two 1u hold gates, static within a line
 
 .ends integrator

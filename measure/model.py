@@ -238,10 +238,10 @@ def agreement(strobes, final, transistor, c_dac):
 
 def held_line_model(binary, parameters, line):
     """Run one line at a held code on the model and return INT at the two read times."""
-    arguments = [f"+mode=line", f"+code={line['code']}", f"+half={line['half']}", f"+gain_low={line['gain_low']}",
+    arguments = ["+mode=line", f"+code={line['code']}", f"+half={line['half']}", f"+gain_low={line['gain_low']}",
                  f"+iped={line['iped']:e}", f"+isig={line['isig']:e}", f"+release={line['release']}",
                  f"+read_a={line['read_a']}", f"+read_b={line['read_b']}"]
-    rows = [line.split() for line in run_model(binary, parameters, *arguments).splitlines() if line.startswith("held ")]
+    rows = [text.split() for text in run_model(binary, parameters, *arguments).splitlines() if text.startswith("held ")]
     if len(rows) != 2:
         raise RuntimeError(f"the model's held line gave {len(rows)} reads, not 2")
     return [float(fields[2]) for fields in rows]
