@@ -45,7 +45,7 @@ Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
 .param t_light=1048u
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Xlogic clk rst_n cal_start line_start gain_low cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g
 + code6 code5 code4 code3 code2 code1 code0 cal_done cal_range vddd cal_logic
 
@@ -62,7 +62,7 @@ Cout out 0 10p
 .option klu
 
 .tran 1u 1138u
-.save v(xcore.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
+.save v(xcore.xcolumn.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 .control
@@ -127,12 +127,12 @@ echo "col_max_v = $&col_max_v"
 * Write the waveforms for the datasheet on the 1 us grid of the run. This
 * comes after every figure, since linearize makes a new current plot that
 * holds none of the measures.
-linearize v(xcore.int) v(out) v(col) v(rst)
+linearize v(xcore.xcolumn.int) v(out) v(col) v(rst)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
 set numdgt=6
-wrdata calibration_waves.txt v(xcore.int) v(out) v(col) v(rst)
+wrdata calibration_waves.txt v(xcore.xcolumn.int) v(out) v(col) v(rst)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

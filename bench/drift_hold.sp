@@ -29,6 +29,11 @@ Rref vref_source vref 1k
 Vg g_source 0 0
 Rg g_source g 1k
 
+* Filter bypass closed from the logic supply until the first trial would
+* start, as enkor_cal's bias_settle
+Vsettle settle_source 0 PWL(0 0 10u {vddd} 145u {vddd} 145.01u 0)
+Rsettle settle_source bias_settle 1k
+
 * Reset until 150 us, then one line with the exposure from 246 us, as in the
 * calibration bench
 Vrst rst_source 0 PWL(0 0 10u {vddd} 150u {vddd} 150.01u 0)
@@ -41,7 +46,7 @@ Vsel sel 0 PWL(0 0 40u 0 41u 1)
 Vexpo expo 0 PWL(0 0 246u 0 247u 1)
 
 Xpixel col sel expo pixel iped={iped} isig={isig}
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 
 * output and comparator loads
 Cout out 0 10p

@@ -51,6 +51,10 @@ Rrst rst_source rst 1k
 Vg g_source 0 PWL(0 0 413u 0 413.01u {vddd})
 Rg g_source g 1k
 
+* filter bypass open, as after calibration
+Vsettle settle_source 0 0
+Rsettle settle_source bias_settle 1k
+
 * Pixel current above the pedestal, one ampere a volt on EXPO, changed 1 us
 * into each reset so that every line carries its current whole.
 Vprofile profile 0 PWL(0 0 211u 0 212u {isig_high} 411u {isig_high} 412u 0 611u 0 612u {isig_low}
@@ -64,7 +68,7 @@ Bexpo expo 0 V = v(profile) - v(full_scale) * v(dark)
 
 Vsel sel 0 1
 Xpixel col sel expo pixel iped={iped} isig=1
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
 
@@ -78,7 +82,7 @@ Ccmp cmp 0 20f
 .option noopiter
 
 .tran 0.5u 1440u 0 1u
-.save v(out) v(col) v(xcore.int)
+.save v(out) v(col) v(xcore.xcolumn.int)
 
 .control
 set noaskquit
@@ -120,8 +124,8 @@ resume
 
 * column in overload, through the last line and its reset
 meas tran column_peak max v(col) from=1220u to=1440u
-meas tran int_low_full_scale min v(xcore.int) from=820u to=1010u
-meas tran int_high_full_scale max v(xcore.int) from=1020u to=1210u
+meas tran int_low_full_scale min v(xcore.xcolumn.int) from=820u to=1010u
+meas tran int_high_full_scale max v(xcore.xcolumn.int) from=1020u to=1210u
 
 echo "gain_ratio = $&gain_ratio"
 echo "signal_low_na = $&signal_low_na"

@@ -1,5 +1,5 @@
 ENKOR DAC table for the model
-.include ../ip/bias.spice
+.include channel_bias.spice
 .include ../ip/dac_switch.spice
 
 * supplies and bias current
@@ -44,7 +44,7 @@ Rb1 b1_source b1 1k
 Rb0 b0_source b0 1k
 Rh h_source h 1k
 
-Xbias ibias vbn vcas ibota ibbuf vdda vssa bias
+Xbias ibias vbn vcas ibota ibbuf vssa vdda vssa channel_bias
 Xswitch vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
 + cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vdda vssa dac_switch
 * Probe the array's own pin, for its capacitance apart from the column's

@@ -1,4 +1,5 @@
 ENKOR integrator parameters for the model
+.include channel_bias.spice
 .include ../ip/integrator.spice
 
 * supplies, bias and reference as in the channel
@@ -10,7 +11,7 @@ Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 1.5
 Rref vref_source vref 1k
 XCref vref vssa cap_cmim w=57.7u l=57.7u
-Xbias ibias vbn vcas ibota ibbuf vdda vssa bias
+Xbias ibias vbn vcas ibota ibbuf vssa vdda vssa channel_bias
 
 * Column with no pixel leak, so that INT moves only by the drive below. The
 * DAC's share of COL is its extracted capacitance, about 2 pF.
@@ -38,7 +39,7 @@ Cwire_int int 0 100f
 * A second integrator at low gain takes five times the ramp current, so
 * that its ramp spans the same 0.1 V on about 50 pF.
 Vglow glow 0 {vdd}
-Xbias_low ibias_low vbn_low vcas_low ibota_low ibbuf_low vdda vssa bias
+Xbias_low ibias_low vbn_low vcas_low ibota_low ibbuf_low vssa vdda vssa channel_bias
 Ibias_low 0 ibias_low dc 10u
 Rbias_low ibias_low 0 10Meg
 Ccolumn_low line_low 0 20p

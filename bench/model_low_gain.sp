@@ -22,6 +22,10 @@ Rclk clk_source cmp_clk 1k
 * low gain from 5 us into the reset, RST released at t_release
 Vg g_source 0 PWL(0 0 5u 0 5.01u {gain_low > 0 ? vddd : 0})
 Rg g_source g 1k
+
+* filter bypass open, as after calibration
+Vsettle settle_source 0 0
+Rsettle settle_source bias_settle 1k
 Vrst rst_source 0 PWL(0 {vddd} {t_release} {vddd} {t_release+10n} 0)
 Rrst rst_source rst 1k
 
@@ -29,7 +33,7 @@ Rrst rst_source rst 1k
 Vsel sel 0 1
 Vexpo expo 0 1
 Xpixel col sel expo pixel iped={iped} isig={isig}
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
 
@@ -41,12 +45,12 @@ Ccmp cmp 0 20f
 .option noopiter
 
 .tran 0.5u {t_release+t_read_b+1u} 0 1u
-.save v(xcore.int)
+.save v(xcore.xcolumn.int)
 
 .control
 run
-meas tran int_a find v(xcore.int) at=$&read_a_time
-meas tran int_b find v(xcore.int) at=$&read_b_time
+meas tran int_a find v(xcore.xcolumn.int) at=$&read_a_time
+meas tran int_b find v(xcore.xcolumn.int) at=$&read_b_time
 echo "int_a = $&int_a"
 echo "int_b = $&int_b"
 .endc

@@ -24,6 +24,11 @@ Rref vref_source vref 1k
 Vg g_source 0 0
 Rg g_source g 1k
 
+* Filter bypass closed from the logic supply until the first trial would
+* start, as enkor_cal's bias_settle
+Vsettle settle_source 0 PWL(0 0 10u {vddd} 145u {vddd} 145.01u 0)
+Rsettle settle_source bias_settle 1k
+
 * dark row selected from power-up
 Vsel sel 0 PWL(0 0 40u 0 41u 1)
 Vexpo expo 0 0

@@ -38,6 +38,10 @@ Rclk clk_source cmp_clk 1k
 * gain select, high gain first
 Vg g_source 0 0
 Rg g_source g 1k
+
+* filter bypass open, as after calibration
+Vsettle settle_source 0 0
+Rsettle settle_source bias_settle 1k
 .csparam g_high={vddd}
 
 * pixel: pedestal on, signal path as the noise input
@@ -45,13 +49,13 @@ Xpixel col sel expo pixel iped={iped} isig=1
 Vsel sel 0 1
 Vexpo expo 0 dc 0 ac 1
 
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
 
 * Hold the operating point with a 1 GH inductor from INT to COL. With the
 * 10 pF feedback capacitor it resonates near 1.6 Hz, so it is open in the band.
-Lhold xcore.int col 1G
+Lhold xcore.xcolumn.int col 1G
 
 * Skip the direct Newton attempt on the operating point. It stalls for
 * minutes on the weakly biased stack nodes of the array, while gmin stepping

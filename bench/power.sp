@@ -33,6 +33,10 @@ Rh code_source h 1k
 Vg g_source 0 0
 Rg g_source g 1k
 
+* filter bypass open, as after calibration
+Vsettle settle_source 0 0
+Rsettle settle_source bias_settle 1k
+
 * line cycling: 10 us reset, one comparator strobe, 200 us lines
 Vrst rst_source 0 PULSE(0 {vddd} 0 10n 10n 10u 200u)
 Rrst rst_source rst 1k
@@ -42,7 +46,7 @@ Rclk clk_source cmp_clk 1k
 Xpixel col sel expo pixel iped={iped} isig=0
 Vsel sel 0 1
 Vexpo expo 0 0
-Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
+Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
 

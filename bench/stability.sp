@@ -1,4 +1,5 @@
 ENKOR integrator loop gain, integrate loops at both gains and reset loop
+.include channel_bias.spice
 .include ../ip/integrator.spice
 .include pixel.spice
 
@@ -32,13 +33,13 @@ RGLOW glow_s glow 1k
 * bias blocks, one a loop, from 10 uA with 10 MOhm beside it
 IBIASI 0 ibias_i 10u
 RBIASI ibias_i 0 10meg
-XBIASI ibias_i vbn_i vcas_i ibo_i ibb_i vdda vssa bias
+XBIASI ibias_i vbn_i vcas_i ibo_i ibb_i vssa vdda vssa channel_bias
 IBIASR 0 ibias_r 10u
 RBIASR ibias_r 0 10meg
-XBIASR ibias_r vbn_r vcas_r ibo_r ibb_r vdda vssa bias
+XBIASR ibias_r vbn_r vcas_r ibo_r ibb_r vssa vdda vssa channel_bias
 IBIASL 0 ibias_l 10u
 RBIASL ibias_l 0 10meg
-XBIASL ibias_l vbn_l vcas_l ibo_l ibb_l vdda vssa bias
+XBIASL ibias_l vbn_l vcas_l ibo_l ibb_l vssa vdda vssa channel_bias
 
 * integrate loop, switch off
 XII sum_i inn_i ref int_i rsti ghigh ibo_i vdda vssa integrator

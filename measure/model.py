@@ -41,7 +41,7 @@ LOW_GAIN_LINE = {"code": 64, "half": 1, "gain_low": 1, "iped": 0.635e-6, "isig":
                  "release": 30000.0, "read_a": 10000.0, "read_b": 180000.0}
 
 PORTS = ["COL", "OUT", "VREF", "IBIAS", "RST", "CMP_CLK", "CMP", "T6", "T5", "T4", "T3", "T2", "T1", "T0",
-         "B3", "B2", "B1", "B0", "H", "G", "VDDA", "VDDD", "VSSA"]
+         "B3", "B2", "B1", "B0", "H", "G", "BIAS_SETTLE", "VDDA", "VDDD", "VSSA"]
 
 
 def log(message):
@@ -189,32 +189,51 @@ def line_sources(edges):
     return "\n".join(text) + "\n"
 
 
-def open_core(core_text):
-    """Return enkor_core's body at the top level, ports on the bench's nets and inner nets prefixed."""
-    text = re.sub(r"\n\+", " ", core_text)
-    match = re.search(r"(?ms)^\.subckt\s+enkor_core\s+(.*?)$(.*?)^\.ends", text)
+COLUMN_PORTS = ["COL", "OUT", "VREF", "IFEED", "IBOTA", "IBBUF", "RST", "CMP_CLK", "CMP", "T6", "T5", "T4", "T3",
+                "T2", "T1", "T0", "B3", "B2", "B1", "B0", "H", "G", "VDDA", "VDDD", "VSSA"]
+
+
+def subckt_body(text, name, expected):
+    """Return the element lines of one subcircuit, checking its ports."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ms)^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", text)
     if not match:
-        raise ValueError("no enkor_core subcircuit")
+        raise ValueError(f"no {name} subcircuit")
     ports = match.group(1).split()
-    if ports != PORTS:
-        raise ValueError(f"enkor_core's ports changed: {' '.join(ports)}")
-    nets = {port: port.lower() for port in ports}
+    if ports != expected:
+        raise ValueError(f"{name}'s ports changed: {' '.join(ports)}")
+    return [line.split() for line in match.group(2).splitlines() if line.split() and not line.startswith("*")]
+
+
+def rename(fields, nets):
+    """Put an element's nodes on the given nets, inner nets prefixed."""
+    kind = fields[0][0].upper()
+    if kind == "X":
+        last = max(k for k, field in enumerate(fields) if "=" not in field)
+        nodes = range(1, last)
+    elif kind in "CRL":
+        nodes = range(1, 3)
+    else:
+        raise ValueError(f"unexpected element in the channel: {fields[0]}")
+    fields = list(fields)
+    for k in nodes:
+        fields[k] = nets.get(fields[k], f"core_{fields[k].lower()}")
+    return fields
+
+
+def open_core(core_text, column_text):
+    """Return enkor_core and its column opened to the top level, ports on the bench's nets and inner nets prefixed."""
+    nets = {port: port.lower() for port in PORTS}
     out = []
-    for line in match.group(2).splitlines():
-        fields = line.split()
-        if not fields or fields[0].startswith("*"):
+    for fields in subckt_body(core_text, "enkor_core", PORTS):
+        fields = rename(fields, nets)
+        if fields[-1].lower() != "enkor_column":
+            out.append(" ".join(fields))
             continue
-        kind = fields[0][0].upper()
-        if kind == "X":
-            last = max(k for k, field in enumerate(fields) if "=" not in field)
-            nodes = range(1, last)
-        elif kind in "CRL":
-            nodes = range(1, 3)
-        else:
-            raise ValueError(f"unexpected element in enkor_core: {fields[0]}")
-        for k in nodes:
-            fields[k] = nets.get(fields[k], f"core_{fields[k].lower()}")
-        out.append(" ".join(fields))
+        inner = dict(zip(COLUMN_PORTS, fields[1:-1]))
+        if len(inner) != len(COLUMN_PORTS) or len(fields) != len(COLUMN_PORTS) + 2:
+            raise ValueError("enkor_column's instance does not match its ports")
+        out += [" ".join(rename(element, inner)) for element in subckt_body(column_text, "enkor_column", COLUMN_PORTS)]
     return "\n".join(out) + "\n"
 
 
@@ -364,7 +383,8 @@ def main():
     # Replay its trial codes and final code on transistors
     reads = [strobe["time"] for strobe in strobes] + [final["time"]]
     times = "".join(f".csparam t_read{point} = {time * 1e-9:.9e}\n" for point, time in enumerate(reads, 1))
-    channel = f".include {ROOT / 'ip' / 'integrator.spice'}\n" + open_core((ROOT / "ip" / "enkor_core.spice").read_text())
+    channel = f".include {ROOT / 'ip' / 'integrator.spice'}\n" + open_core((ROOT / "ip" / "enkor_core.spice").read_text(),
+                                                                     (ROOT / "ip" / "enkor_column.spice").read_text())
     extra = channel + line_sources(edges) + times + f".param t_stop = {(final['time'] + 1000) * 1e-9:.9e}\n"
     deck = compose(BENCH / "model_replay.sp", header, netlist, extra=extra)
     deck = set_pedestal(deck, pedestal)

@@ -8,10 +8,12 @@ import sys
 
 # Instance paths of enkor_core, as flattened by ngspice
 GROUPS = {
-    "array": re.compile(r"\.xcore\.xdac\."),
-    "reference": re.compile(r"\.xcore\.xbias\.xmr[a-z]\."),
-    "feed": re.compile(r"\.xcore\.xbias\.xm(n1|n2|p1|p2)[a-z]\."),
-    "ota": re.compile(r"\.xcore\.xintegrator\.xa\."),
+    "array": re.compile(r"\.xcore\.xcolumn\.xdac\."),
+    "reference": re.compile(r"\.xcore\.xcolumn\.xreference\.xm[rk][a-z]\."),
+    "feed": re.compile(r"\.xcore\.xtap\.xmp2[a-z]\."),
+    "chain": re.compile(r"\.xcore\.xbias\.xm(n1|n2|p1)[a-z]\."),
+    "filter": re.compile(r"\.xcore\.xbias\.xm(f[a-j]|cf|b)\."),
+    "ota": re.compile(r"\.xcore\.xcolumn\.xintegrator\.xa\."),
 }
 
 LINE = re.compile(r"^inoise_total_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")

@@ -79,15 +79,22 @@ def test_line_sources_follow_the_edges_with_the_logic_delay():
 
 
 def test_core_opens_onto_the_bench_nets():
-    print("opening enkor_core one level")
-    text = model.open_core((model.ROOT / "ip" / "enkor_core.spice").read_text())
+    print("opening enkor_core and its column to the top level")
+    core = (model.ROOT / "ip" / "enkor_core.spice").read_text()
+    column = (model.ROOT / "ip" / "enkor_column.spice").read_text()
+    text = model.open_core(core, column)
     lines = {line.split()[0]: line for line in text.splitlines()}
-    assert lines["Xdac"].startswith("Xdac col core_vbn core_cg_t6")
+    assert lines["Xdac"].startswith("Xdac col core_ifeed core_cg_t6")
     assert lines["Xdac"].endswith("vssa dac_array")
     assert lines["XCref"] == "XCref vref vssa cap_cmim w=57.7u l=57.7u"
     assert lines["Cwire_col"] == "Cwire_col col vssa 150f"
+    assert lines["Xreference"] == "Xreference core_ifeed core_vcas vdda vssa reference"
+    assert lines["Xtap"].startswith("Xtap ibias core_pgate core_ifeed core_ibota core_ibbuf")
+    assert "Xcolumn" not in lines
     with pytest.raises(ValueError):
-        model.open_core(".subckt enkor_core COL OUT\nR1 COL OUT 1\n.ends\n")
+        model.open_core(".subckt enkor_core COL OUT\nR1 COL OUT 1\n.ends\n", column)
+    with pytest.raises(ValueError):
+        model.open_core(core, ".subckt enkor_column COL OUT\nR1 COL OUT 1\n.ends\n")
 
 
 def test_transistor_net_takes_the_array_charging_current_off_the_sink():

@@ -19,7 +19,9 @@ def test_groups_add_in_power(case):
     shares = noise.group_shares(noise.parse(summary))
     assert shares["array"] == pytest.approx(5.0e-12)
     assert shares["reference"] == pytest.approx(1.0e-12)
-    assert shares["feed"] == pytest.approx(10.0e-12)
+    assert shares["feed"] == pytest.approx(8.0e-12)
+    assert shares["chain"] == pytest.approx(6.0e-12)
+    assert shares["filter"] == pytest.approx(0.5e-12)
     assert shares["ota"] == pytest.approx(2.5e-12)
     assert shares["other"] == pytest.approx(15.0e-12)
 
@@ -28,17 +30,17 @@ def test_sources_inside_a_device_are_not_counted_twice(case):
     print("checking that a device's own noise sources are dropped")
     summary = case(SUMMARY)
     devices = noise.parse(summary)
-    assert "n.xcore.xdac.xu000s1.nsg13_hv_nmos_flicker" not in devices
-    assert "n.xcore.xintegrator.xa.xrz.nr1_body thermal noise" not in devices
-    assert devices["n.xcore.xdac.xu000s1.nsg13_hv_nmos"] == 3.0e-12
+    assert "n.xcore.xcolumn.xdac.xu000s1.nsg13_hv_nmos_flicker" not in devices
+    assert "n.xcore.xcolumn.xintegrator.xa.xrz.nr1_body thermal noise" not in devices
+    assert devices["n.xcore.xcolumn.xdac.xu000s1.nsg13_hv_nmos"] == 3.0e-12
 
 
-def test_bias_devices_outside_the_feed_are_other(case):
-    print("checking that the OTA and buffer sinks are not feed")
+def test_bias_sinks_are_not_chain(case):
+    print("checking that the OTA and buffer sinks are not in the shared chain")
     summary = case(SUMMARY)
-    swapped = summary.replace("xmn1a", "xmn4a").replace("xmn3a", "xmn1a")
+    swapped = summary.replace("xmn1a", "xmn4a").replace("xtap.xmn3a", "xbias.xmn1a")
     shares = noise.group_shares(noise.parse(swapped))
-    assert shares["feed"] == pytest.approx(math.hypot(9.0e-12, 8.0e-12))
+    assert shares["chain"] == pytest.approx(9.0e-12)
     assert shares["other"] == pytest.approx(math.hypot(6.0e-12, 12.0e-12))
 
 
@@ -80,7 +82,8 @@ def test_command_prints_figures(tmp_path, case):
     (tmp_path / "noise_devices.txt").write_text(summary)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "noise_feed_na = 0.01" in result.stdout
+    assert "noise_feed_na = 0.008" in result.stdout
+    assert "noise_chain_na = 0.006" in result.stdout
     assert "noise_array_na = 0.005" in result.stdout
 
 
