@@ -2,8 +2,8 @@
 
 * Every device from IBIAS to PGATE is sized for its flicker noise, which reaches
 * every column and every unit coherently. In strong inversion that noise falls
-* with length alone, so the mirrors are long stacks (gm/Id 3.6 for the NMOS
-* pair, 1.5 for the PMOS pair).
+* with length alone, so the mirrors are long stacks. The PMOS stacks' gm/Id is
+* 0.38 /V at tt, so a feed moves by 0.038 % for each mV on PGATE.
 
 .subckt bias IBIAS PGATE SETTLE VDDA VSSA
 
@@ -15,46 +15,53 @@ XMN1D mn1c IBIAS mn1d VSSA sg13_hv_nmos w=36u l=10u ng=4
 XMN1E mn1d IBIAS mn1e VSSA sg13_hv_nmos w=36u l=10u ng=4
 XMN1F mn1e IBIAS VSSA VSSA sg13_hv_nmos w=36u l=10u ng=4
 
-* PMOS mirror feed, 10 uA
-XMN2A pdiode IBIAS mn2a VSSA sg13_hv_nmos w=36u l=10u ng=4
-XMN2B mn2a IBIAS mn2b VSSA sg13_hv_nmos w=36u l=10u ng=4
-XMN2C mn2b IBIAS mn2c VSSA sg13_hv_nmos w=36u l=10u ng=4
-XMN2D mn2c IBIAS mn2d VSSA sg13_hv_nmos w=36u l=10u ng=4
-XMN2E mn2d IBIAS mn2e VSSA sg13_hv_nmos w=36u l=10u ng=4
-XMN2F mn2e IBIAS VSSA VSSA sg13_hv_nmos w=36u l=10u ng=4
+* PMOS mirror feed, 20 uA
+* Twice the input current doubles the diode's gm, which charges the filter
+* capacitor through the bypass at start-up.
+XMN2A pdiode IBIAS mn2a VSSA sg13_hv_nmos w=72u l=10u ng=8
+XMN2B mn2a IBIAS mn2b VSSA sg13_hv_nmos w=72u l=10u ng=8
+XMN2C mn2b IBIAS mn2c VSSA sg13_hv_nmos w=72u l=10u ng=8
+XMN2D mn2c IBIAS mn2d VSSA sg13_hv_nmos w=72u l=10u ng=8
+XMN2E mn2d IBIAS mn2e VSSA sg13_hv_nmos w=72u l=10u ng=8
+XMN2F mn2e IBIAS VSSA VSSA sg13_hv_nmos w=72u l=10u ng=8
 
-* PMOS mirror diode, 10 uA, eight 40u x 10u in series
-XMP1A mp1a pdiode VDDA VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1B mp1b pdiode mp1a VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1C mp1c pdiode mp1b VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1D mp1d pdiode mp1c VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1E mp1e pdiode mp1d VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1F mp1f pdiode mp1e VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1G mp1g pdiode mp1f VDDA sg13_hv_pmos w=40u l=10u ng=4
-XMP1H pdiode pdiode mp1g VDDA sg13_hv_pmos w=40u l=10u ng=4
+* PMOS mirror diode, 20 uA, eight 80u x 10u in series
+XMP1A mp1a pdiode VDDA VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1B mp1b pdiode mp1a VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1C mp1c pdiode mp1b VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1D mp1d pdiode mp1c VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1E mp1e pdiode mp1d VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1F mp1f pdiode mp1e VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1G mp1g pdiode mp1f VDDA sg13_hv_pmos w=80u l=10u ng=8
+XMP1H pdiode pdiode mp1g VDDA sg13_hv_pmos w=80u l=10u ng=8
 
 * Filter the gate line below the band
 * The diode's noise reaches every column alike, so it is cut before the feeds.
-* About 100 MOhm and 100 pF put the corner at 16 Hz (10 Hz at ss and 0 C,
-* 20 Hz at ff and 70 C). The resistor is ten long PMOS in triode with their
-* gates on VSSA. Its own noise in the band falls with a larger capacitor, and
-* its leakage at 70 C times its resistance must stay within 52 uV, which
-* moves a feed by 0.1 nA at full scale.
-XMFA pdiode VSSA mfa VDDA sg13_hv_pmos w=0.3u l=100u ; 10 MOhm at tt
-XMFB mfa VSSA mfb VDDA sg13_hv_pmos w=0.3u l=100u
-XMFC mfb VSSA mfc VDDA sg13_hv_pmos w=0.3u l=100u
-XMFD mfc VSSA mfd VDDA sg13_hv_pmos w=0.3u l=100u
-XMFE mfd VSSA mfe VDDA sg13_hv_pmos w=0.3u l=100u
-XMFF mfe VSSA mff VDDA sg13_hv_pmos w=0.3u l=100u
-XMFG mff VSSA mfg VDDA sg13_hv_pmos w=0.3u l=100u
-XMFH mfg VSSA mfh VDDA sg13_hv_pmos w=0.3u l=100u
-XMFI mfh VSSA mfi VDDA sg13_hv_pmos w=0.3u l=100u
-XMFJ mfi VSSA PGATE VDDA sg13_hv_pmos w=0.3u l=100u
-XMCF VDDA PGATE VDDA VDDA sg13_hv_pmos w=2300u l=10u ng=230 ; 100 pF to VDDA, so VSG holds on a supply step
+* About 100 MOhm and 50 pF put the corner at 32 Hz (20 Hz at ss and 0 C,
+* 38 Hz at ff and 70 C). The resistor is twelve long PMOS in triode with their
+* gates on VSSA, at the narrowest width, because their channel capacitance
+* charges through the resistor itself and at 0.3 um left a 0.3 mV tail on the
+* line 100 us into start-up. The resistor's own noise in the band falls as
+* the product of resistance and squared capacitance grows, and 50 pF keeps it
+* near 0.003 nA. Its leakage at 70 C times its resistance must stay within
+* 0.2 mV, which moves a feed by 0.1 nA at full scale.
+XMFA pdiode VSSA mfa VDDA sg13_hv_pmos w=0.15u l=50u ; 8.2 MOhm at tt, 13.4 at ss and 0 C
+XMFB mfa VSSA mfb VDDA sg13_hv_pmos w=0.15u l=50u
+XMFC mfb VSSA mfc VDDA sg13_hv_pmos w=0.15u l=50u
+XMFD mfc VSSA mfd VDDA sg13_hv_pmos w=0.15u l=50u
+XMFE mfd VSSA mfe VDDA sg13_hv_pmos w=0.15u l=50u
+XMFF mfe VSSA mff VDDA sg13_hv_pmos w=0.15u l=50u
+XMFG mff VSSA mfg VDDA sg13_hv_pmos w=0.15u l=50u
+XMFH mfg VSSA mfh VDDA sg13_hv_pmos w=0.15u l=50u
+XMFI mfh VSSA mfi VDDA sg13_hv_pmos w=0.15u l=50u
+XMFJ mfi VSSA mfj VDDA sg13_hv_pmos w=0.15u l=50u
+XMFK mfj VSSA mfk VDDA sg13_hv_pmos w=0.15u l=50u
+XMFL mfk VSSA PGATE VDDA sg13_hv_pmos w=0.15u l=50u
+XMCF VDDA PGATE VDDA VDDA sg13_hv_pmos w=1150u l=10u ng=115 ; 50 pF to VDDA, so VSG holds on a supply step
 
 * Bypass the filter while SETTLE is high
-* A PMOS passes the line at VDDA less 1.3 V. At 1u x 0.5u it injects about
-* 1 fC into 100 pF when it opens, 0.02 nA at full scale.
+* A PMOS passes the line at VDDA less 1.9 V. At 1u x 0.5u it injects about
+* 1 fC into 50 pF when it opens, 0.01 nA at full scale.
 XMB pdiode settle_n PGATE VDDA sg13_hv_pmos w=1u l=0.5u
 XMBP settle_n SETTLE VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 XMBN settle_n SETTLE VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
