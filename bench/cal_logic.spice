@@ -1,7 +1,7 @@
 * ENKOR calibration logic in d_cosim
 
 .subckt cal_logic CLK RST_N CAL_START LINE_START GAIN_LOW CMP RST CMP_CLK T6 T5 T4 T3 T2 T1 T0 B3 B2 B1 B0 H G
-+ CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_DONE CAL_RANGE VDDD
++ BIAS_SETTLE CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_DONE CAL_RANGE VDDD
 
 * Sense inputs at VDDD/2
 * Thresholds and output levels follow the vddd parameter, not the VDDD node,
@@ -12,14 +12,14 @@ ain [CLK RST_N CAL_START LINE_START GAIN_LOW CMP] [clk_d rst_n_d cal_start_d lin
 * Run enkor_cal in Icarus
 * Ports go in declaration order, inputs then outputs, vectors MSB first.
 alogic [clk_d rst_n_d cal_start_d line_start_d gain_low_d cmp_d]
-+ [rst_d cmp_clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d b3_d b2_d b1_d b0_d h_d g_d
++ [rst_d cmp_clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d b3_d b2_d b1_d b0_d h_d g_d bias_settle_d
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_done_d cal_range_d] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/enkor_cal.vvp"] delay=2n
 
 * Drive outputs at VDDD levels
-aout [rst_d cmp_clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d b3_d b2_d b1_d b0_d h_d g_d
+aout [rst_d cmp_clk_d t6_d t5_d t4_d t3_d t2_d t1_d t0_d b3_d b2_d b1_d b0_d h_d g_d bias_settle_d
 + code6_d code5_d code4_d code3_d code2_d code1_d code0_d cal_done_d cal_range_d]
-+ [rst_a cmp_clk_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a b3_a b2_a b1_a b0_a h_a g_a
++ [rst_a cmp_clk_a t6_a t5_a t4_a t3_a t2_a t1_a t0_a b3_a b2_a b1_a b0_a h_a g_a bias_settle_a
 + code6_a code5_a code4_a code3_a code2_a code1_a code0_a cal_done_a cal_range_a] cal_out
 .model cal_out dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=5n t_fall=5n
 
@@ -39,6 +39,7 @@ Rb1 b1_a B1 1k
 Rb0 b0_a B0 1k
 Rh h_a H 1k
 Rg g_a G 1k
+Rbias_settle bias_settle_a BIAS_SETTLE 1k
 Rcode6 code6_a CODE6 1k
 Rcode5 code5_a CODE5 1k
 Rcode4 code4_a CODE4 1k

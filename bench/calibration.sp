@@ -47,7 +47,7 @@ Vexpo expo 0 PWL(0 0 {t_light} 0 {t_light+1u} 1)
 Xpixel col sel expo pixel iped={iped} isig={isig}
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g vdda vddd vssa enkor_core
 Xlogic clk rst_n cal_start line_start gain_low cmp rst cmp_clk t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g
-+ code6 code5 code4 code3 code2 code1 code0 cal_done cal_range vddd cal_logic
++ bias_settle code6 code5 code4 code3 code2 code1 code0 cal_done cal_range vddd cal_logic
 
 * output load
 Cout out 0 10p

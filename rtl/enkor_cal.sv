@@ -15,6 +15,7 @@ module enkor_cal (
     output logic [3:0] b,
     output logic       h,
     output logic       g,
+    output logic       bias_settle,
     output logic [6:0] code,
     output logic       cal_done,
     output logic       cal_range
@@ -165,6 +166,14 @@ module enkor_cal (
       if (state == SEARCH) g <= 1'b0;
       else if (state == LINE && !line_rise) g <= gain_sync[1];
     end
+  end
+
+  // Close the bias bypass until the first trial
+  // Only rst_n raises bias_settle, so a later search leaves the filtered
+  // gate line of the bank undisturbed.
+  always_ff @(posedge clk or negedge reset_q_n) begin
+    if (!reset_q_n) bias_settle <= 1'b1;
+    else if (start_rise) bias_settle <= 1'b0;
   end
 
   // Decode the DAC segments

@@ -16,6 +16,7 @@ LOGIC_BUGS = [
     ("h_on_second_search.patch", "failures"),
     ("cal_range_unreset.patch", "unknown_outputs"),
     ("g_follows_gain_low.patch", "failures"),
+    ("bias_settle_held.patch", "failures"),
 ]
 
 

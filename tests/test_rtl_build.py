@@ -86,9 +86,9 @@ def test_harness_port_order():
     print("matching the d_cosim vectors against the module ports")
     module_in, module_out = module_bits(SOURCE.read_text())
     assert module_in == ["clk", "rst_n", "cal_start", "line_start", "gain_low", "cmp"]
-    assert len(module_out) == 24
+    assert len(module_out) == 25
     assert module_out[:3] == ["rst", "cmp_clk", "t6"]
-    assert module_out[13:16] == ["h", "g", "code6"]
+    assert module_out[13:17] == ["h", "g", "bias_settle", "code6"]
     assert module_out[-2:] == ["cal_done", "cal_range"]
     assert port_mismatches(SOURCE.read_text(), HARNESS.read_text()) == []
 

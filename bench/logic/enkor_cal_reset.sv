@@ -17,7 +17,7 @@ module enkor_cal_reset;
   real  i_pedestal = 0.635e-6;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, bias_settle, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
@@ -32,12 +32,16 @@ module enkor_cal_reset;
   always #(PERIOD / 2) clk = ~clk;
 
   // Count unknown output bits 1 ns after every rising clock edge
+  // BIAS_SETTLE low while rst_n is low is counted with them, because the
+  // bank's gate line would then stay on its slow filter from power-up.
   int unknown = 0;
+  int unset = 0;
   int checks = 0;
 
   always @(posedge clk) begin
     #1;
-    unknown += $countbits({rst, cmp_clk, t, b, h, g, code, cal_done, cal_range}, 'x, 'z);
+    unknown += $countbits({rst, cmp_clk, t, b, h, g, bias_settle, code, cal_done, cal_range}, 'x, 'z);
+    if (rst_n === 1'b0 && bias_settle !== 1'b1) unset++;
     checks++;
   end
 
@@ -83,8 +87,9 @@ module enkor_cal_reset;
     start();
     cycles(170);
 
-    $display("reset test: %0d checks of 24 output bits, search ended with code %0d", checks, code);
-    $display("unknown_outputs = %0d", unknown);
+    $display("reset test: %0d checks of 25 output bits, search ended with code %0d", checks, code);
+    $display("BIAS_SETTLE off its reset value in %0d checks in reset", unset);
+    $display("unknown_outputs = %0d", unknown + unset);
     $finish;
   end
 

@@ -22,7 +22,7 @@ module enkor_logic_bench;
   real  i_pedestal = 0.0;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, bias_settle, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
@@ -82,6 +82,31 @@ module enkor_logic_bench;
       #1;
       if (rst !== 1'b1 || rst_rise > moment - PERIOD)
         fail($sformatf("G %b with RST %b, which rose %0.1f us before", g, rst, (moment - rst_rise) / 1000.0));
+    end
+  end
+
+  // Check BIAS_SETTLE 1 ns after every falling clock edge
+  // It must be high from rst_n until the code first moves, on the edge that
+  // starts the first trial, and low from then on until the next rst_n. A run
+  // of wrong cycles is reported once.
+  logic settle_wanted = 1'b1;
+  logic settle_wrong = 1'b0;
+  logic settle_last = 1'bx;
+  int   settle_falls = 0;
+
+  always @(negedge rst_n) settle_wanted = 1'b1;
+
+  always @(code) if (rst_n === 1'b1) settle_wanted = 1'b0;
+
+  always @(negedge clk) begin
+    #1;
+    if (settle_last === 1'b1 && bias_settle === 1'b0) settle_falls++;
+    settle_last = bias_settle;
+    if (bias_settle !== settle_wanted) begin
+      if (!settle_wrong) fail($sformatf("BIAS_SETTLE %b, not %b", bias_settle, settle_wanted));
+      settle_wrong = 1'b1;
+    end else begin
+      settle_wrong = 1'b0;
     end
   end
 
@@ -397,8 +422,9 @@ module enkor_logic_bench;
     if (rst !== 1'b0) fail("the search was not in its third trial");
     #1000 rst_n = 1'b0;
     #1;
-    if (rst !== 1'b1 || cmp_clk !== 1'b0 || code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
-      fail($sformatf("rst_n left RST %b, CMP_CLK %b, code %0d, H %b, G %b, cal_done %b", rst, cmp_clk, code, h, g, cal_done));
+    if (rst !== 1'b1 || cmp_clk !== 1'b0 || code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || bias_settle !== 1'b1 || cal_done !== 1'b0 || cal_range !== 1'b0)
+      fail($sformatf("rst_n left RST %b, CMP_CLK %b, code %0d, H %b, G %b, BIAS_SETTLE %b, cal_done %b",
+                     rst, cmp_clk, code, h, g, bias_settle, cal_done));
     cycles(1);
     quiet(10, "rst_n low");
 
@@ -427,8 +453,9 @@ module enkor_logic_bench;
       if (rst !== 1'b1) fail("RST low while rst_n is low");
     end
     rst_n = 1'b1;
-    if (code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || cal_done !== 1'b0 || cal_range !== 1'b0)
-      fail($sformatf("code %0d, H %b, G %b, cal_done %b, cal_range %b after reset", code, h, g, cal_done, cal_range));
+    if (code !== 7'd0 || h !== 1'b0 || g !== 1'b0 || bias_settle !== 1'b1 || cal_done !== 1'b0 || cal_range !== 1'b0)
+      fail($sformatf("code %0d, H %b, G %b, BIAS_SETTLE %b, cal_done %b, cal_range %b after reset",
+                     code, h, g, bias_settle, cal_done, cal_range));
     quiet(300, "before cal_start");
     search(1.005e-6, 1);
 
@@ -525,7 +552,8 @@ module enkor_logic_bench;
     if (rst !== 1'b1 || g !== 1'b1) fail($sformatf("RST %b and G %b in the line's reset", rst, g));
     rst_n = 1'b0;
     #1;
-    if (rst !== 1'b1 || g !== 1'b0) fail($sformatf("rst_n left RST %b and G %b", rst, g));
+    if (rst !== 1'b1 || g !== 1'b0 || bias_settle !== 1'b1)
+      fail($sformatf("rst_n left RST %b, G %b and BIAS_SETTLE %b", rst, g, bias_settle));
     line_start = 1'b0;
     cycles(5);
     rst_n = 1'b1;
@@ -537,6 +565,10 @@ module enkor_logic_bench;
     // Check that the monitor saw the gain switch
     if (gain_edges < 10) fail($sformatf("only %0d G edges checked", gain_edges));
     $display("G edges checked: %0d", gain_edges);
+
+    // Check that BIAS_SETTLE fell after the first reset and after each rst_n
+    if (settle_falls != 5) fail($sformatf("BIAS_SETTLE fell %0d times, not 5", settle_falls));
+    $display("BIAS_SETTLE falls checked: %0d", settle_falls);
     $display("failures = %0d", failures);
     $finish;
   end
