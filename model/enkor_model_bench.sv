@@ -19,7 +19,7 @@ module enkor_model_bench;
   real  i_column = 0.0;
 
   // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, g, cal_done, cal_range;
+  logic       cmp, rst, cmp_clk, h, g, bias_settle, cal_done, cal_range;
   logic [6:0] t, code;
   logic [3:0] b;
   real        i_dac, i_net, v_int, v_sum;
