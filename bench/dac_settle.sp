@@ -14,18 +14,18 @@ Rcol col_source col 100
 Ccolumn col 0 20p
 
 * Code sequence at VDDA level through 1 kOhm. Every segment is on from the
-* start to time VBN, then 0 to 64 at 60 us, 0 to 32 at 100 us and 0 to 8 at
-* 140 us, each held for 20 us, as in the first trials.
+* start to time VBN, then 0 to 64 at 120 us, 0 to 32 at 160 us and 0 to 8 at
+* 200 us, each held for 20 us, as in the first trials.
 Vt6 t6_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 Vt5 t5_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 Vt4 t4_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vt3 t3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
-Vt2 t2_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0)
-Vt1 t1_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0
-+ 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0)
-Vt0 t0_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 60u 0 60.01u {vdd} 80u {vdd} 80.01u 0
-+ 100u 0 100.01u {vdd} 120u {vdd} 120.01u 0)
-Vb3 b3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 140u 0 140.01u {vdd})
+Vt3 t3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
+Vt2 t2_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
+Vt1 t1_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
++ 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
+Vt0 t0_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
++ 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
+Vb3 b3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 200u 0 200.01u {vdd})
 Vb2 b2_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 Vb1 b1_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
 Vb0 b0_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
@@ -44,9 +44,9 @@ Rb1 b1_source b1 1k
 Rb0 b0_source b0 1k
 Rh h_source h 1k
 
-* Filter bypass closed through start-up and opened at 50 us, before the
-* first step, as enkor_cal's bias_settle at the first trial
-Vsettle settle 0 PWL(0 {vdd} 50u {vdd} 50.01u 0)
+* Filter bypass closed through start-up and opened 100 us after IBIAS, at
+* the first trial, as enkor_cal's bias_settle after the start-up wait
+Vsettle settle 0 PWL(0 {vdd} 102u {vdd} 102.01u 0)
 Xbias ibias vbn vcas ibota ibbuf settle vdda vssa channel_bias
 Xswitch vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
 + cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vdda vssa dac_switch
@@ -105,7 +105,7 @@ foreach code 64 32 8
 end
 
 * run the sequence
-tran 0.1u 152u
+tran 0.1u 212u
 
 * time VBN start-up
 * The band is 0.01 % of VBN, about 0.1 LSB at full scale for gm/Id near 12.
@@ -116,9 +116,9 @@ echo "vbn_settle_us = $&vbn_settle_us"
 
 * DAC current 10 us after each step against its settled value
 let sink_now = -i(Vcol)
-meas tran sink_64 find sink_now at=70u
-meas tran sink_32 find sink_now at=110u
-meas tran sink_8 find sink_now at=150u
+meas tran sink_64 find sink_now at=130u
+meas tran sink_32 find sink_now at=170u
+meas tran sink_8 find sink_now at=210u
 let settle_64_na = abs(sink_64 - final_64) * 1e9
 let settle_32_na = abs(sink_32 - final_32) * 1e9
 let settle_8_na = abs(sink_8 - final_8) * 1e9
@@ -129,8 +129,8 @@ echo "settle_8_na = $&settle_8_na"
 echo "code_settle_na = $&code_settle_na"
 
 * VCAS dip at the largest step
-meas tran vcas_before find v(vcas) at=59.9u
-meas tran vcas_low min v(vcas) from=60u to=70u
+meas tran vcas_before find v(vcas) at=119.9u
+meas tran vcas_low min v(vcas) from=120u to=130u
 let vcas_dip_mv = (vcas_before - vcas_low) * 1000
 echo "vcas_dip_mv = $&vcas_dip_mv"
 .endc

@@ -37,31 +37,27 @@ XMP1H pdiode pdiode mp1g VDDA sg13_hv_pmos w=80u l=10u ng=8
 
 * Filter the gate line below the band
 * The diode's noise reaches every column alike, so it is cut before the feeds.
-* About 100 MOhm and 50 pF put the corner at 32 Hz (20 Hz at ss and 0 C,
-* 38 Hz at ff and 70 C). The resistor is twelve long PMOS in triode with their
-* gates on VSSA, at the narrowest width, because their channel capacitance
-* charges through the resistor itself and at 0.3 um left a 0.3 mV tail on the
-* line 100 us into start-up. The resistor's own noise in the band falls as
-* the product of resistance and squared capacitance grows, and 50 pF keeps it
-* near 0.003 nA. Its leakage at 70 C times its resistance must stay within
-* 0.2 mV, which moves a feed by 0.1 nA at full scale.
-XMFA pdiode VSSA mfa VDDA sg13_hv_pmos w=0.15u l=50u ; 8.2 MOhm at tt, 13.4 at ss and 0 C
-XMFB mfa VSSA mfb VDDA sg13_hv_pmos w=0.15u l=50u
-XMFC mfb VSSA mfc VDDA sg13_hv_pmos w=0.15u l=50u
-XMFD mfc VSSA mfd VDDA sg13_hv_pmos w=0.15u l=50u
-XMFE mfd VSSA mfe VDDA sg13_hv_pmos w=0.15u l=50u
-XMFF mfe VSSA mff VDDA sg13_hv_pmos w=0.15u l=50u
-XMFG mff VSSA mfg VDDA sg13_hv_pmos w=0.15u l=50u
-XMFH mfg VSSA mfh VDDA sg13_hv_pmos w=0.15u l=50u
-XMFI mfh VSSA mfi VDDA sg13_hv_pmos w=0.15u l=50u
-XMFJ mfi VSSA mfj VDDA sg13_hv_pmos w=0.15u l=50u
-XMFK mfj VSSA mfk VDDA sg13_hv_pmos w=0.15u l=50u
-XMFL mfk VSSA PGATE VDDA sg13_hv_pmos w=0.15u l=50u
-XMCF VDDA PGATE VDDA VDDA sg13_hv_pmos w=1150u l=10u ng=115 ; 50 pF to VDDA, so VSG holds on a supply step
+* About 48 MOhm and 100 pF put the corner near 33 Hz. The resistor is six
+* long NMOS in triode with their gates on VDDA, so it follows the diode's VSG,
+* and at the narrowest width, because their channel capacitance charges
+* through the resistor itself and a wider stack left a 0.3 mV tail on the line
+* 100 us into start-up. A PMOS stack with its gates on VSSA stopped the time
+* step while VDDA ramped at power-up, and so did 24 shorter NMOS while IBIAS
+* stepped on. The resistor's own noise in the band falls as
+* the product of resistance and squared capacitance grows, and here it moves
+* a column by about 0.002 nA rms. Its leakage at 70 C times its resistance
+* must stay within 0.2 mV, which moves a feed by 0.1 nA at full scale.
+XMFA pdiode VDDA mfa VSSA sg13_hv_nmos w=0.15u l=200u ; 8 MOhm at tt with VGS 1.9 V
+XMFB mfa VDDA mfb VSSA sg13_hv_nmos w=0.15u l=200u
+XMFC mfb VDDA mfc VSSA sg13_hv_nmos w=0.15u l=200u
+XMFD mfc VDDA mfd VSSA sg13_hv_nmos w=0.15u l=200u
+XMFE mfd VDDA mfe VSSA sg13_hv_nmos w=0.15u l=200u
+XMFF mfe VDDA PGATE VSSA sg13_hv_nmos w=0.15u l=200u
+XMCF VDDA PGATE VDDA VDDA sg13_hv_pmos w=2300u l=10u ng=230 ; 100 pF to VDDA, so VSG holds on a supply step
 
 * Bypass the filter while SETTLE is high
 * A PMOS passes the line at VDDA less 1.9 V. At 1u x 0.5u it injects about
-* 1 fC into 50 pF when it opens, 0.01 nA at full scale.
+* 1 fC into 100 pF when it opens, under 0.01 nA at full scale.
 XMB pdiode settle_n PGATE VDDA sg13_hv_pmos w=1u l=0.5u
 XMBP settle_n SETTLE VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 XMBN settle_n SETTLE VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u

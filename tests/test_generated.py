@@ -24,3 +24,23 @@ def test_dac_array_has_no_multiplier():
     devices = [line for line in text.splitlines() if line.startswith("X")]
     assert len(devices) == 129 * 5
     assert not [line for line in devices if " m=" in line.lower()]
+
+
+def test_bank_netlist_matches_its_generator(tmp_path):
+    # Type the bank out again and compare with the committed one
+    bank = tmp_path / "enkor_bank.spice"
+    print("regenerating the bank netlist")
+    subprocess.run([sys.executable, str(ROOT / "tools" / "gen_bank.py"), "--output", str(bank)], check=True)
+    assert bank.read_text() == (ROOT / "ip" / "enkor_bank.spice").read_text()
+
+
+def test_bank_has_eight_columns_on_their_own_rails():
+    # Each column takes its own VSSA, VDDA and VREF tap and its own feed
+    text = (ROOT / "ip" / "enkor_bank.spice").read_text().replace("\n+", "")
+    columns = [line.split() for line in text.splitlines() if line.startswith("Xcolumn")]
+    assert len(columns) == 8
+    for k, fields in enumerate(columns):
+        assert fields[3:7] == [f"vref{k}", f"feed{k}", f"ibota{k}", f"ibbuf{k}"]
+        assert fields[-4:] == [f"vdda{k}", "VDDD", f"vssa{k}", "enkor_column"]
+    taps = [line.split() for line in text.splitlines() if line.startswith("Xtap")]
+    assert [fields[3] for fields in taps] == [f"feed{k}" for k in range(8)]
