@@ -56,10 +56,14 @@ XMFF mfe VDDA PGATE VSSA sg13_hv_nmos w=0.15u l=200u
 XMCF VDDA PGATE VDDA VDDA sg13_hv_pmos w=2300u l=10u ng=230 ; 100 pF to VDDA, so VSG holds on a supply step
 
 * Bypass the filter while SETTLE is high
-* A PMOS passes the line at VDDA less 1.9 V. At 1u x 0.5u it injects about
-* 1 fC into 100 pF when it opens, under 0.01 nA at full scale.
-XMB pdiode settle_n PGATE VDDA sg13_hv_pmos w=1u l=0.5u
-XMBP settle_n SETTLE VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-XMBN settle_n SETTLE VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
+* The line sits 1.9 V below VDDA, where a PMOS alone is held near cut-off by
+* its body effect and left 0.6 mV across the filter at the end of the
+* start-up wait, so an NMOS beside it carries the line. Each is 1u x 0.5u and
+* injects about 1 fC into 100 pF when it opens, under 0.01 nA at full scale,
+* and their charges are of opposite sign.
+XMBN pdiode SETTLE PGATE VSSA sg13_hv_nmos w=1u l=0.5u
+XMBP pdiode settle_n PGATE VDDA sg13_hv_pmos w=1u l=0.5u
+XMIP settle_n SETTLE VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+XMIN settle_n SETTLE VSSA VSSA sg13_hv_nmos w=0.5u l=0.5u
 
 .ends bias

@@ -12,7 +12,7 @@ GROUPS = {
     "reference": re.compile(r"\.xcore\.xcolumn\.xreference\.xm[rk][a-z]\."),
     "feed": re.compile(r"\.xcore\.xtap\.xmp2[a-z]\."),
     "chain": re.compile(r"\.xcore\.xbias\.xm(n1|n2|p1)[a-z]\."),
-    "filter": re.compile(r"\.xcore\.xbias\.xm(f[a-f]|cf|b)\."),
+    "filter": re.compile(r"\.xcore\.xbias\.xm(f[a-f]|cf|bn|bp)\."),
     "ota": re.compile(r"\.xcore\.xcolumn\.xintegrator\.xa\."),
 }
 
