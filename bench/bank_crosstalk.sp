@@ -6,57 +6,62 @@ ENKOR bank crosstalk into one column from seven railed neighbours
 * The logic supply's node is not named vddd, because ngspice reads a
 * continued instance line's node of a parameter's name as that parameter.
 
-* Power-up: logic supply first, then VDDA and VREF by 10 us, then IBIAS by
-* 12 us, as in the settling bench
+* Power-up: logic supply first, then VDDA and VREF by 6 us, then IBIAS by
+* 7 us
 Vvddd vdd_logic 0 PWL(0 0 2u {vddd})
-Vvdda vdda_source 0 PWL(0 0 2u 0 10u {vdd})
+Vvdda vdda_source 0 PWL(0 0 2u 0 6u {vdd})
 Rvdda vdda_source vdda 1
 Vvssa vssa 0 0
-Ibias 0 ibias PWL(0 0 10u 0 12u 10u)
+Ibias 0 ibias PWL(0 0 6u 0 7u 10u)
 Rbias_shunt ibias 0 10Meg
-Vref vref_source 0 PWL(0 0 2u 0 10u 1.5)
+Vref vref_source 0 PWL(0 0 2u 0 6u 1.5)
 Rref vref_source vref 1k
 
-* filter bypass closed until 100 us after IBIAS is up
-Vsettle settle_source 0 PWL(0 0 2u {vddd} 112u {vddd} 112.05u 0)
+* Filter bypass closed until 40 us after IBIAS is up. The line is then within
+* 1 mV of its diode, and the filter holds it there through the three lines,
+* so every line sees the same DAC currents.
+Vsettle settle_source 0 PWL(0 0 2u {vddd} 47u {vddd} 47.05u 0)
 Rsettle settle_source bias_settle 1k
 
-* Reset until 115 us, then three lines of 70 us with 10 us resets between
-Vrst rst_source 0 PWL(0 0 2u {vddd} 115u {vddd} 115.05u 0 185u 0 185.05u {vddd} 195u {vddd} 195.05u 0
-+ 265u 0 265.05u {vddd} 275u {vddd} 275.05u 0)
+* Reset until 50 us, then three lines of 50 us with 10 us resets between
+Vrst rst_source 0 PWL(0 0 2u {vddd} 50u {vddd} 50.05u 0 100u 0 100.05u {vddd} 110u {vddd} 110.05u 0
++ 160u 0 160.05u {vddd} 170u {vddd} 170.05u 0)
 Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
 Vg g_source 0 0
 Rg g_source g 1k
 
-* code 64 and H in every column, near the 0.635 uA pedestals
+* Code 64 and H in the victim, near its 0.635 uA pedestal, and 120 with H
+* in the neighbours, near their 1.2 uA pedestals, until they step to 0 for
+* the third line
 Vh h_source 0 PWL(0 0 2u {vddd})
 Rh h_source h 1k
-Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=64 c1=64 c2=64 c3=64
-Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=64 c1=64 c2=64 c3=64
-Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=64 c1=64 c2=64 c3=64
-Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=64 c1=64 c2=64 c3=64
-Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=64 c1=64 c2=64 c3=64
-Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=64 c1=64 c2=64 c3=64
-Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=64 c1=64 c2=64 c3=64
+Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
 Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1=64 c2=64 c3=64
 
 * Pixels. Column 7, the farthest from the pads, reads a 1 nA signal through
 * all three lines. The neighbours' pedestals are on in the first line, off in
-* the second, so their DACs rail INT high, and doubled in the third, so their
-* INT rails low. Each change is made during a reset.
-Vsel_victim sel_victim 0 PWL(0 0 10u 0 11u 1)
-Vexpo_victim expo_victim 0 PWL(0 0 10u 0 11u 1)
-Vsel sel 0 PWL(0 0 10u 0 11u 1 186u 1 187u 0 266u 0 267u 2)
+* the second, so their DACs rail INT high within 15 us, and on again in the
+* third beside code 0, so their INT rails low. Each change is made during a
+* reset.
+Vsel_victim sel_victim 0 PWL(0 0 6u 0 7u 1)
+Vexpo_victim expo_victim 0 PWL(0 0 6u 0 7u 1)
+Vsel sel 0 PWL(0 0 6u 0 7u 1 101u 1 102u 0 161u 0 162u 1)
 Vexpo expo 0 0
-Xpixel0 col0 sel expo pixel iped=0.635u isig=0
-Xpixel1 col1 sel expo pixel iped=0.635u isig=0
-Xpixel2 col2 sel expo pixel iped=0.635u isig=0
-Xpixel3 col3 sel expo pixel iped=0.635u isig=0
-Xpixel4 col4 sel expo pixel iped=0.635u isig=0
-Xpixel5 col5 sel expo pixel iped=0.635u isig=0
-Xpixel6 col6 sel expo pixel iped=0.635u isig=0
+Xpixel0 col0 sel expo pixel iped=1.2u isig=0
+Xpixel1 col1 sel expo pixel iped=1.2u isig=0
+Xpixel2 col2 sel expo pixel iped=1.2u isig=0
+Xpixel3 col3 sel expo pixel iped=1.2u isig=0
+Xpixel4 col4 sel expo pixel iped=1.2u isig=0
+Xpixel5 col5 sel expo pixel iped=1.2u isig=0
+Xpixel6 col6 sel expo pixel iped=1.2u isig=0
 Xpixel7 col7 sel_victim expo_victim pixel iped=0.635u isig=1n
 
 Xbank col0 col1 col2 col3 col4 col5 col6 col7 out0 out1 out2 out3 out4 out5 out6 out7 vref ibias rst
@@ -91,25 +96,24 @@ Cout7 out7 0 10p
 .control
 set noaskquit
 save v(xbank.xcolumn7.int) v(xbank.xcolumn0.int) v(col0)
-tran 0.1u 345u
+tran 0.1u 221u
 
-* Victim's net current from its INT slope over the last 40 us of each line,
+* Victim's net current from its INT slope over the last 30 us of each line,
 * once the neighbours have reached their rails, through the nominal 10 pF
-foreach line 1 2 3
-  let release = 115u + 80u * ( - 1)
-  let read_a = release + 30u
-  let read_b = release + 70u
-  meas tran int_a find v(xbank.xcolumn7.int) at=$&read_a
-  meas tran int_b find v(xbank.xcolumn7.int) at=$&read_b
-  meas tran neighbour find v(xbank.xcolumn0.int) at=$&read_a
-  let reading = -(int_b - int_a) / 40u * cf_nominal * 1e9
-  echo "reading_na_$line = $&reading"
-  echo "neighbour_int_v_$line = $&neighbour"
-  set value = "$&reading"
-  setplot const
-  let reading_$line = $value
-  setplot tran1
-end
+meas tran int_a1 find v(xbank.xcolumn7.int) at=70u
+meas tran int_b1 find v(xbank.xcolumn7.int) at=100u
+meas tran int_a2 find v(xbank.xcolumn7.int) at=130u
+meas tran int_b2 find v(xbank.xcolumn7.int) at=160u
+meas tran int_a3 find v(xbank.xcolumn7.int) at=190u
+meas tran int_b3 find v(xbank.xcolumn7.int) at=220u
+meas tran neighbour_upper_v find v(xbank.xcolumn0.int) at=130u
+meas tran neighbour_lower_v find v(xbank.xcolumn0.int) at=190u
+let reading_1 = -(int_b1 - int_a1) / 30e-6 * cf_nominal * 1e9
+let reading_2 = -(int_b2 - int_a2) / 30e-6 * cf_nominal * 1e9
+let reading_3 = -(int_b3 - int_a3) / 30e-6 * cf_nominal * 1e9
+echo "reading_quiet_na = $&reading_1"
+echo "reading_upper_na = $&reading_2"
+echo "reading_lower_na = $&reading_3"
 let move_upper_na = abs(reading_2 - reading_1)
 let move_lower_na = abs(reading_3 - reading_1)
 let crosstalk_na = max(move_upper_na, move_lower_na)

@@ -103,3 +103,23 @@ The first whole run with the low-gain rows (`.ci/run` on a fresh clone of commit
 Of a calibration run at tt, 186 of 250 CPU-s went into loading the device models and 43 CPU-s into factoring the matrix, in 34775 Newton iterations over 10518 time points. Five changes were tried on that run. KLU factors in 18.5 CPU-s and took the run to 212 CPU-s with the same code, residual (1.7443 against 1.7444 nA) and signal. Clock edges of 50 ns in place of 10 ns cut the time points by 8 %, and together with KLU the run took 188 CPU-s with the residual at 1.7441 nA. A trtol of 10 or 15 saved 4 to 6 % but loosens the truncation error, and a reltol of 1e-3 stopped the run with 'timestep too small'. The calibration deck now uses KLU and 50 ns clock edges, and the replay deck KLU (about 10 % less). The gain bench hung in its first steps with KLU and keeps the default solver, as does the noise bench, whose .noise KLU breaks.
 
 With both changes, 33 calibration runs (the three corners at the three pedestals, and eight mismatch samples at each corner) took 183 CPU-s each on average. One of them, mismatch sample 6 at fast_hot, stopped with 'timestep too small' at 12.3 us as VDDA ramps. It ran through with KLU alone or with 50 ns edges alone (code 63, residual 0.628 nA). CI runs the mismatch samples at tt only, where all eight ran through, so that run is not part of CI, but a calibration run at another corner or seed can meet the same stall.
+
+## Shunt resistors of the simulator drag the filtered gate line
+
+The first channel runs with the filtered gate line read a DAC LSB of 10.24 nA at tt in dac_step, against 9.85 nA before, with the same feed current in a separate operating point. The option rshunt=1e12 puts 1 TOhm from every node to ground, internal nodes of the PSP devices included, and with the filter's resistor open the shunts on the stack of the resistor and on the feeds' gates drew the line 25 to 28 mV below the diode (0.9 mV with the NMOS resistor used now), which a real leakage of that size would also do. At 1e15 the offset is 2 to 23 uV, and the operating points and transients of the channel still converged, so both configurations now set rshunt=1e15. The LSB returned to 9.853 nA.
+
+## Resistor of the gate-line filter stops the time step
+
+The filter's resistor is about 50 MOhm, made of long transistors in triode. A stack of ten PMOS of 0.3 um x 100 um with their gates on VSSA left a tail of 0.3 mV on the line 100 us into start-up, with no filter capacitor at all, because the stack's own channel capacitance charges through its resistance. At 0.15 um x 50 um the tail fell to 8 uV. In the calibration bench, though, the PMOS stack stopped the time step at 16.1 us while VDDA ramped (also with trtol 1, and at 0.3 um width), and 24 NMOS of 0.15 um x 50 um with their gates on VDDA stopped it at 8.9 us while IBIAS stepped on. Six NMOS of 0.15 um x 200 um ran through both, and the line settles the same (0.22 mV left 98 us after IBIAS with a PMOS-only bypass, 2 uV with the final bypass).
+
+## Start-up of the filtered gate line
+
+With 100 pF on the line and the 10 uA diode, the line settled with a time constant of 14 to 16 us and was still 2 mV off 98 us after IBIAS was switched on, about 0.3 % of every DAC current, which the filter would then hold through the search and release over tens of milliseconds after it. Three changes brought it within 2 uV by 80 us. The diode and its NMOS feed carry 20 uA instead of 10 uA. The bypass is an NMOS beside the PMOS, because the line sits 1.9 V below VDDA, where a PMOS alone is held near cut-off by its body effect: the PMOS-only bypass left 0.6 mV across the filter at the end of the wait in the bank. The channel's dac_settle bench opens the bypass 100 us after IBIAS, as the start-up wait does, before its code steps, and its row reads 0.075 nA at tt (0.0004 nA before the filter, at an opening 48 us after IBIAS it read 0.75 nA).
+
+## Logic supply lost in the bank's benches
+
+The first operating points of the bank came out with every level shifter's input inverter low whatever its input, so that the reset and gain switches of every column closed, and with a solver state that looked like a false convergence. The cause was ngspice's parameter handling: in a continued instance line (the bank's 122 nodes take seven lines), a node named vddd, as a parameter is named, was read as {vddd}, a node of its own with nothing on it. The logic supply's node in the bank's benches is now vdd_logic. The single channel's instance takes one line and was not affected.
+
+## Bank benches too slow on the whole bank
+
+A transient of the whole bank (eight columns with the extracted arrays, shifters and integrators) from power-up took 300 to 450 CPU-s at tt for 200 us, and the settling run stopped with 'timestep too small' at 195 us, where seven columns step from 0 to 127 at once. The whole bank's operating point with the supplies on and IBIAS at zero failed in every stepping method, and with IBIAS on it took minutes. The settling and leakage benches therefore simulate the bank's DAC path alone: the shared bias with its filter, the eight taps, and each column's reference, switches and array, with the code lines at VDDA level as the shifters drive them. Nothing else draws on the filtered line, so the leakage row loses nothing, and the crosstalk bench, which needs the integrators, keeps the whole bank with its rail resistance.
