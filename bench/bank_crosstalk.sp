@@ -3,8 +3,8 @@ ENKOR bank crosstalk into one column from seven railed neighbours
 .include bank_code.spice
 .include pixel.spice
 
-* The logic supply's node is not named vddd, because ngspice reads a
-* continued instance line's node of a parameter's name as that parameter.
+* The logic supply's node is not named vddd, because ngspice renames an
+* instance line's node from the 100th on that shares a parameter's name.
 
 * Power-up: logic supply first, then VDDA and VREF by 6 us, then IBIAS by
 * 7 us

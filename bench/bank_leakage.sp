@@ -93,7 +93,12 @@ Xdac7 col7 feed7 cg7_t6 cg7_t5 cg7_t4 cg7_t3 cg7_t2 cg7_t1 cg7_t0 cg7_b3 cg7_b2 
 Vcol7 col7 0 1.48
 
 .csparam vdda_level={vdd}
-.option noopiter
+
+* Shunt every node by 1 POhm in place of the configuration's 10 TOhm. The
+* shunts of the internal nodes on the filtered line flow through the filter,
+* and at 10 TOhm they would hold the line about 2 mV below its diode, a
+* leakage of the simulator and not of the kit's devices.
+.option rshunt=1e15 noopiter
 
 .control
 set noaskquit

@@ -12,7 +12,7 @@ ENKOR bank input noise of column 7 at full scale
 * ngspice renames an X-line node from the 100th on that matches a parameter
 * to {vddd}, which leaves the bank's VDDD floating.
 Vvdda vdda 0 {vdd}
-Vvddd vddd_rail 0 {vddd}
+Vvddd vdd_logic 0 {vddd}
 Vvssa vssa 0 0
 Ibias 0 ibias 10u
 Rbias_shunt ibias 0 10Meg
@@ -69,7 +69,7 @@ Xbank col0 col1 col2 col3 col4 col5 col6 col7 out0 out1 out2 out3 out4 out5 out6
 + b3_2 b2_2 b1_2 b0_2 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 t6_4 t5_4 t4_4 t3_4
 + t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 t6_6
 + t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7
-+ b1_7 b0_7 h g bias_settle vdda vddd_rail vssa enkor_bank
++ b1_7 b0_7 h g bias_settle vdda vdd_logic vssa enkor_bank
 
 * comparator and output loads
 Ccmp0 cmp0 0 20f

@@ -182,8 +182,9 @@ Cwire_vcas7 vcas7 0 50f
 Cwire_col7 col7 0 150f
 
 * Tighten the truncation error and skip the direct Newton attempt, as the
-* channel's DAC settling bench does
-.option trtol=1 noopiter
+* channel's DAC settling bench does. KLU halves the run (307 against 559
+* CPU-s at tt) with the same figures.
+.option klu trtol=1 noopiter
 
 .control
 set noaskquit

@@ -43,10 +43,11 @@ XMP1H pdiode pdiode mp1g VDDA sg13_hv_pmos w=80u l=10u ng=8
 * through the resistor itself and a wider stack left a 0.3 mV tail on the line
 * 100 us into start-up. A PMOS stack with its gates on VSSA stopped the time
 * step while VDDA ramped at power-up, and so did 24 shorter NMOS while IBIAS
-* stepped on. The resistor's own noise in the band falls as
-* the product of resistance and squared capacitance grows, and here it moves
-* a column by about 0.002 nA rms. Its leakage at 70 C times its resistance
-* must stay within 0.2 mV, which moves a feed by 0.1 nA at full scale.
+* stepped on. The resistor's own noise in the band falls as the product of
+* resistance and squared capacitance grows, and here it moves a column by
+* about 0.0065 nA rms, most of the bank's common noise. Its leakage at 70 C
+* times its resistance must stay within 0.2 mV, which moves a feed by 0.1 nA
+* at full scale.
 XMFA pdiode VDDA mfa VSSA sg13_hv_nmos w=0.15u l=200u ; 8 MOhm at tt with VGS 1.9 V
 XMFB mfa VDDA mfb VSSA sg13_hv_nmos w=0.15u l=200u
 XMFC mfb VDDA mfc VSSA sg13_hv_nmos w=0.15u l=200u

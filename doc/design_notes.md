@@ -118,7 +118,7 @@ With 100 pF on the line and the 10 uA diode, the line settled with a time consta
 
 ## Logic supply lost in the bank's benches
 
-The first operating points of the bank came out with every level shifter's input inverter low whatever its input, so that the reset and gain switches of every column closed, and with a solver state that looked like a false convergence. The cause was ngspice's parameter handling: in a continued instance line (the bank's 122 nodes take seven lines), a node named vddd, as a parameter is named, was read as {vddd}, a node of its own with nothing on it. The logic supply's node in the bank's benches is now vdd_logic. The single channel's instance takes one line and was not affected.
+The first operating points of the bank came out with every level shifter's input inverter low whatever its input, so that the reset and gain switches of every column closed, and with a solver state that looked like a false convergence. The cause was ngspice's parameter handling: in an instance line, a node from the 100th on whose name is also a parameter's is renamed {name}, a node of its own with nothing on it, and vddd is the bank's 121st node. A toy deck of resistors showed the same from exactly the 100th node. The logic supply's node in the bank's benches is now vdd_logic. The single channel's instance has 24 nodes and was not affected.
 
 ## Bank benches too slow on the whole bank
 
