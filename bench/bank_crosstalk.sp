@@ -7,10 +7,11 @@ ENKOR bank crosstalk into one column from seven railed neighbours
 * instance line's node from the 100th on that shares a parameter's name.
 
 * Power-up: logic supply first, then VDDA and VREF by 6 us, then IBIAS by
-* 7 us
+* 7 us. VDDA takes no source resistance of its own, since the bank holds
+* the rail's resistance, and with 1 Ohm the time step stopped at slow_cold
+* as RST rose with the neighbours at the upper rail.
 Vvddd vdd_logic 0 PWL(0 0 2u {vddd})
-Vvdda vdda_source 0 PWL(0 0 2u 0 6u {vdd})
-Rvdda vdda_source vdda 1
+Vvdda vdda 0 PWL(0 0 2u 0 6u {vdd})
 Vvssa vssa 0 0
 Ibias 0 ibias PWL(0 0 6u 0 7u 10u)
 Rbias_shunt ibias 0 10Meg
@@ -23,9 +24,9 @@ Rref vref_source vref 1k
 Vsettle settle_source 0 PWL(0 0 2u {vddd} 47u {vddd} 47.05u 0)
 Rsettle settle_source bias_settle 1k
 
-* Reset until 50 us, then three lines of 50 us with 10 us resets between
-Vrst rst_source 0 PWL(0 0 2u {vddd} 50u {vddd} 50.05u 0 100u 0 100.05u {vddd} 110u {vddd} 110.05u 0
-+ 160u 0 160.05u {vddd} 170u {vddd} 170.05u 0)
+* Reset until 50 us, then three lines of 35 us with 10 us resets between
+Vrst rst_source 0 PWL(0 0 2u {vddd} 50u {vddd} 50.05u 0 85u 0 85.05u {vddd} 95u {vddd} 95.05u 0
++ 130u 0 130.05u {vddd} 140u {vddd} 140.05u 0)
 Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
@@ -37,13 +38,13 @@ Rg g_source g 1k
 * the third line
 Vh h_source 0 PWL(0 0 2u {vddd})
 Rh h_source h 1k
-Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
-Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=150u t2=161u t3=200u
+Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
 Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1=64 c2=64 c3=64
 
 * Pixels. Column 7, the farthest from the pads, reads a 1 nA signal through
@@ -53,7 +54,7 @@ Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1
 * reset.
 Vsel_victim sel_victim 0 PWL(0 0 6u 0 7u 1)
 Vexpo_victim expo_victim 0 PWL(0 0 6u 0 7u 1)
-Vsel sel 0 PWL(0 0 6u 0 7u 1 101u 1 102u 0 161u 0 162u 1)
+Vsel sel 0 PWL(0 0 6u 0 7u 1 86u 1 87u 0 131u 0 132u 1)
 Vexpo expo 0 0
 Xpixel0 col0 sel expo pixel iped=1.2u isig=0
 Xpixel1 col1 sel expo pixel iped=1.2u isig=0
@@ -96,21 +97,21 @@ Cout7 out7 0 10p
 .control
 set noaskquit
 save v(xbank.xcolumn7.int) v(xbank.xcolumn0.int) v(col0)
-tran 0.1u 221u
+tran 0.1u 176u
 
-* Victim's net current from its INT slope over the last 30 us of each line,
+* Victim's net current from its INT slope over the last 20 us of each line,
 * once the neighbours have reached their rails, through the nominal 10 pF
-meas tran int_a1 find v(xbank.xcolumn7.int) at=70u
-meas tran int_b1 find v(xbank.xcolumn7.int) at=100u
-meas tran int_a2 find v(xbank.xcolumn7.int) at=130u
-meas tran int_b2 find v(xbank.xcolumn7.int) at=160u
-meas tran int_a3 find v(xbank.xcolumn7.int) at=190u
-meas tran int_b3 find v(xbank.xcolumn7.int) at=220u
-meas tran neighbour_upper_v find v(xbank.xcolumn0.int) at=130u
-meas tran neighbour_lower_v find v(xbank.xcolumn0.int) at=190u
-let reading_1 = -(int_b1 - int_a1) / 30e-6 * cf_nominal * 1e9
-let reading_2 = -(int_b2 - int_a2) / 30e-6 * cf_nominal * 1e9
-let reading_3 = -(int_b3 - int_a3) / 30e-6 * cf_nominal * 1e9
+meas tran int_a1 find v(xbank.xcolumn7.int) at=65u
+meas tran int_b1 find v(xbank.xcolumn7.int) at=85u
+meas tran int_a2 find v(xbank.xcolumn7.int) at=110u
+meas tran int_b2 find v(xbank.xcolumn7.int) at=130u
+meas tran int_a3 find v(xbank.xcolumn7.int) at=155u
+meas tran int_b3 find v(xbank.xcolumn7.int) at=175u
+meas tran neighbour_upper_v find v(xbank.xcolumn0.int) at=110u
+meas tran neighbour_lower_v find v(xbank.xcolumn0.int) at=155u
+let reading_1 = -(int_b1 - int_a1) / 20e-6 * cf_nominal * 1e9
+let reading_2 = -(int_b2 - int_a2) / 20e-6 * cf_nominal * 1e9
+let reading_3 = -(int_b3 - int_a3) / 20e-6 * cf_nominal * 1e9
 echo "reading_quiet_na = $&reading_1"
 echo "reading_upper_na = $&reading_2"
 echo "reading_lower_na = $&reading_3"

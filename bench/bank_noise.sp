@@ -124,5 +124,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=6
 wrdata noise_density.txt inoise_spectrum onoise_spectrum
+
+* Write every device's spectrum, from which the post script draws the
+* density of the common, own and neighbours' parts
+set filetype=ascii
+write noise_spectra.raw
 .endc
 .end

@@ -182,8 +182,11 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - The shared PMOS gate line is filtered below 50 Hz, with a bypass
        closed by bias_settle from rst_n to the first trial, and each column
        has its own PMOS feed and reference diode.
-     - the bank's noise bench (bank of eight columns, not built yet; open in
-       signoff/pending)
+     - bank_noise bench at every corner (signoff/enkor_bank.toml): rows
+       bank_noise_common and bank_noise_own, the common part printed device
+       by device; bank_leakage bench: row bank_leakage; bank_settle bench
+       with the bypass opened 100 us after IBIAS: rows bank_settle and
+       bank_hold, and the planted fault bias_without_bypass
    * - E3
      - Columns share VSSA. A column at the upper rail draws about 88 uA less,
        and with VBN made at one end of the bank the far column's DAC moves by
@@ -191,7 +194,8 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - breaks the bank's crosstalk row
      - Each column makes its own VBN and VCAS from a current, against its
        own VSSA. The crosstalk bench drives the neighbours to both rails.
-     - the bank's crosstalk bench (not built yet; open in signoff/pending)
+     - bank_crosstalk bench at every corner: row bank_crosstalk, with the
+       seven neighbours at the upper rail and at the lower rail
    * - E4
      - A capacitance-only extraction drops the resistance of the bank's
        shared VSSA, VDDA, VREF and gate line, so the crosstalk bench would
@@ -199,8 +203,11 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - false pass of the bank's crosstalk row
      - The bank's schematic keeps estimated resistance on those nets until
        the assembled bank is extracted with resistance.
-     - the bank's crosstalk bench on the bank's schematic (not built yet;
-       open in signoff/pending)
+     - bank_crosstalk bench on enkor_bank (ip/enkor_bank.spice, typed out by
+       tools/gen_bank.py), which carries 20 mOhm of VSSA and of VDDA and
+       10 Ohm of VREF a 200 um pitch. The taps sit in the bias, so the
+       column currents run along the bank and the gate line stays inside
+       the bias.
    * - E5
      - The budgets after the specification add up to 34 to 36 minutes of
        wall time in CI on 8 cores, and a 2-core machine cannot hold them.

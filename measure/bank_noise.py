@@ -85,6 +85,46 @@ def rss(values):
     return math.sqrt(sum(value * value for value in values))
 
 
+def read_raw(text):
+    """Return the vectors of an ASCII rawfile by name."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError) as error:
+        raise ValueError("not an ASCII rawfile") from error
+    names = [lines[start + k].split()[1] for k in range(count)]
+    numbers = [float(field) for line in lines[values_at:] for field in line.split()[-1:] if line.strip()]
+    if len(numbers) != count * points:
+        raise ValueError(f"rawfile holds {len(numbers)} values, not {count * points}")
+    return {name: numbers[k::count] for k, name in enumerate(names)}
+
+
+def group_densities(vectors):
+    """Return the input-referred noise density of each group at each frequency, in A/rtHz."""
+    for name in ("frequency", "onoise_spectrum", "inoise_spectrum"):
+        if name not in vectors:
+            raise ValueError(f"no {name} in the noise spectra")
+    totals = {name[len("onoise_"):]: values for name, values in vectors.items()
+              if name.startswith("onoise_") and name != "onoise_spectrum"}
+    devices = {name: values for name, values in totals.items()
+               if not any(name[:index] in totals for index, char in enumerate(name) if char == "_")}
+    power = {group: [0.0] * len(vectors["frequency"]) for group in GROUPS}
+    for name, values in devices.items():
+        group = group_of(name)
+        power[group] = [total + value * value for total, value in zip(power[group], values)]
+    rows = []
+    for k, frequency in enumerate(vectors["frequency"]):
+        output, inputs = vectors["onoise_spectrum"][k], vectors["inoise_spectrum"][k]
+        if not (output > 0 and inputs > 0):
+            raise ValueError(f"noise density at {frequency:g} Hz is {inputs}")
+        gain = output / inputs
+        rows.append([frequency] + [math.sqrt(power[group][k]) / gain for group in GROUPS] + [inputs])
+    return rows
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     path = folder / (sys.argv[1] if len(sys.argv) > 1 else "noise_devices.txt")
@@ -113,6 +153,16 @@ def main():
     # common part, largest first
     for name, value in sorted(groups["common"].items(), key=lambda item: -item[1]):
         print(f"common {instance(name)}: {value * 1e9:.3g} nA")
+
+    # density of each group for the datasheet
+    try:
+        rows = group_densities(read_raw((folder / "noise_spectra.raw").read_text()))
+    except (OSError, ValueError) as error:
+        print(f"bank_noise: {error}", file=sys.stderr)
+        return 1
+    header = "frequency " + " ".join(GROUPS) + " total\n"
+    (folder / "bank_noise_density.txt").write_text(header + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+    print(f"wrote {len(rows)} points of group density", file=sys.stderr)
     return 0
 
 

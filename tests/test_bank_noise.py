@@ -12,6 +12,7 @@ from measure.noise import parse
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SUMMARY = "bank_noise/noise_devices.txt"
 DENSITY = "bank_noise/noise_density.txt"
+SPECTRA = "bank_noise/noise_spectra.raw"
 
 
 def shares(text):
@@ -80,10 +81,34 @@ def test_transimpedance_at_lowest_frequency(case):
         bank_noise.transimpedance(case(DENSITY).replace("1.600000e-12", "nan"))
 
 
-def write_run(folder, case, summary=None, density=None):
-    """Fill a run folder with the deck's two files."""
+def write_run(folder, case, summary=None, density=None, spectra=None):
+    """Fill a run folder with the deck's three files."""
     (folder / "noise_devices.txt").write_text(case(SUMMARY) if summary is None else summary)
     (folder / "noise_density.txt").write_text(case(DENSITY) if density is None else density)
+    (folder / "noise_spectra.raw").write_text(case(SPECTRA) if spectra is None else spectra)
+
+
+def test_group_densities_of_known_spectra(case):
+    print("checking the group densities of a known rawfile")
+    rows = bank_noise.group_densities(bank_noise.read_raw(case(SPECTRA)))
+    assert [row[0] for row in rows] == [50.0, 500.0]
+    frequency, common, own, neighbours, total = rows[0]
+    assert common == pytest.approx(5e-6 / 1e8)
+    assert own == pytest.approx(4e-6 / 1e8)
+    assert neighbours == pytest.approx(1e-6 / 1e8)
+    assert total == pytest.approx(5e-14)
+
+
+def test_garbled_rawfile_fails(case):
+    print("checking that a short or foreign rawfile fails")
+    with pytest.raises(ValueError):
+        bank_noise.read_raw(case(SPECTRA).rsplit("\n", 3)[0])
+    with pytest.raises(ValueError):
+        bank_noise.read_raw("frequency 50 500\n")
+    vectors = bank_noise.read_raw(case(SPECTRA))
+    del vectors["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        bank_noise.group_densities(vectors)
 
 
 def run_command(folder):
@@ -109,6 +134,17 @@ def test_command_prints_figures(tmp_path, case):
     common = [line for line in lines if line.startswith("common ")]
     assert common[:2] == ["common rref: 0.004 nA", "common xbank.xbias.xmfa: 0.003 nA"]
     assert not [line for line in common if "=" in line]
+    density = (tmp_path / "bank_noise_density.txt").read_text().splitlines()
+    assert density[0] == "frequency common own neighbours total"
+    assert len(density) == 3
+
+
+def test_command_without_spectra_fails(tmp_path, case):
+    print("checking that a missing rawfile fails")
+    write_run(tmp_path, case)
+    (tmp_path / "noise_spectra.raw").unlink()
+    result = run_command(tmp_path)
+    assert result.returncode != 0
 
 
 def test_command_without_file_fails(tmp_path):

@@ -441,6 +441,26 @@ def draw_noise(build, path, commit):
     _save(figure, path, f"{extracted(build, 'noise')}, signoff sim noise at tt", commit)
 
 
+def draw_bank_noise(folder, path, commit):
+    """Draw the victim column's common and own noise density from a bank_noise run folder."""
+    rows = [line.split() for line in (folder / "bank_noise_density.txt").read_text().splitlines()[1:]]
+    if len(rows) < 2:
+        raise ValueError(f"{folder} holds no bank noise density")
+    frequency, common, own, neighbours, total = (np.array([float(row[k]) for row in rows]) for k in range(5))
+    plt = _pyplot()
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 4.2))
+    axes.loglog(frequency, total * 1e15, label="whole input noise of column 7")
+    axes.loglog(frequency, own * 1e15, label="own: its column, tap and pixel")
+    axes.loglog(frequency, common * 1e15, label="common to all eight columns: the shared bias")
+    axes.loglog(frequency, neighbours * 1e15, label="from the seven other columns")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise density (fA/sqrt(Hz))")
+    axes.set_title("Bank input noise density at tt, DAC at full scale (estimate from .noise)")
+    axes.legend(loc="lower left", fontsize=7.5)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    _save(figure, path, "extracted arrays, signoff sim signoff/enkor_bank.toml bank_noise at tt", commit)
+
+
 def draw_linearity(build, path, commit):
     ramp = run_folder(build, "swing", "slow_cold") / "swing.txt"
     try:
@@ -614,8 +634,13 @@ def main(argv=None):
     parser.add_argument("--root", type=pathlib.Path, default=ROOT, help="folder that holds doc/ for the pictures")
     parser.add_argument("--cores", type=int, default=2, help="cores for each signoff sim")
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
+    parser.add_argument("--bank-noise", type=pathlib.Path, help="draw only the bank's noise curve from this bank_noise run folder")
     args = parser.parse_args(argv)
     build = args.build.resolve()
+
+    if args.bank_noise:
+        draw_bank_noise(args.bank_noise.resolve(), args.root.resolve() / "doc" / "datasheet_bank_noise.png", commit_label())
+        return 0
 
     failed_runs = []
     if args.plot_only:

@@ -28,11 +28,15 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 | integrator | ip/integrator.spice | schematic | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
 | dac_array | ip/dac_array.spice, layout/dac_array.py | drawn and extracted | 127 units and the half-LSB cell, each with its cascode, 645 devices; netlist typed out by tools/gen_dac_array.py |
 | dac_switch | ip/dac_switch.spice | schematic | the twelve cascode-gate line switches (inverter, pass device to VCAS, pull-down), 48 devices, typed out by the same script |
-| bias | ip/bias.spice | schematic | IBIAS mirrors for the OTA and buffer, reference diode of 254 unit areas for VBN, cascode level VCAS decoupled by 10 pF of cap_cmim on chip |
+| bias | ip/bias.spice | schematic | shared chain from IBIAS: input diode, 20 uA PMOS mirror diode, and the PMOS gate line filtered by about 48 MOhm (six long NMOS in triode) and 100 pF to VDDA, with an NMOS and PMOS bypass closed by BIAS_SETTLE |
+| bias_tap | ip/bias_tap.spice | schematic | one column's currents from the bias: the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS reference feed |
+| reference | ip/reference.spice | schematic | the column's own reference diode of 254 unit areas, fed at VBN, and its cascode level VCAS from a quarter of that current, decoupled by 10 pF of cap_cmim |
 | comparator | ip/comparator.spice | schematic | hv StrongARM with SR latch, compares INT with VREF |
 | buffer | ip/buffer.spice | schematic | PMOS source follower with its n-well on OUT, cascoded current source, 50 uA |
 | level_up, level_down | ip/level_up.spice, ip/level_down.spice | schematic | VDDD to VDDA and VDDA to VDDD shifters |
-| enkor_core | ip/enkor_core.spice | schematic | the analog channel, parent of all cells above, with the gain select G through its own level_up, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
+| enkor_column | ip/enkor_column.spice | schematic | one column without the shared bias: integrator, buffer, reference, DAC switch and array, comparator and the level shifters, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
+| enkor_core | ip/enkor_core.spice | schematic | the single channel: one enkor_column with the bias, one tap and the level_up of BIAS_SETTLE |
+| enkor_bank | ip/enkor_bank.spice | schematic | eight enkor_columns, the bias with eight taps, and estimated resistance of VSSA, VDDA (20 mOhm) and VREF (10 Ohm) for each 200 um pitch; typed out by tools/gen_bank.py |
 | enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing |
 | enkor_channel | model/enkor_channel.sv | real-number SystemVerilog | model of enkor_core for system simulation, with its parameters from block simulations at each corner |
 

@@ -37,6 +37,7 @@ enkor_core:
 | B3 to B0 | input | VDDD | Binary groups of the DAC, 8, 4, 2 and 1 units |
 | H | input | VDDD | Half-LSB cell of the DAC |
 | G | input | VDDD | Low gain, asserted high: CF2 beside the feedback capacitor. Change it only while RST is high |
+| BIAS_SETTLE | input | VDDD | Closes the bypass of the filter on the DAC's shared gate line while high. Drive it from enkor_cal's bias_settle |
 | VDDA | supply | | Analog supply, 3.3 V |
 | VDDD | supply | | Logic supply of the level shifters, 1.2 V |
 | VSSA | ground | | Common ground of both domains |
@@ -57,6 +58,7 @@ enkor_cal:
 | b[3:0] | output | VDDD | Binary groups, to B3 to B0 |
 | h | output | VDDD | Half-LSB cell, to H |
 | g | output | VDDD | Gain select, to G. Changes only while rst is high, and is low through a search and after rst_n |
+| bias_settle | output | VDDD | Bypass of the gate-line filter, to BIAS_SETTLE. High from rst_n until the clock edge that starts the first trial of the first search, and low after it until the next rst_n |
 | code[6:0] | output | VDDD | DAC code, the trial code during the search and the found code after it |
 | cal_done | output | VDDD | Set when the search has finished, cleared by the next search |
 | cal_range | output | VDDD | Set with cal_done when the search ended at code 0 or 127, so the pedestal may lie outside the DAC's range |
@@ -87,7 +89,7 @@ The results below are given at three corners.
 
 ## Calibration
 
-Power up VDDD first, and release rst_n once VDDD and the clock are up. enkor_cal holds RST high from rst_n until the first trial, so the pedestal cannot rail INT and charge the column past the device rating. Bring up VDDA, VREF and IBIAS, and raise cal_start at least 100 us after all three are in range, because the DAC's gate line must settle before the first decision. Select a dark row for the whole search.
+Power up VDDD first, and release rst_n once VDDD and the clock are up. enkor_cal holds RST high from rst_n until the first trial, so the pedestal cannot rail INT and charge the column past the device rating. Bring up VDDA, VREF and IBIAS, and raise cal_start at least 100 us after all three are in range, because the DAC's gate line must settle before the first decision. enkor_cal holds bias_settle high over the same time, which closes the bypass of the gate line's filter, and opens it at the first trial. The filter then holds the line, with a time constant of about 5 ms, for as long as the channel runs. Select a dark row for the whole search.
 
 The search begins 2 to 3 clock cycles after the rising edge of cal_start. It tries the seven bits from the MSB down, one trial each. A trial holds RST high for 2 cycles with the trial code applied, integrates, and strobes the comparator in its last cycle. If INT ended below VREF, the pedestal is larger than the DAC current and the bit is kept. After the seventh trial enkor_cal switches H on and sets cal_done, and it sets cal_range as well if the code is 0 or 127. RST stays high until the first line.
 
@@ -107,6 +109,34 @@ gain_low selects the gain of a line. It enters a two-flop synchroniser and is sa
 | Line | rising edge of line_start | 2 to 3 cycles to the line, then RST high for 2 cycles, then integration |
 | Line period | line_start | 40 cycles (200 us) at 5 kHz |
 | Gain of a line | gain_low, sampled once a line | set before line_start and held 2 cycles; g changes at the end of the line's first RST cycle |
+
+## Bank of eight columns
+
+enkor_bank holds eight columns (enkor_column) and one bias. Each column is the single channel without the shared bias. It makes its own VBN in a reference diode of 254 unit areas, fed by a current from the bias, and its own VCAS from a quarter of that current, both against its own VSSA, so a drop along the bank moves the diode and the units alike. The bias holds the IBIAS input, a 20 uA PMOS mirror diode and one tap a column, with the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS feed. The taps sit in the bias, so the column currents, not the gate line, run along the bank. The shared PMOS gate line is filtered by about 48 MOhm and 100 pF to VDDA, a corner near 33 Hz, so the noise of the chain from IBIAS reaches the columns only below the band. Its bypass is closed while BIAS_SETTLE is high, so the line settles in the start-up wait. enkor_core is one column with the same bias and one tap.
+
+RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with its own code lines and comparator output. The sequencer for eight columns is not built yet (signoff/pending), and the bank's benches drive its inputs from sources. The start-up is that of the channel: BIAS_SETTLE high from reset until the first trial, at least 100 us after VDDA, VREF and IBIAS are in range.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| COL0 to COL7 | input | VDDA | Columns, as COL of the channel |
+| OUT0 to OUT7 | output | VDDA | Integrator outputs, as OUT |
+| VREF | input | VDDA | 1.5 V reference of every column, decoupled by 5 pF in each |
+| IBIAS | input | VDDA | 10 uA bias current of the whole bank |
+| RST, CMP_CLK, H, G | input | VDDD | Shared by the eight columns, as on the channel |
+| CMP0 to CMP7 | output | VDDD | Each column's comparator decision |
+| T6_k to T0_k, B3_k to B0_k | input | VDDD | DAC code of column k, for k from 0 to 7 |
+| BIAS_SETTLE | input | VDDD | Closes the filter's bypass while high |
+| VDDA, VDDD, VSSA | supply | | As on the channel. The bias sits at the pad end, beside column 0 |
+
+Note that ngspice renames a node of an instance line from the 100th node on whose name is also a parameter's, so in a deck the logic supply's node must not be named after the vddd parameter (the bank's benches name it vdd_logic).
+
+The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with ideal rails), the noise and crosstalk benches the whole bank.
+
+BANK_RESULTS
+
+![Bank noise density](datasheet_bank_noise.png)
+
+Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, BANK_CURVE_RUN). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
 ## Behavioural model
 
