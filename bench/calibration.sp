@@ -61,7 +61,10 @@ Cout out 0 10p
 * figures. The noise bench keeps the default solver, since KLU breaks .noise.
 .option klu
 
-.tran 1u 1138u
+* Hold the time step to 2 us. With the filtered gate line in the bias, two
+* runs of CI's set stopped with 'timestep too small' at 14.5 us and 41.2 us,
+* as VDDA and IBIAS ramp, under the default limit of 22.8 us.
+.tran 1u 1138u 0 2u
 .save v(xcore.xcolumn.int) v(out) v(col) v(rst) v(cal_done) v(cal_range) v(vddd)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
