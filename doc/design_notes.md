@@ -128,4 +128,4 @@ A transient of the whole bank (eight columns with the extracted arrays, shifters
 
 First attempt. The crosstalk bench reads column 7's net current from its INT slope over the last 20 us of three 35 us lines at high gain, beside seven neighbours that are quiet (pedestal 1.2 uA, code 120 with H), then at the upper rail (pedestal off) and then at the lower rail (code 0 with H). At tt the reading moved by 0.028 nA with the neighbours at the upper rail and 0.007 nA at the lower rail, and at slow_cold by 0.008 and 0.015 nA. At fast_hot it moved by 0.001 nA at the upper rail and by 0.093 nA at the lower rail, against 0.05 nA. The same run with reltol 1e-5 gave 0.088 nA, so the move is the circuit's and not the simulator's tolerance. In the lower-rail line every neighbour's COL rises by about 60 mV/us as its pixel charges the column (2.51 V at the end of the line at fast_hot), which the upper-rail line does not do. The path from there into column 7 is not found yet; the shared VREF line, whose 5 pF a column and 1 kOhm source carry any current that the neighbours' inputs and CF2 hold switches draw as their columns rise, is the first to measure. The row stays open in signoff/pending with this figure.
 
-A first bench with 70 us lines and neighbours of twice the pedestal took 703 CPU-s at tt and read nothing, since its read times were computed in the control language with unit suffixes that it did not take.
+A first bench with 70 us lines and neighbours of twice the pedestal took 703 CPU-s at tt and read INT at VREF in every window, because the read times that its control script computed did not fall in the lines. The bench now reads at fixed times.
