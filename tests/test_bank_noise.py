@@ -12,7 +12,7 @@ from measure.noise import parse
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SUMMARY = "bank_noise/noise_devices.txt"
 DENSITY = "bank_noise/noise_density.txt"
-SPECTRA = "bank_noise/noise_spectra.raw"
+SPECTRA = "bank_noise/noise_spectra_raw.txt"
 
 
 def shares(text):
