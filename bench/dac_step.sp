@@ -1,4 +1,7 @@
 ENKOR DAC steps at the segment boundaries
+.include ../ip/bias.spice
+.include ../ip/bias_tap.spice
+.include ../ip/reference.spice
 .include channel_bias.spice
 .include ../ip/dac_switch.spice
 
