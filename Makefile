@@ -6,7 +6,7 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet bank-corners
 
 all: rtl netlists layout
 
@@ -91,6 +91,11 @@ CROSS_BLOCKS := stability reset swing noise dac_step dac_settle comparator level
 CROSS_CORNERS := slow_hot,fast_hot_low,fast_cold_low,slow_fastpassive,fast_slowpassive
 CROSS_SHIFT := ss_shift_cold,ss_shift_hot,sf_shift_cold,sf_shift_hot
 CROSS_CAL := slow_hot,fast_slowpassive
+
+# the bank's settling and crosstalk at the corners that CI leaves out, recorded in doc/bank.md
+bank-corners: all
+	mkdir -p build/bank
+	$(SIGNOFF) sim signoff/enkor_bank.toml bank_settle bank_crosstalk --corner slow_cold,fast_hot --out build/bank/corners | tee build/bank/corners.txt
 
 crossings: all
 	mkdir -p build/crossings

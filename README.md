@@ -10,7 +10,7 @@ ENKOR is one column of an X-ray flat-panel readout chip, in IHP SG13G2 on sg13_h
                       |        ota >--------------------------------+---------+-- INT
                       |  VREF --- INP                               |         |
                       |                          comparator <-------+         +--> buffer --> OUT
-                      +-- dac_array <-- VBN, VCAS (bias <-- IBIAS)       |
+                      +-- dac_array <-- VBN, VCAS (reference, bias)      |
                              ^ T6..T0 B3..B0 H          CMP_CLK, CMP      |
                              |                                            v
                       level_up x 15  <---- enkor_cal (VDDD) ----> level_down
@@ -18,7 +18,9 @@ ENKOR is one column of an X-ray flat-panel readout chip, in IHP SG13G2 on sg13_h
 
 The analog supply VDDA is 3.3 V (3.0 to 3.6 V), the logic supply VDDD is 1.2 V (1.08 to 1.32 V), and VREF is 1.5 V. The DAC has seven thermometer segments of 16 units for the three MSBs and binary groups of 8, 4, 2 and 1 units for the four LSBs. Each 10 nA unit is four 0.6 um x 10 um hv NMOS in series under its own cascode, and a segment is switched at its cascode gates, which a line switch drives to VCAS or to VSSA. A half-LSB cell (H) is switched on after the search, so the truncating search leaves a residual centred on zero.
 
-The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating conditions, the calibration sequence and its timing, the results by corner and the main curves.
+A bank of eight such columns shares one bias (enkor_bank). Each column makes its own VBN and VCAS from a current that the bias sends it, and the bias's PMOS gate line, which every column's feed shares, is filtered below the band, with a bypass closed at start-up by the logic's bias_settle.
+
+The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating conditions, the calibration sequence and its timing, the bank, the results by corner and the main curves.
 
 ## Blocks
 
@@ -64,67 +66,64 @@ flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg
 
 ## Results
 
-All figures below come from `.ci/run` on a fresh clone of commit ea57531, with an empty HOME, on 2026-12-25 (signoff 1.6c), named CI ea57531 below. Rows marked "model" come from the real-number model with its parameters from block simulations of the same run. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). In the benches marked "extracted" the DAC array is simulated from its extraction (build/layout/dac_array.gds of the same commit) and every other cell from its schematic; the rest are schematic only. signoff's own table labels every row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. Every row of the specification is judged with G low (high gain).
+The figures come from `.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME on 2026-12-25 (signoff 1.6c), named CI 1c1a21f below. That run ran the bank's settling and crosstalk benches at every corner, which CI now runs at tt alone (doc/bank.md), and its DAC array configuration failed because the array's DAC step deck did not yet include the bias cells, which commit 06d4176 mended; the channel's and the bank's circuits are those of the later commits. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | met, extracted array |
-| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 1.05 to 7.99 nA, codes 63 (3 samples) and 64 (5) | 7.99 nA, sample 7 | met, extracted array |
-| signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | met, extracted array |
-| signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | met, extracted array |
-| noise | at most 0.05 nA rms | 0.0344 nA rms | 0.0353 nA rms, fast_hot | met, extracted array (estimate from .noise) |
-| phase_margin | at least 55 deg, every loop | 74.3 deg (reset loop) | 73.1 deg, fast_hot, reset loop | met, extracted array |
-| swing | at least 1.5 V (slow_cold only) | not run (the row is at slow_cold) | 1.94 V, slow_cold | met, schematic |
-| reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | met, schematic |
-| dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | met, extracted array |
-| power | at most 0.75 mW (tt only) | 0.405 mW | 0.405 mW | met, extracted array |
-| temperature_drift (stretch) | at most 20 nA | 0.645 nA (code 64 held; net current -1.24 / -1.74 / -2.39 nA at 0 / 27 / 70 C) | 0.645 nA, tt | met, extracted array |
-| model_agreement | at most 2 nA | 0.066 / 0.043 / 0.48 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | met, model against extracted array |
-| logic_bench | 0 failures | 0 | 0 | met, enkor_cal with the model in Icarus |
-| logic_reset | 0 unknown outputs | 0 | 0 | met, enkor_cal in Icarus |
-| flow_violations | 0 | 0 | 0 | met, routed enkor_cal |
-| flow_setup | at least 0 ns | 3998.2 ns | 3998.2 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
-| flow_hold | at least 0 ns | 0.141 ns | 0.141 ns (slow and fast Liberty, 5 % derate) | met, routed enkor_cal |
+The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
-The project's own rows of the high-gain channel, in signoff/enkor.toml:
+| Row | Limit | tt | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|
+| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.66, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8894, slow_cold iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 2.808 to 7.383 in 8 samples | 7.383, tt iped=0.63u sample 5 | nA | extracted array | met |
+| noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| phase_margin | at least 55 | 74.32 | 73.07, fast_hot | deg | schematic | met |
+| swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
+| reset_settling | at most 5 | 2.707 | 2.84, slow_cold | us | schematic | met |
+| dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
+| power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
+| model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
+| logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
+| flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
+| flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.89 (iped=1.2u) | 2.983, fast_hot iped=1.2u | V | extracted array | met |
+| boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
+| comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
+| comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
+| shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
+| shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
+| shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
+| model_superposition | at most 1 | 0.003191 | 0.005363, slow_cold | nA | model | met |
+| model_residual | at most 15 | 4.944 | 4.958, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, fast_hot |  | extracted array | met |
+| signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
+| signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
+| low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
+| low_full_scale_negative | at most 0.2 | 0.001236 | 0.001633, slow_cold | % | extracted array | met |
+| column_peak_low | at most 3.6 | 1.798 | 1.934, fast_hot | V | extracted array | met |
+| low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
+| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
+| reset_settling_low | at most 5 | 2.727 | 2.88, slow_cold | us | schematic | met |
+| noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| column_peak (review case C2) | at most 3.6 V | 2.08 / 2.23 / 2.89 V | 2.99 V, fast_hot 1.2 uA | met, extracted array |
-| boundary_residual (review case D4) | at most 13.35 nA in each of 30 samples | 4.75 to 8.14 nA | 8.14 nA, sample 18 | met, extracted array |
-| code_settle (review case D1) | at most 0.5 nA | 0.0004 nA | 0.0015 nA, fast_hot | met, extracted array |
-| comparator_rails | 0 wrong decisions | 0 | 0 | met, schematic |
-| comparator_offset | within -12 to 12 mV, mean and 3 sigma of 30 samples | -8.53 to 8.89 mV | 8.89 mV | met, schematic |
-| shifter_levels | 0 misses | 0 | 0 | met, schematic |
-| shifter_up_edge | at most 20 ns | 6.71 ns | 8.49 ns, slow_cold | met, schematic |
-| shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | met, schematic |
-| model_superposition (review finding D3) | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | met, model against extracted array |
-| model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | met, model |
+Every row of the channel was met. Of its eight planted faults, six were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref. bias_without_bypass was caught at tt (code_settle 551 nA), while its faulted runs at slow_cold and fast_hot stopped with 'timestep too small', so signoff counted no change of the row. Both stand in signoff/pending.
 
-The project's rows of the low-gain setting (G high), in signoff/enkor.toml:
+The bank (signoff/enkor_bank.toml), the project's own rows:
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| gain_ratio | 4.8 to 5.2 | 5.000 | 5.000 at every corner | met, extracted array |
-| signal_low (review finding E1) | 160 to 240 nA | 199.2 nA | 181.2 nA slow_cold, 221.3 nA fast_hot | met, extracted array |
-| signal_low_tt | 180 to 220 nA (tt only) | 199.2 nA | 199.2 nA | met, extracted array |
-| low_full_scale (E1) | at most 0.2 % of the span, 250 nA net | 0.0029 % (0.94 V of OUT) | 0.0051 %, fast_hot (1.04 V) | met, extracted array |
-| low_full_scale_negative | at most 0.2 % of the span, -100 nA net | 0.0012 % (0.38 V) | 0.0016 %, slow_cold (0.34 V) | met, extracted array |
-| column_peak_low | at most 3.6 V, 500 nA net | 1.80 V | 1.93 V, fast_hot | met, extracted array |
-| low_gain_swing | at least 1.5 V (slow_cold only) | not run | 1.96 V, slow_cold | met, schematic |
-| low_gain_swing_above_vref | at least 0.35 V (slow_cold only) | not run | 0.62 V, slow_cold | met, schematic |
-| reset_settling_low | at most 5 us | 2.73 us | 2.88 us, slow_cold | met, schematic |
-| noise_low | at most 0.05 nA rms | 0.0348 nA rms | 0.0355 nA rms, fast_hot | met, extracted array (estimate from .noise) |
-| phase margin of the low-gain integrate loop (in phase_margin) | at least 55 deg | 84.7 deg at 0.75 MHz | 84.7 deg, tt | met, extracted array |
-| model_low_gain_agreement | at most 2 nA | 0.0073 nA | 0.0093 nA, fast_hot | met, model against extracted array |
+| Row | Limit | tt | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|
+| bank_settle | at most 0.5 | 0.003 | 0.0139, fast_hot | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0008 | 0.0009, fast_hot | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.053 | 0.093, fast_hot | nA | extracted arrays | missed |
+| bank_leakage | at most 0.1 | 0.02643 | 0.02643, tt | nA | extracted arrays | met |
+| bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
-The search found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner: at slow_cold and 1.2 uA its sixth trial (code 122) leaves -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe, and the two comparators decide apart, so the model's residual there is 4.89 nA against 4.95 nA on transistors. The model's DNL and INL are within 1e-4 LSB at every corner, since the array's mismatch is not in the model; the dac_step row gives it. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. At the code step from 0 to 64, VCAS dipped by 46.7 mV at tt (41.8 mV slow_cold, 53.2 mV fast_hot), and VBN settled to within 0.01 % in 13.5 to 13.7 us after IBIAS was switched on (dac_settle bench).
-
-The model bench measured the feedback capacitance at 10.00, 11.00 and 9.01 pF in high gain and 50.01, 55.00 and 45.02 pF in low gain at tt, slow_cold and fast_hot. The gain bench applies its full-scale net currents exactly: it measures the dark net current of the low-gain lines (-1.75, -0.16 and -3.42 nA) and takes it off the pixel current of the lines that follow. At 250 nA INT fell to 0.55 V at tt and 0.45 V at fast_hot, and at -100 nA it rose to 1.88 V at tt and 1.92 V at fast_hot.
-
-The channel ended SIGNOFF OPEN, with its one open item listed in signoff/pending: the planted fault int_switch_nmos_alone (CF2's INT-side plate switch as an NMOS alone) is not caught by low_full_scale_negative, which read 0.0106 % at slow_cold with the fault (0.0010 % at tt and fast_hot), because the -100 nA line does not take INT high enough for the NMOS to fade (doc/design_notes.md). The same patch is caught by low_gain_swing_above_vref (0.301 V against 0.35 V). The other six planted faults were caught. The array alone, in signoff/dac_array.toml, ended SIGNOFF PASS in the same run: DRC clean, LVS matched, the extraction ran, dac_step on the extracted array 0.79 to 1.26 LSB in 30 samples, and its planted layout fault (tests/cases/dac_cascode_wrong_track.patch, one unit's cascode gate on the neighbouring segment's line) was caught by LVS. The cell's area is 23079 um2.
-
-The column's peak comes from the reset that ends a trial in which INT reached its rail, not from start-up.
+The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). Column 7's reading moved by 0.053 nA at tt and 0.093 nA at fast_hot when its seven neighbours railed low, against 0.05 nA, a first attempt that stays open in signoff/pending (doc/design_notes.md). The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C.
 
 ### Corner crossings
 
@@ -156,14 +155,14 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of six deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of six deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
-signoff runs the channel's planted faults, each a patch applied to a copy: buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
+signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
-Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the logic bench and the reset test, `make flow` runs the OpenROAD flow and `make flow-png` draws its picture, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel, `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the logic bench and the reset test, `make flow` runs the OpenROAD flow and `make flow-png` draws its picture, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel (`signoff run signoff/enkor_bank.toml` that of the bank), `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Run time
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit ea57531 with an empty HOME took 6821 s of CPU time (6769 s user, 52 s system), that is 113.7 CPU-minutes against the budget of 190 for all of CI, and 1195 s (19.9 min) of wall time on 8 cores, against 30 minutes. Of that, the channel's configuration (signoff/enkor.toml) took 6608 CPU-s (6566 s user, 42 s system), 110.1 CPU-minutes against its budget of 120, in 1140 s of wall time, and the DAC array's configuration 184 CPU-s in 30 s. The steps that keep the run within the budget, and the changes that were tried and not kept, are in doc/design_notes.md.
+`.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME took 12745 s of CPU time (12657 s user, 88 s system), 212 CPU-minutes against the budget of 190 for all of CI, and 1958 s (32.6 min) of wall time on 8 cores, against 30 minutes, with the configurations signed off side by side. The channel's configuration took 8121 CPU-s (8075 s user, 46 s system), 135 CPU-minutes against its 120, in 1925 s of wall time beside the bank's; the bank's 4540 CPU-s (4509 s user, 31 s system), 75.7 CPU-minutes against its 30, in 1313 s, with its settling and crosstalk benches at every corner; and the DAC array's 47 CPU-s in 30 s. Each of the three budgets was missed in that run, and all three stand in signoff/pending. CI now runs the bank's settling and crosstalk benches at tt alone, which takes about 1700 CPU-s off the bank's configuration. In that run the crosstalk bench took 500 to 750 CPU-s a corner, the settling bench about 320, the noise bench 120 to 230 (its operating point most of it) and the leakage bench about 130. The calibration deck now limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md); the two runs that had stopped took 212 and 215 CPU-s with it, run by hand, against 183 CPU-s on average before.

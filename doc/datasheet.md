@@ -132,11 +132,20 @@ Note that ngspice renames a node of an instance line from the 100th node on whos
 
 The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with ideal rails), the noise and crosstalk benches the whole bank.
 
-BANK_RESULTS
+Results of the bank by corner (CI 1c1a21f, see Results):
+
+| Row | Limit | tt | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|
+| bank_settle | at most 0.5 | 0.003 | 0.0139, fast_hot | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0008 | 0.0009, fast_hot | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.053 | 0.093, fast_hot | nA | extracted arrays | missed |
+| bank_leakage | at most 0.1 | 0.02643 | 0.02643, tt | nA | extracted arrays | met |
+| bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
 ![Bank noise density](datasheet_bank_noise.png)
 
-Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, BANK_CURVE_RUN). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
+Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
 ## Behavioural model
 
@@ -150,62 +159,53 @@ Its parameters are read with `load_parameters(path)` from lines of the form `nam
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit ea57531 with an empty HOME on 2026-12-25, signoff 1.6c, named CI ea57531 below. In the source column, "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction (build/layout/dac_array.gds of the same commit), and "schematic" means that every cell came from its schematic. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. tt gives the figure at the typical corner, and the worst column the worst figure of the three corners or of the samples, with where it was found. The first table holds the rows of the high-gain channel (G low), the second those of low gain (G high).
+The figures come from `.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME on 2026-12-25 (signoff 1.6c), named CI 1c1a21f below. That run ran the bank's settling and crosstalk benches at every corner, which CI now runs at tt alone (doc/bank.md), and its DAC array configuration failed because the array's DAC step deck did not yet include the bias cells, which commit 06d4176 mended; the channel's and the bank's circuits are those of the later commits. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
-| Row | Limit | tt | Worst, where | Source | Status |
-|---|---|---|---|---|---|
-| residual | at most 15 nA | 3.40 / 1.74 / 1.87 nA at 0.2 / 0.635 / 1.2 uA | 4.95 nA, slow_cold 1.2 uA | extracted array | met |
-| residual_mismatch | at most 15 nA in 8 samples at 0.63 uA | 1.05 to 7.99 nA, codes 63 (3 samples) and 64 (5) | 7.99 nA, sample 7 | extracted array | met |
-| signal | 0.8 to 1.2 nA | 0.996 nA at each pedestal | 0.906 nA slow_cold, 1.107 nA fast_hot | extracted array | met |
-| signal_tt | 0.9 to 1.1 nA | 0.996 nA at each pedestal | 0.996 nA | extracted array | met |
-| noise | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0344 nA rms | 0.0353 nA rms, fast_hot | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 deg, every loop | 74.3 deg, reset loop | 73.1 deg, fast_hot, reset loop | extracted array | met |
-| swing | at least 1.5 V, slow_cold only | not run at tt | 1.94 V, slow_cold | schematic | met |
-| reset_settling | at most 5 us | 2.71 us | 2.84 us, slow_cold | schematic | met |
-| dac_step | 0.5 to 1.5 LSB in each of 30 samples | 0.79 to 1.26 LSB | 1.26 LSB, sample 11 | extracted array | met |
-| power | at most 0.75 mW, tt only | 0.405 mW | 0.405 mW | extracted array | met |
-| temperature_drift (stretch) | at most 20 nA | 0.645 nA, code 64 held | 0.645 nA, tt | extracted array | met |
-| model_agreement | at most 2 nA | 0.066 / 0.043 / 0.48 nA at 0.2 / 0.635 / 1.2 uA | 0.73 nA, fast_hot 1.2 uA | model against extracted array | met |
-| logic_bench | 0 failures | 0 | 0 | enkor_cal with the model, Icarus | met |
-| logic_reset | 0 unknown outputs | 0 | 0 | enkor_cal, Icarus | met |
-| flow_violations | 0 | 0 | 0 | routed enkor_cal | met |
-| flow_setup | at least 0 ns | 3998.2 ns | 3998.2 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
-| flow_hold | at least 0 ns | 0.141 ns | 0.141 ns, slow and fast Liberty with 5 % derate | routed enkor_cal | met |
-| column_peak | at most 3.6 V | 2.08 / 2.23 / 2.89 V | 2.99 V, fast_hot 1.2 uA | extracted array | met |
-| boundary_residual | at most 13.35 nA in each of 30 samples | 4.75 to 8.14 nA | 8.14 nA, sample 18 | extracted array | met |
-| code_settle | at most 0.5 nA | 0.0004 nA | 0.0015 nA, fast_hot | extracted array | met |
-| comparator_rails | 0 wrong decisions | 0 | 0 | schematic | met |
-| comparator_offset | within -12 to 12 mV, mean and 3 sigma of 30 samples | -8.53 to 8.89 mV | 8.89 mV | schematic | met |
-| shifter_levels | 0 misses | 0 | 0 | schematic | met |
-| shifter_up_edge | at most 20 ns | 6.71 ns | 8.49 ns, slow_cold | schematic | met |
-| shifter_down_delay | at most 20 ns | 4.48 ns | 4.87 ns, slow_cold | schematic | met |
-| model_superposition | at most 1 nA | 0.0060 nA | 0.0060 nA, tt | model against extracted array | met |
-| model_residual | at most 15 nA, 0.2 to 1.2 uA in 1 nA steps | 4.93 nA | 4.96 nA, fast_hot | model, block parameters from the extracted array and schematic cells | met |
+The channel:
 
-Low gain (G high):
-
-| Row | Limit | tt | Worst, where | Source | Status |
-|---|---|---|---|---|---|
-| gain_ratio | 4.8 to 5.2, from the light lines | 5.000 | 5.000 at every corner | extracted array | met |
-| signal_low | 160 to 240 nA, 200 nA through the nominal 50 pF | 199.2 nA | 181.2 nA slow_cold, 221.3 nA fast_hot | extracted array | met |
-| signal_low_tt | 180 to 220 nA, tt only | 199.2 nA | 199.2 nA | extracted array | met |
-| low_full_scale | OUT within 0.2 % of its span of a straight line, 250 nA net over a 38-cycle line | 0.0029 %, 0.94 V of OUT | 0.0051 %, fast_hot, 1.04 V | extracted array | met |
-| low_full_scale_negative | the same at -100 nA net | 0.0012 %, 0.38 V | 0.0016 %, slow_cold, 0.34 V | extracted array | met |
-| column_peak_low | at most 3.6 V, 500 nA net | 1.80 V | 1.93 V, fast_hot | extracted array | met |
-| low_gain_swing | at least 1.5 V, slow_cold only | not run at tt | 1.96 V, slow_cold | schematic | met |
-| low_gain_swing_above_vref | at least 0.35 V, slow_cold only | not run at tt | 0.62 V, slow_cold | schematic | met |
-| reset_settling_low | at most 5 us | 2.73 us | 2.88 us, slow_cold | schematic | met |
-| noise_low | at most 0.05 nA rms, 50 Hz to 2.5 kHz | 0.0348 nA rms | 0.0355 nA rms, fast_hot | extracted array, estimate from .noise | met |
-| phase margin, low-gain integrate loop | at least 55 deg, part of phase_margin | 84.7 deg at 0.75 MHz | 84.7 deg, tt | extracted array | met |
-| model_low_gain_agreement | at most 2 nA | 0.0073 nA | 0.0093 nA, fast_hot | model against extracted array | met |
-
-The feedback capacitance was 50.01, 55.00 and 45.02 pF at low gain (10.00, 11.00 and 9.01 pF at high gain) at tt, slow_cold and fast_hot, so INT fell to 0.55 V at tt and 0.45 V at fast_hot with 250 nA, and rose to 1.88 V and 1.92 V with -100 nA. The gain bench sets its full-scale net currents exactly: it measures the dark net current of its low-gain lines (-1.75, -0.16 and -3.42 nA) and takes it off the pixel current of the lines that follow.
-
-In the same run the search on transistors found codes 20, 64 and 121 at the three pedestals at tt and fast_hot, and 20, 64 and 122 at slow_cold, each with cal_done set and cal_range clear. The model found 20, 64 and 121 at every corner. At slow_cold and 1.2 uA the sixth trial (code 122) leaves a net current of -0.035 nA on the model and -0.041 nA on transistors, about 0.4 mV on INT at the strobe: the model's comparator decided 0 and the transistors' 1, so the model ends one code lower, with a residual of 4.89 nA against 4.95 nA on transistors. Over the 30 dac_step samples the mean LSB was 9.80 to 9.90 nA and H was 4.75 to 5.01 nA. The model bench's block simulations gave, at tt, slow_cold and fast_hot: LSB 9.85, 9.82 and 9.87 nA, H 4.91, 4.90 and 4.93 nA, feedback capacitance 10.00, 11.00 and 9.01 pF, DAC output conductance 371, 402 and 318 ppm/V, the array's own capacitance at COL 0.109, 0.110 and 0.107 pF, and the model's DNL and INL within 1e-4 LSB, since the array's mismatch is not in the model. The DAC array is 123.95 um x 186.2 um (23079 um2). The routed enkor_cal with gain_low and g is 199 cells after synthesis (3280 um2, 37 flip-flops) on a die of 112.2 um x 112.2 um, and its power at 200 kHz is 0.00068 mW (flow run of commit 18450f6).
+| Row | Limit | tt | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|
+| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.66, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8894, slow_cold iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 2.808 to 7.383 in 8 samples | 7.383, tt iped=0.63u sample 5 | nA | extracted array | met |
+| noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| phase_margin | at least 55 | 74.32 | 73.07, fast_hot | deg | schematic | met |
+| swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
+| reset_settling | at most 5 | 2.707 | 2.84, slow_cold | us | schematic | met |
+| dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
+| power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
+| model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
+| logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
+| flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
+| flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.89 (iped=1.2u) | 2.983, fast_hot iped=1.2u | V | extracted array | met |
+| boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
+| comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
+| comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
+| shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
+| shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
+| shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
+| model_superposition | at most 1 | 0.003191 | 0.005363, slow_cold | nA | model | met |
+| model_residual | at most 15 | 4.944 | 4.958, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, fast_hot |  | extracted array | met |
+| signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
+| signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
+| low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
+| low_full_scale_negative | at most 0.2 | 0.001236 | 0.001633, slow_cold | % | extracted array | met |
+| column_peak_low | at most 3.6 | 1.798 | 1.934, fast_hot | V | extracted array | met |
+| low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
+| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
+| reset_settling_low | at most 5 | 2.727 | 2.88, slow_cold | us | schematic | met |
+| noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
 
 ## Curves
 
-The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The pictures below were drawn from the run of commit f682632, whose circuits and benches are those of the CI run quoted in the results, except that the gain bench there printed its column peak twice.
+The curves are drawn by `make datasheet`, which runs the benches with `signoff sim` into build/datasheet and draws the pictures from their data with tools/datasheet.py (matplotlib). `python3 tools/datasheet.py --plot-only` redraws them without simulating. Under each picture you find its source and the commit of its run. The channel's pictures below were drawn from the run of commit f682632, before the bias was split for the bank and its gate line filtered, so their figures differ a little from the results above, which come from the later run that they name. The bank's noise curve comes from its own run, named under it.
 
 ![DAC transfer and DNL](datasheet_dac.png)
 
@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-No row of the specification or of the project was missed in CI ea57531. The DAC array's configuration ended SIGNOFF PASS and the channel's SIGNOFF OPEN, with one open item in signoff/pending: the planted fault int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, is not caught by low_full_scale_negative. The -100 nA line takes INT only to 1.85 V at slow_cold, where a 20 um hv NMOS with its gate at 3.0 V still conducts, so the ramp stays straight (0.0106 % with the fault). The same patch is caught by low_gain_swing_above_vref, whose faster ramp sees the NMOS's resistance (0.30 V against 0.35 V). The complementary pair stays in the design for its margin above VREF. The pairings of process, passives, supply and temperature that CI leaves out were run outside CI (doc/crossings.md, every row met), and the model bench and the logic's benches were not part of those runs. The crossings were run before CF2 was added and have not been run again, so the low-gain rows have no figures there.
+The open items are listed in signoff/pending. In CI 1c1a21f every row of the channel was met. The bank's crosstalk row was missed at tt (0.053 nA) and at fast_hot (0.093 nA) with the neighbours at the lower rail, against 0.05 nA. The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The bank's configuration took 75.7 CPU-minutes against its 30, the channel's 135 against 120, and the whole run 212 CPU-minutes and 32.6 minutes of wall time against 190 and 30, so CI now runs the bank's settling and crosstalk at tt alone. The sequencer for the bank's eight columns is not built yet.
