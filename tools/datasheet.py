@@ -441,8 +441,8 @@ def draw_noise(build, path, commit):
     _save(figure, path, f"{extracted(build, 'noise')}, signoff sim noise at tt", commit)
 
 
-def draw_bank_noise(folder, path, commit):
-    """Draw the victim column's common and own noise density from a bank_noise run folder."""
+def draw_bank_noise(folder, path, run):
+    """Draw the victim column's common and own noise density from a bank_noise run folder of the named run."""
     rows = [line.split() for line in (folder / "bank_noise_density.txt").read_text().splitlines()[1:]]
     if len(rows) < 2:
         raise ValueError(f"{folder} holds no bank noise density")
@@ -458,7 +458,7 @@ def draw_bank_noise(folder, path, commit):
     axes.set_title("Bank input noise density at tt, DAC at full scale (estimate from .noise)")
     axes.legend(loc="lower left", fontsize=7.5)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    _save(figure, path, "extracted arrays, signoff sim signoff/enkor_bank.toml bank_noise at tt", commit)
+    _save(figure, path, f"extracted arrays, bank_noise at tt in {run}", run.split()[-1])
 
 
 def draw_linearity(build, path, commit):
@@ -635,11 +635,13 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=2, help="cores for each signoff sim")
     parser.add_argument("--signoff", default="signoff", help="sign-off command")
     parser.add_argument("--bank-noise", type=pathlib.Path, help="draw only the bank's noise curve from this bank_noise run folder")
+    parser.add_argument("--run", default=None, help="name of the run that made the bank_noise folder, such as 'CI 1c1a21f'")
     args = parser.parse_args(argv)
     build = args.build.resolve()
 
     if args.bank_noise:
-        draw_bank_noise(args.bank_noise.resolve(), args.root.resolve() / "doc" / "datasheet_bank_noise.png", commit_label())
+        run = args.run or f"signoff sim of commit {commit_label()}"
+        draw_bank_noise(args.bank_noise.resolve(), args.root.resolve() / "doc" / "datasheet_bank_noise.png", run)
         return 0
 
     failed_runs = []
