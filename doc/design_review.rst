@@ -184,9 +184,12 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        has its own PMOS feed and reference diode.
      - bank_noise bench at every corner (signoff/enkor_bank.toml): rows
        bank_noise_common and bank_noise_own, the common part printed device
-       by device; bank_leakage bench: row bank_leakage; bank_settle bench
-       with the bypass opened 100 us after IBIAS: rows bank_settle and
-       bank_hold, and the planted fault bias_without_bypass
+       by device; bank_leakage bench at every corner: row bank_leakage;
+       bank_settle bench with the bypass opened 100 us after IBIAS: rows
+       bank_settle and bank_hold (tt in CI, the other corners in
+       doc/bank.md); the channel's dac_settle bench, which opens the bypass
+       after the start-up wait, with the planted fault bias_without_bypass
+       (caught at tt, open at the other corners)
    * - E3
      - Columns share VSSA. A column at the upper rail draws about 88 uA less,
        and with VBN made at one end of the bank the far column's DAC moves by
@@ -194,8 +197,10 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - breaks the bank's crosstalk row
      - Each column makes its own VBN and VCAS from a current, against its
        own VSSA. The crosstalk bench drives the neighbours to both rails.
-     - bank_crosstalk bench at every corner: row bank_crosstalk, with the
-       seven neighbours at the upper rail and at the lower rail
+     - bank_crosstalk bench: row bank_crosstalk, with the seven neighbours
+       at the upper rail and at the lower rail (tt in CI, the other corners
+       in doc/bank.md); missed with the neighbours at the lower rail, open
+       in signoff/pending
    * - E4
      - A capacitance-only extraction drops the resistance of the bank's
        shared VSSA, VDDA, VREF and gate line, so the crosstalk bench would
