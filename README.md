@@ -165,4 +165,4 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME took 12745 s of CPU time (12657 s user, 88 s system), 212 CPU-minutes against the budget of 190 for all of CI, and 1958 s (32.6 min) of wall time on 8 cores, against 30 minutes, with the configurations signed off side by side. The channel's configuration took 8121 CPU-s (8075 s user, 46 s system), 135 CPU-minutes against its 120, in 1925 s of wall time beside the bank's; the bank's 4540 CPU-s (4509 s user, 31 s system), 75.7 CPU-minutes against its 30, in 1313 s, with its settling and crosstalk benches at every corner; and the DAC array's 47 CPU-s in 30 s. Each of the three budgets was missed in that run, and all three stand in signoff/pending. CI now runs the bank's settling and crosstalk benches at tt alone, which takes about 1700 CPU-s off the bank's configuration. In that run the crosstalk bench took 500 to 750 CPU-s a corner, the settling bench about 320, the noise bench 120 to 230 (its operating point most of it) and the leakage bench about 130. The calibration deck now limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md); the two runs that had stopped took 212 and 215 CPU-s with it, run by hand, against 183 CPU-s on average before.
+`.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME took 12745 s of CPU time (12657 s user, 88 s system), 212 CPU-minutes against the budget of 190 for all of CI, and 1958 s (32.6 min) of wall time on 8 cores, against 30 minutes, with the configurations signed off side by side. The channel's configuration took 8121 CPU-s (8075 s user, 46 s system), 135 CPU-minutes against its 120, in 1925 s of wall time beside the bank's; the bank's 4540 CPU-s (4509 s user, 31 s system), 75.7 CPU-minutes against its 30, in 1313 s, with its settling and crosstalk benches at every corner; and the DAC array's 47 CPU-s in 30 s. Each of the three budgets was missed in that run. CI now runs the bank's settling and crosstalk benches at tt alone. `.ci/run` on a fresh clone of commit d8cdbf7 with an empty HOME then took 9274 s of CPU time (9202 s user, 72 s system), 154.6 CPU-minutes against 190, and 1462 s (24.4 min) of wall time against 30 minutes, and ended with exit status 0. The channel's configuration took 7053 CPU-s (117.5 CPU-minutes against 120) in 1439 s, the bank's 2007 CPU-s (33.4 CPU-minutes against 30, still over and listed in signoff/pending) in 829 s, and the DAC array's 190 CPU-s in 79 s. Its figures are those of CI 1c1a21f above, apart from the bank's settling and crosstalk rows at slow_cold and fast_hot, which it did not run. In that run the crosstalk bench took 500 to 750 CPU-s a corner, the settling bench about 320, the noise bench 120 to 230 (its operating point most of it) and the leakage bench about 130. The calibration deck now limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md); the two runs that had stopped took 212 and 215 CPU-s with it, run by hand, against 183 CPU-s on average before.

@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI 1c1a21f every row of the channel was met. The bank's crosstalk row was missed at tt (0.053 nA) and at fast_hot (0.093 nA) with the neighbours at the lower rail, against 0.05 nA. The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The bank's configuration took 75.7 CPU-minutes against its 30, the channel's 135 against 120, and the whole run 212 CPU-minutes and 32.6 minutes of wall time against 190 and 30, so CI now runs the bank's settling and crosstalk at tt alone. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI 1c1a21f every row of the channel was met. The bank's crosstalk row was missed at tt (0.053 nA) and at fast_hot (0.093 nA) with the neighbours at the lower rail, against 0.05 nA. The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The bank's configuration took 75.7 CPU-minutes against its 30, the channel's 135 against 120, and the whole run 212 CPU-minutes and 32.6 minutes of wall time against 190 and 30, so CI now runs the bank's settling and crosstalk at tt alone. In the CI run of commit d8cdbf7 that followed, the channel took 117.5 CPU-minutes, the bank 33.4, and the whole run 154.6 CPU-minutes and 24.4 minutes of wall time. The sequencer for the bank's eight columns is not built yet.
