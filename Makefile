@@ -18,13 +18,13 @@ build/rtl/enkor_cal.vvp: rtl/enkor_cal.sv
 	iverilog -g2012 -o $@ $<
 
 # generated netlists, typed out again from their scripts
-netlists: ip/dac_array.spice ip/dac_switch.spice ip/enkor_bank.spice
+netlists: ip/dac_array.spice ip/dac_switch.spice ip/enkor_bank.spice bench/bank_dac_path.spice
 
 ip/dac_array.spice ip/dac_switch.spice &: tools/gen_dac_array.py
 	$(PYTHON) tools/gen_dac_array.py --output ip/dac_array.spice --switch-output ip/dac_switch.spice
 
-ip/enkor_bank.spice: tools/gen_bank.py
-	$(PYTHON) tools/gen_bank.py --output $@
+ip/enkor_bank.spice bench/bank_dac_path.spice &: tools/gen_bank.py
+	$(PYTHON) tools/gen_bank.py --output ip/enkor_bank.spice --dac-path-output bench/bank_dac_path.spice
 
 # drawn DAC array, and its picture for doc/
 layout: build/layout/dac_array.gds

@@ -26,12 +26,24 @@ def test_dac_array_has_no_multiplier():
     assert not [line for line in devices if " m=" in line.lower()]
 
 
-def test_bank_netlist_matches_its_generator(tmp_path):
-    # Type the bank out again and compare with the committed one
+def test_bank_netlists_match_their_generator(tmp_path):
+    # Type the bank and its DAC path out again and compare with the committed ones
     bank = tmp_path / "enkor_bank.spice"
-    print("regenerating the bank netlist")
-    subprocess.run([sys.executable, str(ROOT / "tools" / "gen_bank.py"), "--output", str(bank)], check=True)
+    path = tmp_path / "bank_dac_path.spice"
+    print("regenerating the bank netlist and the bank's DAC path")
+    command = [sys.executable, str(ROOT / "tools" / "gen_bank.py"), "--output", str(bank), "--dac-path-output", str(path)]
+    subprocess.run(command, check=True)
     assert bank.read_text() == (ROOT / "ip" / "enkor_bank.spice").read_text()
+    assert path.read_text() == (ROOT / "bench" / "bank_dac_path.spice").read_text()
+
+
+def test_bank_dac_path_matches_the_bank():
+    # The benches' DAC path holds the same bias, taps and column cells as the bank
+    path = (ROOT / "bench" / "bank_dac_path.spice").read_text().replace("\n+", "")
+    cells = [line.split()[-1] for line in path.splitlines() if line.startswith("X")]
+    assert cells.count("bias") == 1 and cells.count("bias_tap") == 8
+    for cell in ("reference", "dac_switch", "dac_array"):
+        assert cells.count(cell) == 8
 
 
 def test_bank_has_eight_columns_on_their_own_rails():
