@@ -48,7 +48,9 @@ Vcol7 col7 0 1.48
 * shunts of the internal nodes on the filtered line flow through the filter,
 * and at 10 TOhm they would hold the line about 2 mV below its diode, a
 * leakage of the simulator and not of the kit's devices.
-.option rshunt=1e15 noopiter
+* KLU takes both operating points in 38 against 90 CPU-s at tt, with the
+* same shift to 0.3 %.
+.option rshunt=1e15 noopiter klu
 
 .control
 set noaskquit
