@@ -106,13 +106,14 @@ Ccol7 col7 0 20p
 
 * Tighten the truncation error and skip the direct Newton attempt, as the
 * channel's DAC settling bench does. KLU halves the run (307 against 559
-* CPU-s at tt) with the same figures.
+* CPU-s at tt) with the same figures, and a largest step of 0.5 us takes
+* it to 176 CPU-s, the rows within 0.003 nA of the 0.1 us step's.
 .option klu trtol=1 noopiter
 
 .control
 set noaskquit
 save i(Vcol0) i(Vcol1) i(Vcol2) i(Vcol3) i(Vcol4) i(Vcol5) i(Vcol6) i(Vcol7)
-tran 0.1u 202u
+tran 0.1u 202u 0 0.5u
 
 * Each column's DAC current 10 us after the common step against its value
 * 49 us after it, and the drift over the last 10 us of that hold
