@@ -18,15 +18,17 @@ Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 PWL(0 0 2u 0 6u 1.5)
 Rref vref_source vref 1k
 
-* Filter bypass closed until 40 us after IBIAS is up. The line is then within
-* 1 mV of its diode, and the filter holds it there through the three lines,
-* so every line sees the same DAC currents.
-Vsettle settle_source 0 PWL(0 0 2u {vddd} 47u {vddd} 47.05u 0)
+* Filter bypass closed until 60 us after IBIAS is up. The line is then within
+* 0.2 mV of its diode at every corner, and with the filter's 5 ms it drifts
+* by under 0.01 nA of DAC current through the three lines. Opened 40 us after
+* IBIAS, the line was still 2.3 mV from its diode at tt and drifted by 0.07 nA
+* from the first line to a fourth.
+Vsettle settle_source 0 PWL(0 0 2u {vddd} 67u {vddd} 67.05u 0)
 Rsettle settle_source bias_settle 1k
 
-* Reset until 50 us, then three lines of 35 us with 10 us resets between
-Vrst rst_source 0 PWL(0 0 2u {vddd} 50u {vddd} 50.05u 0 85u 0 85.05u {vddd} 95u {vddd} 95.05u 0
-+ 130u 0 130.05u {vddd} 140u {vddd} 140.05u 0)
+* Reset until 70 us, then three lines of 35 us with 10 us resets between
+Vrst rst_source 0 PWL(0 0 2u {vddd} 70u {vddd} 70.05u 0 105u 0 105.05u {vddd} 115u {vddd} 115.05u 0
++ 150u 0 150.05u {vddd} 160u {vddd} 160.05u 0)
 Rrst rst_source rst 1k
 Vclk clk_source 0 0
 Rclk clk_source cmp_clk 1k
@@ -38,13 +40,13 @@ Rg g_source g 1k
 * the third line
 Vh h_source 0 PWL(0 0 2u {vddd})
 Rh h_source h 1k
-Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
-Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=120u t2=131u t3=200u
+Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
 Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1=64 c2=64 c3=64
 
 * Pixels. Column 7, the farthest from the pads, reads a 1 nA signal through
@@ -54,7 +56,7 @@ Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1
 * reset.
 Vsel_victim sel_victim 0 PWL(0 0 6u 0 7u 1)
 Vexpo_victim expo_victim 0 PWL(0 0 6u 0 7u 1)
-Vsel sel 0 PWL(0 0 6u 0 7u 1 86u 1 87u 0 131u 0 132u 1)
+Vsel sel 0 PWL(0 0 6u 0 7u 1 106u 1 107u 0 151u 0 152u 1)
 Vexpo expo 0 0
 Xpixel0 col0 sel expo pixel iped=1.2u isig=0
 Xpixel1 col1 sel expo pixel iped=1.2u isig=0
@@ -97,18 +99,18 @@ Cout7 out7 0 10p
 .control
 set noaskquit
 save v(xbank.xcolumn7.int) v(xbank.xcolumn0.int) v(col0)
-tran 0.1u 176u
+tran 0.1u 196u
 
 * Victim's net current from its INT slope over the last 20 us of each line,
 * once the neighbours have reached their rails, through the nominal 10 pF
-meas tran int_a1 find v(xbank.xcolumn7.int) at=65u
-meas tran int_b1 find v(xbank.xcolumn7.int) at=85u
-meas tran int_a2 find v(xbank.xcolumn7.int) at=110u
-meas tran int_b2 find v(xbank.xcolumn7.int) at=130u
-meas tran int_a3 find v(xbank.xcolumn7.int) at=155u
-meas tran int_b3 find v(xbank.xcolumn7.int) at=175u
-meas tran neighbour_upper_v find v(xbank.xcolumn0.int) at=110u
-meas tran neighbour_lower_v find v(xbank.xcolumn0.int) at=155u
+meas tran int_a1 find v(xbank.xcolumn7.int) at=85u
+meas tran int_b1 find v(xbank.xcolumn7.int) at=105u
+meas tran int_a2 find v(xbank.xcolumn7.int) at=130u
+meas tran int_b2 find v(xbank.xcolumn7.int) at=150u
+meas tran int_a3 find v(xbank.xcolumn7.int) at=175u
+meas tran int_b3 find v(xbank.xcolumn7.int) at=195u
+meas tran neighbour_upper_v find v(xbank.xcolumn0.int) at=130u
+meas tran neighbour_lower_v find v(xbank.xcolumn0.int) at=175u
 let reading_1 = -(int_b1 - int_a1) / 20e-6 * cf_nominal * 1e9
 let reading_2 = -(int_b2 - int_a2) / 20e-6 * cf_nominal * 1e9
 let reading_3 = -(int_b3 - int_a3) / 20e-6 * cf_nominal * 1e9

@@ -17,6 +17,16 @@ XM4 X D2 VSSA VSSA sg13_hv_nmos w=10u l=5u
 * second stage
 XM5 OUT X VSSA VSSA sg13_hv_nmos w=18u l=1u ng=2 ; current density of XM3, sinks to 0.2 V
 
+* Clamp on the first stage's output
+* With INT at its lower rail X would rise to VDDA, taking XM1 into triode and
+* the tail up with it, and the tail would then follow COL as the pixel charges
+* it. Through XM1's gate that ramp drove the shared VREF, about 8 nA a column
+* in a bank. Two stacked diodes hold X near 1.7 to 2.0 V, so XM1 stays in
+* saturation and the tail moves by about 0.09 V once. At X's working level of
+* 0.7 V they leak 0.3 nA at tt and 3 nA at fast_hot.
+XMC1 X X xc VSSA sg13_hv_nmos w=4u l=2u
+XMC2 xc xc VSSA VSSA sg13_hv_nmos w=4u l=2u
+
 * Miller compensation
 XCC Z OUT cap_cmim w=57.7u l=57.7u ; 5 pF, loop unity near 1 MHz
 XRZ X Z VSSA rppd w=1u l=11u b=0 ; 2.9 kOhm, near 1/gm of XM5

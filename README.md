@@ -26,7 +26,7 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 
 | Cell | File | View in the channel | Function |
 |---|---|---|---|
-| ota | ip/ota.spice | schematic | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, 60 uA |
+| ota | ip/ota.spice | schematic | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, two stacked NMOS diodes clamping the first stage's output so that a column railed low does not drag VREF, 60 uA |
 | integrator | ip/integrator.spice | schematic | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
 | dac_array | ip/dac_array.spice, layout/dac_array.py | drawn and extracted | 127 units and the half-LSB cell, each with its cascode, 645 devices; netlist typed out by tools/gen_dac_array.py |
 | dac_switch | ip/dac_switch.spice | schematic | the twelve cascode-gate line switches (inverter, pass device to VCAS, pull-down), 48 devices, typed out by the same script |

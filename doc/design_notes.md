@@ -129,3 +129,17 @@ A transient of the whole bank (eight columns with the extracted arrays, shifters
 First attempt. The crosstalk bench reads column 7's net current from its INT slope over the last 20 us of three 35 us lines at high gain, beside seven neighbours that are quiet (pedestal 1.2 uA, code 120 with H), then at the upper rail (pedestal off) and then at the lower rail (code 0 with H). At tt the reading moved by 0.028 nA with the neighbours at the upper rail and 0.007 nA at the lower rail, and at slow_cold by 0.008 and 0.015 nA. At fast_hot it moved by 0.001 nA at the upper rail and by 0.093 nA at the lower rail, against 0.05 nA. The same run with reltol 1e-5 gave 0.088 nA, so the move is the circuit's and not the simulator's tolerance. In the lower-rail line every neighbour's COL rises by about 60 mV/us as its pixel charges the column (2.51 V at the end of the line at fast_hot), which the upper-rail line does not do. The path from there into column 7 is not found yet; the shared VREF line, whose 5 pF a column and 1 kOhm source carry any current that the neighbours' inputs and CF2 hold switches draw as their columns rise, is the first to measure. The row stays open in signoff/pending with this figure.
 
 A first bench with 70 us lines and neighbours of twice the pedestal took 703 CPU-s at tt and read INT at VREF in every window, because the read times that its control script computed did not fall in the lines. The bench now reads at fixed times.
+
+Second attempt: the bench's start-up. A diagnostic copy of the bench at tt with a fourth line, quiet again after the lower-rail line, read the victim at 1.795, 1.801, 1.743 and 1.727 nA, so the quiet reading itself had moved by 0.068 nA from the first line to the fourth. The filtered gate line fell at a steady 0.43 uV/us through all four lines. The bench had opened the bypass 40 us after IBIAS, when the line was still settling through the bypass (time constant about 4.4 us at tt, set by the PMOS diode's impedance with the bypass's in series). Its settling current held the diode's node up while the bypass was closed, so the line stood 2.3 mV from the diode's own level when the bypass opened, and then drifted towards it with the filter's 5 ms. At 1 nA of DAC current per mV at the victim's code that drift alone made the move. The DAC path alone (bank_settle's deck, bypass closed) is within 0.2 mV of the diode 60 us after IBIAS at every corner, so the bench now opens the bypass 60 us after IBIAS and starts its lines 3 us later. With that start-up and no other change the runs at tt stopped with 'timestep too small' at 152 us (as the neighbours' pedestals return during the reset after the upper-rail line, with and without 0.3 pF of strap capacitance between the rails of each pitch), and a run at fast_hot with the bypass opened 80 us after IBIAS read the victim at -2.900, -2.865, -2.739 and -2.912 nA: the quiet reading now held within 0.013 nA, but the lower-rail move was 0.161 nA and the upper-rail move 0.034 nA.
+
+The path of that move is the shared VREF line. In the lower-rail line the 1 kOhm VREF source carried 56 nA at tt while the neighbours' COL rose at about 40 mV/us, 8 nA a column, and the victim's COL followed VREF. At an operating point with INT railed low the amplifier's first-stage output X stood at 3.24 V and its tail at 3.25 V at tt (0.75 and 2.33 V in normal operation): with X at the rail the input device on VREF leaves saturation, the tail rises until the device on COL conducts, and the tail then follows COL. The ramp reaches VREF through the gate capacitance of the device on VREF, about 0.2 pF. A copy of the fast_hot run with the VREF source at 10 Ohm in place of the specification's 1 kOhm, run only to find the path, read moves of 0.003 and 0.001 nA.
+
+Third attempt: a clamp on X. Two stacked diode-connected hv NMOS of 4 um x 2 um from X to VSSA in the amplifier (ip/ota.spice) hold X at 1.85, 1.69 and 1.99 V at tt, fast_hot and slow_cold with INT railed low, so the tail moves by about 0.09 V once and then stays. At X's working level they leak 0.3 nA at tt and 3 nA at fast_hot, which moves the amplifier's offset by 8.5 and 95 uV. With the clamp and the new start-up the crosstalk bench ran through and read moves of 0.024 and 0.026 nA at tt with the neighbours at the upper and the lower rail, 0.0055 and 0.016 nA at slow_cold, and 0.0335 and 0.020 nA at fast_hot, against 0.05 nA (signoff sim of each corner on the working tree before commit, schematic with the extracted arrays). The channel's rows read at the same time on single benches: phase margin 74.29 deg at tt (74.32 before), 73.05 at fast_hot (73.07) and 74.48 at slow_cold (74.51); reset settling 2.58 us at tt (2.71 before, the clamp shortens the recovery from the lower rail); noise 0.0337 and 0.0341 nA rms at high and low gain at tt, as before; gain ratio 4.9997 and low-gain signal 199.2 nA at tt. The whole channel's rows are in the CI run that the README names.
+
+## Planted fault of the bank bias
+
+The bank's configuration needed a slip in the bank bias that one of its short benches catches. The channel's bias_without_bypass patch (the filter's bypass switches left out), applied to the bank's DAC path in the settling bench at tt, stopped with 'timestep too small' at 8.5 us, trouble with node ibias, as it does in the channel's DAC settling bench at slow_cold and fast_hot, so it cannot serve. The bank's fault is filter_gates_on_vssa: the filter's six NMOS resistors keep the gate tie of the PMOS stack that they replaced (doc/design_notes.md, resistor of the gate-line filter), so the filter is open and the line is held by leakage alone once the bypass opens. The bank's leakage row reads 2212, 2709 and 1162 nA at tt, slow_cold and fast_hot with it (signoff sim on a patched copy), against 0.1 nA, and 0.026, 0.019 and 0.022 nA without it.
+
+## Bank over its CPU budget
+
+In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), source stepping alone, a gmin factor of 100 or 1000, and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs.
