@@ -189,7 +189,8 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        bank_settle and bank_hold (tt in CI, the other corners in
        doc/bank.md); the channel's dac_settle bench, which opens the bypass
        after the start-up wait, with the planted fault bias_without_bypass
-       (caught at tt, open at the other corners)
+       (caught at tt, open at the other corners); the bank's planted fault
+       filter_gates_on_vssa, caught by bank_leakage at every corner
    * - E3
      - Columns share VSSA. A column at the upper rail draws about 88 uA less,
        and with VBN made at one end of the bank the far column's DAC moves by
@@ -199,8 +200,10 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        own VSSA. The crosstalk bench drives the neighbours to both rails.
      - bank_crosstalk bench: row bank_crosstalk, with the seven neighbours
        at the upper rail and at the lower rail (tt in CI, the other corners
-       in doc/bank.md); missed with the neighbours at the lower rail, open
-       in signoff/pending
+       in doc/bank.md). A railed-low neighbour also dragged the shared VREF
+       through its amplifier's input device; the amplifier's first stage is
+       clamped since (doc/design_notes.md), and the row is met at every
+       corner
    * - E4
      - A capacitance-only extraction drops the resistance of the bank's
        shared VSSA, VDDA, VREF and gate line, so the crosstalk bench would

@@ -138,7 +138,7 @@ Third attempt: a clamp on X. Two stacked diode-connected hv NMOS of 4 um x 2 um 
 
 ## Planted fault of the bank bias
 
-The bank's configuration needed a slip in the bank bias that one of its short benches catches. The channel's bias_without_bypass patch (the filter's bypass switches left out), applied to the bank's DAC path in the settling bench at tt, stopped with 'timestep too small' at 8.5 us, trouble with node ibias, as it does in the channel's DAC settling bench at slow_cold and fast_hot, so it cannot serve. The bank's fault is filter_gates_on_vssa: the filter's six NMOS resistors keep the gate tie of the PMOS stack that they replaced (doc/design_notes.md, resistor of the gate-line filter), so the filter is open and the line is held by leakage alone once the bypass opens. The bank's leakage row reads 2212, 2709 and 1162 nA at tt, slow_cold and fast_hot with it (signoff sim on a patched copy), against 0.1 nA, and 0.026, 0.019 and 0.022 nA without it.
+The bank's configuration needed a slip in the bank bias that one of its short benches catches. The channel's bias_without_bypass patch (the filter's bypass switches left out), applied to the bank's DAC path in the settling bench at tt, stopped with 'timestep too small' at 8.5 us, trouble with node ibias, as it does in the channel's DAC settling bench at slow_cold and fast_hot, so it cannot serve. The bank's fault is filter_gates_on_vssa: the filter's six NMOS resistors keep the gate tie of the PMOS stack that they replaced (see "Resistor of the gate-line filter stops the time step" above), so the filter is open and the line is held by leakage alone once the bypass opens. The bank's leakage row reads 2212, 2709 and 1162 nA at tt, slow_cold and fast_hot with it (signoff sim on a patched copy), against 0.1 nA, and 0.026, 0.019 and 0.022 nA without it.
 
 ## Bank over its CPU budget
 
