@@ -6,19 +6,21 @@ ENKOR bank crosstalk into one column from seven railed neighbours
 * The logic supply's node is not named vddd, because ngspice renames an
 * instance line's node from the 100th on that shares a parameter's name.
 
-* Power-up: logic supply first, then VDDA and VREF by 6 us, then IBIAS by
-* 7 us. VDDA takes no source resistance of its own, since the bank holds
-* the rail's resistance, and with 1 Ohm the time step stopped at slow_cold
-* as RST rose with the neighbours at the upper rail.
+* Power-up: logic supply first, then VDDA, VREF and IBIAS together by 6 us.
+* VDDA takes no source resistance of its own, since the bank holds the
+* rail's resistance, and with 1 Ohm the time step stopped at slow_cold as RST
+* rose with the neighbours at the upper rail. With IBIAS held at zero while
+* VDDA ramped, the time step stopped at 2.9 us at tt on the input diode's
+* node, which only the 10 MOhm shunt then defines.
 Vvddd vdd_logic 0 PWL(0 0 2u {vddd})
 Vvdda vdda 0 PWL(0 0 2u 0 6u {vdd})
 Vvssa vssa 0 0
-Ibias 0 ibias PWL(0 0 6u 0 7u 10u)
+Ibias 0 ibias PWL(0 0 2u 0 6u 10u)
 Rbias_shunt ibias 0 10Meg
 Vref vref_source 0 PWL(0 0 2u 0 6u 1.5)
 Rref vref_source vref 1k
 
-* Filter bypass closed until 60 us after IBIAS is up. The line is then within
+* Filter bypass closed until 61 us after IBIAS is up. The line is then within
 * 0.2 mV of its diode at every corner, and with the filter's 5 ms it drifts
 * by under 0.01 nA of DAC current through the three lines. Opened 40 us after
 * IBIAS, the line was still 2.3 mV from its diode at tt and drifted by 0.07 nA
@@ -37,16 +39,17 @@ Rg g_source g 1k
 
 * Code 64 and H in the victim, near its 0.635 uA pedestal, and 120 with H
 * in the neighbours, near their 1.2 uA pedestals, until they step to 0 for
-* the third line
+* the third line, in the reset before it and after their pedestals are back.
+* Stepped while the pedestals returned, the time step stopped at tt.
 Vh h_source 0 PWL(0 0 2u {vddd})
 Rh h_source h 1k
-Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
-Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=151u t3=220u
+Xcode0 t6_0 t5_0 t4_0 t3_0 t2_0 t1_0 t0_0 b3_0 b2_0 b1_0 b0_0 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode1 t6_1 t5_1 t4_1 t3_1 t2_1 t1_1 t0_1 b3_1 b2_1 b1_1 b0_1 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode2 t6_2 t5_2 t4_2 t3_2 t2_2 t1_2 t0_2 b3_2 b2_2 b1_2 b0_2 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode3 t6_3 t5_3 t4_3 t3_3 t2_3 t1_3 t0_3 b3_3 b2_3 b1_3 b0_3 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode4 t6_4 t5_4 t4_4 t3_4 t2_4 t1_4 t0_4 b3_4 b2_4 b1_4 b0_4 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode5 t6_5 t5_5 t4_5 t3_5 t2_5 t1_5 t0_5 b3_5 b2_5 b1_5 b0_5 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
+Xcode6 t6_6 t5_6 t4_6 t3_6 t2_6 t1_6 t0_6 b3_6 b2_6 b1_6 b0_6 code_step c0=120 c1=120 c2=0 c3=0 t1=140u t2=153u t3=220u
 Xcode7 t6_7 t5_7 t4_7 t3_7 t2_7 t1_7 t0_7 b3_7 b2_7 b1_7 b0_7 code_step c0=64 c1=64 c2=64 c3=64
 
 * Pixels. Column 7, the farthest from the pads, reads a 1 nA signal through

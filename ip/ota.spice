@@ -21,11 +21,15 @@ XM5 OUT X VSSA VSSA sg13_hv_nmos w=18u l=1u ng=2 ; current density of XM3, sinks
 * With INT at its lower rail X would rise to VDDA, taking XM1 into triode and
 * the tail up with it, and the tail would then follow COL as the pixel charges
 * it. Through XM1's gate that ramp drove the shared VREF, about 8 nA a column
-* in a bank. Two stacked diodes hold X near 1.7 to 2.0 V, so XM1 stays in
-* saturation and the tail moves by about 0.09 V once. At X's working level of
-* 0.7 V they leak 0.3 nA at tt and 3 nA at fast_hot.
-XMC1 X X xc VSSA sg13_hv_nmos w=4u l=2u
-XMC2 xc xc VSSA VSSA sg13_hv_nmos w=4u l=2u
+* in a bank. This PMOS, its gate on the load diode D2, conducts once X stands
+* a threshold above D2, which in normal operation it does not (X = D2 when
+* balanced). With INT railed low D2 falls near 0 V and X is held near 1.5 V,
+* so XM1 stays in saturation and the tail moves by about 0.09 V once. Its
+* well is on VDDA: with the well on X the operating point failed every
+* stepping method. A stack of two NMOS diodes did the same but left a
+* floating node between them, which stopped the time step in calibration
+* runs.
+XMC X D2 VSSA VDDA sg13_hv_pmos w=10u l=1u ; sinks the 10 uA tail when clamping, leaks under 1 pA at X = D2
 
 * Miller compensation
 XCC Z OUT cap_cmim w=57.7u l=57.7u ; 5 pF, loop unity near 1 MHz

@@ -112,7 +112,7 @@ gain_low selects the gain of a line. It enters a two-flop synchroniser and is sa
 
 ## Bank of eight columns
 
-enkor_bank holds eight columns (enkor_column) and one bias. Each column is the single channel without the shared bias. It makes its own VBN in a reference diode of 254 unit areas, fed by a current from the bias, and its own VCAS from a quarter of that current, both against its own VSSA, so a drop along the bank moves the diode and the units alike. The bias holds the IBIAS input, a 20 uA PMOS mirror diode and one tap a column, with the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS feed. The taps sit in the bias, so the column currents, not the gate line, run along the bank. The shared PMOS gate line is filtered by about 48 MOhm and 100 pF to VDDA, a corner near 33 Hz, so the noise of the chain from IBIAS reaches the columns only below the band. Its bypass is closed while BIAS_SETTLE is high, so the line settles in the start-up wait. enkor_core is one column with the same bias and one tap.
+enkor_bank holds eight columns (enkor_column) and one bias. Each column is the single channel without the shared bias. It makes its own VBN in a reference diode of 254 unit areas, fed by a current from the bias, and its own VCAS from a quarter of that current, both against its own VSSA, so a drop along the bank moves the diode and the units alike. The bias holds the IBIAS input, a 20 uA PMOS mirror diode and one tap a column, with the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS feed. The taps sit in the bias, so the column currents, not the gate line, run along the bank. The shared PMOS gate line is filtered by about 48 MOhm and 100 pF to VDDA, a corner near 33 Hz, so the noise of the chain from IBIAS reaches the columns only below the band. Its bypass is closed while BIAS_SETTLE is high, so the line settles in the start-up wait. enkor_core is one column with the same bias and one tap. The columns share VREF through one pin and its 1 kOhm source, so a column's amplifier must not drag it: with INT at its lower rail and its COL charging, the amplifier's first stage would leave saturation and its input device on VREF would couple the COL ramp into VREF, about 8 nA a column. A PMOS from that stage's output to VSSA, its gate on the first stage's load diode, clamps the output about a threshold above the diode once INT rails low, which keeps the device in saturation.
 
 RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with its own code lines and comparator output. The sequencer for eight columns is not built yet (signoff/pending), and the bank's benches drive its inputs from sources. The start-up is that of the channel: BIAS_SETTLE high from reset until the first trial, at least 100 us after VDDA, VREF and IBIAS are in range.
 

@@ -134,7 +134,7 @@ Second attempt: the bench's start-up. A diagnostic copy of the bench at tt with 
 
 The path of that move is the shared VREF line. In the lower-rail line the 1 kOhm VREF source carried 56 nA at tt while the neighbours' COL rose at about 40 mV/us, 8 nA a column, and the victim's COL followed VREF. At an operating point with INT railed low the amplifier's first-stage output X stood at 3.24 V and its tail at 3.25 V at tt (0.75 and 2.33 V in normal operation): with X at the rail the input device on VREF leaves saturation, the tail rises until the device on COL conducts, and the tail then follows COL. The ramp reaches VREF through the gate capacitance of the device on VREF, about 0.2 pF. A copy of the fast_hot run with the VREF source at 10 Ohm in place of the specification's 1 kOhm, run only to find the path, read moves of 0.003 and 0.001 nA.
 
-Third attempt: a clamp on X. Two stacked diode-connected hv NMOS of 4 um x 2 um from X to VSSA in the amplifier (ip/ota.spice) hold X at 1.85, 1.69 and 1.99 V at tt, fast_hot and slow_cold with INT railed low, so the tail moves by about 0.09 V once and then stays. At X's working level they leak 0.3 nA at tt and 3 nA at fast_hot, which moves the amplifier's offset by 8.5 and 95 uV. With the clamp and the new start-up the crosstalk bench ran through and read moves of 0.024 and 0.026 nA at tt with the neighbours at the upper and the lower rail, 0.0055 and 0.016 nA at slow_cold, and 0.0335 and 0.020 nA at fast_hot, against 0.05 nA (signoff sim of each corner on the working tree before commit, schematic with the extracted arrays). The channel's rows read at the same time on single benches: phase margin 74.29 deg at tt (74.32 before), 73.05 at fast_hot (73.07) and 74.48 at slow_cold (74.51); reset settling 2.58 us at tt (2.71 before, the clamp shortens the recovery from the lower rail); noise 0.0337 and 0.0341 nA rms at high and low gain at tt, as before; gain ratio 4.9997 and low-gain signal 199.2 nA at tt. The whole channel's rows are in the CI run that the README names.
+Third attempt: a clamp on X. First, two stacked diode-connected hv NMOS of 4 um x 2 um from X to VSSA in the amplifier held X at 1.85, 1.69 and 1.99 V at tt, fast_hot and slow_cold with INT railed low, so the tail moved by about 0.09 V once and then stayed. At X's working level they leaked 0.3 nA at tt and 3 nA at fast_hot (8.5 and 95 uV of amplifier offset). With that clamp and the new start-up the crosstalk bench ran through and read moves of 0.024 and 0.026 nA at tt with the neighbours at the upper and the lower rail, 0.0055 and 0.016 nA at slow_cold, and 0.0335 and 0.020 nA at fast_hot (signoff sim and `make bank-corners` on commit 51e5563), and the channel's phase margin, reset, swing, gain and noise rows read as before at tt on single benches. The CI run of commit 51e5563, though, failed the channel: 4 of the 8 mismatch samples of residual_mismatch stopped with 'timestep too small' at 31.76 us, as IBIAS ramps on, while X sat at 13 mV and the clamp was off. The node between the two diodes was then floating between two off devices. The same sample ran through without the clamp, stopped with the clamp at other sizes or with 20 fF on the middle node, and ran through with a largest step of 0.5 us. A single hv PMOS of 10 um x 1 um from X to VSSA with its gate on the first stage's load diode D2 has no internal node. With its well on X (for a lower threshold) it held X at 1.12, 0.92 and 1.18 V, but the stability bench's operating point then failed every stepping method, and with its well on VDDA the operating point converged in 1052 iterations (1053 without any clamp). The clamp is now that PMOS with its well on VDDA: in balance X equals D2 and it is off (under 1 uV of amplifier offset at every corner), and with INT railed low D2 falls near 0 V and X is held at 1.51, 1.51 and 1.48 V at tt, fast_hot and slow_cold, the tail again within 0.09 V of its working level. The stopped mismatch sample runs through its start-up with it. CROSSTALK_PMOS
 
 ## Planted fault of the bank bias
 
