@@ -66,20 +66,20 @@ flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME on 2026-12-25 (signoff 1.6c), named CI 1c1a21f below. That run ran the bank's settling and crosstalk benches at every corner, which CI now runs at tt alone (doc/bank.md), and its DAC array configuration failed because the array's DAC step deck did not yet include the bias cells, which commit 06d4176 mended; the channel's and the bank's circuits are those of the later commits. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit d275f23 with an empty HOME on 2026-12-25 (signoff 1.6c), named CI d275f23 below. CI runs the bank's settling and crosstalk benches at tt alone; their other corners come from `make bank-corners` and are in doc/bank.md. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.66, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8894, slow_cold iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 2.808 to 7.383 in 8 samples | 7.383, tt iped=0.63u sample 5 | nA | extracted array | met |
+| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.661, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8893, slow_cold iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 0.736 to 6.834 in 8 samples | 6.834, tt iped=0.63u sample 7 | nA | extracted array | met |
 | noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 | 74.32 | 73.07, fast_hot | deg | schematic | met |
+| phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
 | swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
-| reset_settling | at most 5 | 2.707 | 2.84, slow_cold | us | schematic | met |
+| reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
 | dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
 | power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
 | model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
@@ -88,7 +88,7 @@ The channel (signoff/enkor.toml), every row of the specification and the project
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.89 (iped=1.2u) | 2.983, fast_hot iped=1.2u | V | extracted array | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.895 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
 | boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
 | code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
@@ -102,11 +102,11 @@ The channel (signoff/enkor.toml), every row of the specification and the project
 | signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
 | signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
 | low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
-| low_full_scale_negative | at most 0.2 | 0.001236 | 0.001633, slow_cold | % | extracted array | met |
-| column_peak_low | at most 3.6 | 1.798 | 1.934, fast_hot | V | extracted array | met |
+| low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
+| column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
 | low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
 | low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
-| reset_settling_low | at most 5 | 2.727 | 2.88, slow_cold | us | schematic | met |
+| reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
 | noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
 | model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
 
@@ -116,14 +116,14 @@ The bank (signoff/enkor_bank.toml), the project's own rows:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.003 | 0.0139, fast_hot | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0008 | 0.0009, fast_hot | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.053 | 0.093, fast_hot | nA | extracted arrays | missed |
-| bank_leakage | at most 0.1 | 0.02643 | 0.02643, tt | nA | extracted arrays | met |
+| bank_settle | at most 0.5 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0008 | 0.0008, tt | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.032 | 0.032, tt | nA | extracted arrays | met |
+| bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
 | bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
 | bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
-The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). Column 7's reading moved by 0.053 nA at tt and 0.093 nA at fast_hot when its seven neighbours railed low, against 0.05 nA, a first attempt that stays open in signoff/pending (doc/design_notes.md). The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C.
+The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.024 and 0.032 nA at tt, against 0.05 nA, after two changes found in the second and third attempts (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner.
 
 ### Corner crossings
 
@@ -165,4 +165,4 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME took 12745 s of CPU time (12657 s user, 88 s system), 212 CPU-minutes against the budget of 190 for all of CI, and 1958 s (32.6 min) of wall time on 8 cores, against 30 minutes, with the configurations signed off side by side. The channel's configuration took 8121 CPU-s (8075 s user, 46 s system), 135 CPU-minutes against its 120, in 1925 s of wall time beside the bank's; the bank's 4540 CPU-s (4509 s user, 31 s system), 75.7 CPU-minutes against its 30, in 1313 s, with its settling and crosstalk benches at every corner; and the DAC array's 47 CPU-s in 30 s. Each of the three budgets was missed in that run. CI now runs the bank's settling and crosstalk benches at tt alone. `.ci/run` on a fresh clone of commit d8cdbf7 with an empty HOME then took 9274 s of CPU time (9202 s user, 72 s system), 154.6 CPU-minutes against 190, and 1462 s (24.4 min) of wall time against 30 minutes, and ended with exit status 0. The channel's configuration took 7053 CPU-s (117.5 CPU-minutes against 120) in 1439 s, the bank's 2007 CPU-s (33.4 CPU-minutes against 30, still over and listed in signoff/pending) in 829 s, and the DAC array's 190 CPU-s in 79 s. Its figures are those of CI 1c1a21f above, apart from the bank's settling and crosstalk rows at slow_cold and fast_hot, which it did not run. In that run the crosstalk bench took 500 to 750 CPU-s a corner, the settling bench about 320, the noise bench 120 to 230 (its operating point most of it) and the leakage bench about 130. The calibration deck now limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md); the two runs that had stopped took 212 and 215 CPU-s with it, run by hand, against 183 CPU-s on average before.
+`.ci/run` on a fresh clone of commit d275f23 with an empty HOME took 9297 s of CPU time (9218 s user, 79 s system), 155.0 CPU-minutes against the budget of 190 for all of CI, and 1476 s (24.6 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side; the DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its open items listed. The channel's configuration took 7274 CPU-s (7232 s user, 42 s system), 121.2 CPU-minutes against its 120, in 1445 s of wall time; it is over by 1 % and listed in signoff/pending (CI d8cdbf7 had taken 117.5 CPU-minutes before the amplifier clamp). The bank's took 1739 CPU-s (1713 s user, 26 s system), 29.0 CPU-minutes against its 30, in 998 s, with its settling and crosstalk benches at tt and its planted fault's three leakage runs; and the DAC array's 251 CPU-s in 107 s. Run alone on this machine, the bank's crosstalk bench took about 500 CPU-s at tt, the settling bench 176, the noise bench 115 a corner (110 of them in the whole bank's operating point) and the leakage bench 38 (doc/design_notes.md). Earlier runs: CI 1c1a21f took 212 CPU-minutes and 32.6 minutes of wall time with the bank's settling and crosstalk at every corner (the bank 75.7 CPU-minutes), and CI d8cdbf7 154.6 CPU-minutes and 24.4 minutes (the channel 117.5, the bank 33.4). The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

@@ -132,20 +132,20 @@ Note that ngspice renames a node of an instance line from the 100th node on whos
 
 The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with ideal rails), the noise and crosstalk benches the whole bank.
 
-Results of the bank by corner (CI 1c1a21f, see Results):
+Results of the bank by corner (CI d275f23, see Results). CI runs the settling and crosstalk benches at tt alone, and doc/bank.md gives their slow_cold and fast_hot figures from `make bank-corners`:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.003 | 0.0139, fast_hot | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0008 | 0.0009, fast_hot | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.053 | 0.093, fast_hot | nA | extracted arrays | missed |
-| bank_leakage | at most 0.1 | 0.02643 | 0.02643, tt | nA | extracted arrays | met |
+| bank_settle | at most 0.5 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0008 | 0.0008, tt | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.032 | 0.032, tt | nA | extracted arrays | met |
+| bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
 | bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
 | bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
 ![Bank noise density](datasheet_bank_noise.png)
 
-Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
+Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI d275f23). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
 ## Behavioural model
 
@@ -159,20 +159,20 @@ Its parameters are read with `load_parameters(path)` from lines of the form `nam
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 1c1a21f with an empty HOME on 2026-12-25 (signoff 1.6c), named CI 1c1a21f below. That run ran the bank's settling and crosstalk benches at every corner, which CI now runs at tt alone (doc/bank.md), and its DAC array configuration failed because the array's DAC step deck did not yet include the bias cells, which commit 06d4176 mended; the channel's and the bank's circuits are those of the later commits. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit d275f23 with an empty HOME on 2026-12-25 (signoff 1.6c), named CI d275f23 below. CI runs the bank's settling and crosstalk benches at tt alone; their other corners come from `make bank-corners` and are in doc/bank.md. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.66, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8894, slow_cold iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.984 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 2.808 to 7.383 in 8 samples | 7.383, tt iped=0.63u sample 5 | nA | extracted array | met |
+| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.661, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8893, slow_cold iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 0.736 to 6.834 in 8 samples | 6.834, tt iped=0.63u sample 7 | nA | extracted array | met |
 | noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 | 74.32 | 73.07, fast_hot | deg | schematic | met |
+| phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
 | swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
-| reset_settling | at most 5 | 2.707 | 2.84, slow_cold | us | schematic | met |
+| reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
 | dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
 | power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
 | model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
@@ -181,7 +181,7 @@ The channel:
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.89 (iped=1.2u) | 2.983, fast_hot iped=1.2u | V | extracted array | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.895 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
 | boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
 | code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
@@ -195,11 +195,11 @@ The channel:
 | signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
 | signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
 | low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
-| low_full_scale_negative | at most 0.2 | 0.001236 | 0.001633, slow_cold | % | extracted array | met |
-| column_peak_low | at most 3.6 | 1.798 | 1.934, fast_hot | V | extracted array | met |
+| low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
+| column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
 | low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
 | low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
-| reset_settling_low | at most 5 | 2.727 | 2.88, slow_cold | us | schematic | met |
+| reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
 | noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
 | model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
 
@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI 1c1a21f every row of the channel was met. The bank's crosstalk row was missed at tt (0.053 nA) and at fast_hot (0.093 nA) with the neighbours at the lower rail, against 0.05 nA. The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The bank's configuration took 75.7 CPU-minutes against its 30, the channel's 135 against 120, and the whole run 212 CPU-minutes and 32.6 minutes of wall time against 190 and 30, so CI now runs the bank's settling and crosstalk at tt alone. In the CI run of commit d8cdbf7 that followed, the channel took 117.5 CPU-minutes, the bank 33.4, and the whole run 154.6 CPU-minutes and 24.4 minutes of wall time. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI d275f23 every row of the channel and of the bank was met, the bank's crosstalk row among them (0.032 nA at tt; 0.016 to 0.034 nA at the other corners in doc/bank.md), after the filter's start-up in its bench and a clamp in the amplifier (doc/design_notes.md). The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The channel's configuration took 121.2 CPU-minutes against its 120 and is listed; the bank's took 29.0 against 30, and the whole run 155.0 CPU-minutes and 24.6 minutes of wall time against 190 and 30. The sequencer for the bank's eight columns is not built yet.
