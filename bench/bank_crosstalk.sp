@@ -21,10 +21,11 @@ Vref vref_source 0 PWL(0 0 2u 0 6u 1.5)
 Rref vref_source vref 1k
 
 * Filter bypass closed until 61 us after IBIAS is up. The line is then within
-* 0.2 mV of its diode at every corner, and with the filter's 5 ms it drifts
-* by under 0.01 nA of DAC current through the three lines. Opened 40 us after
-* IBIAS, the line was still 2.3 mV from its diode at tt and drifted by 0.07 nA
-* from the first line to a fourth.
+* about 0.2 mV of its diode at every corner (an estimate from the DAC path's
+* start-up), and with the filter's 5 ms it drifts by an estimated 0.006 nA of
+* DAC current or less through the three lines. Opened 40 us after IBIAS, the
+* line was still 2.3 mV from its diode at tt and drifted by 0.07 nA from the
+* first line to a fourth.
 Vsettle settle_source 0 PWL(0 0 2u {vddd} 67u {vddd} 67.05u 0)
 Rsettle settle_source bias_settle 1k
 

@@ -29,7 +29,7 @@ XM5 OUT X VSSA VSSA sg13_hv_nmos w=18u l=1u ng=2 ; current density of XM3, sinks
 * stepping method. A stack of two NMOS diodes did the same but left a
 * floating node between them, which stopped the time step in calibration
 * runs.
-XMC X D2 VSSA VDDA sg13_hv_pmos w=10u l=1u ; sinks the 10 uA tail when clamping, leaks under 1 pA at X = D2
+XMC X D2 VSSA VDDA sg13_hv_pmos w=10u l=1u ; sinks the 10 uA tail when clamping; at X = D2 its leakage moves the offset by under 1 uV
 
 * Miller compensation
 XCC Z OUT cap_cmim w=57.7u l=57.7u ; 5 pF, loop unity near 1 MHz

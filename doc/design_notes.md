@@ -126,15 +126,15 @@ A transient of the whole bank (eight columns with the extracted arrays, shifters
 
 ## Crosstalk at fast_hot with the neighbours at the lower rail
 
-First attempt. The crosstalk bench reads column 7's net current from its INT slope over the last 20 us of three 35 us lines at high gain, beside seven neighbours that are quiet (pedestal 1.2 uA, code 120 with H), then at the upper rail (pedestal off) and then at the lower rail (code 0 with H). At tt the reading moved by 0.028 nA with the neighbours at the upper rail and 0.007 nA at the lower rail, and at slow_cold by 0.008 and 0.015 nA. At fast_hot it moved by 0.001 nA at the upper rail and by 0.093 nA at the lower rail, against 0.05 nA. The same run with reltol 1e-5 gave 0.088 nA, so the move is the circuit's and not the simulator's tolerance. In the lower-rail line every neighbour's COL rises by about 60 mV/us as its pixel charges the column (2.51 V at the end of the line at fast_hot), which the upper-rail line does not do. The path from there into column 7 is not found yet; the shared VREF line, whose 5 pF a column and 1 kOhm source carry any current that the neighbours' inputs and CF2 hold switches draw as their columns rise, is the first to measure. The row stays open in signoff/pending with this figure.
+First attempt. The crosstalk bench reads column 7's net current from its INT slope over the last 20 us of three 35 us lines at high gain, beside seven neighbours that are quiet (pedestal 1.2 uA, code 120 with H), then at the upper rail (pedestal off) and then at the lower rail (code 0 with H). At tt the reading moved by 0.028 nA with the neighbours at the upper rail and 0.007 nA at the lower rail, and at slow_cold by 0.008 and 0.015 nA. At fast_hot it moved by 0.001 nA at the upper rail and by 0.093 nA at the lower rail, against 0.05 nA. The same run with reltol 1e-5 gave 0.088 nA, so the move is the circuit's and not the simulator's tolerance. In the lower-rail line every neighbour's COL rises by about 60 mV/us as its pixel charges the column (2.51 V at the end of the line at fast_hot), which the upper-rail line does not do. The path from there into column 7 was not found in that attempt; the shared VREF line, whose 5 pF a column and 1 kOhm source carry any current that the neighbours' inputs and CF2 hold switches draw as their columns rise, was the first to measure. The row stayed open in signoff/pending with that figure.
 
 A first bench with 70 us lines and neighbours of twice the pedestal took 703 CPU-s at tt and read INT at VREF in every window, because the read times that its control script computed did not fall in the lines. The bench now reads at fixed times.
 
-Second attempt: the bench's start-up. A diagnostic copy of the bench at tt with a fourth line, quiet again after the lower-rail line, read the victim at 1.795, 1.801, 1.743 and 1.727 nA, so the quiet reading itself had moved by 0.068 nA from the first line to the fourth. The filtered gate line fell at a steady 0.43 uV/us through all four lines. The bench had opened the bypass 40 us after IBIAS, when the line was still settling through the bypass (time constant about 4.4 us at tt, set by the PMOS diode's impedance with the bypass's in series). Its settling current held the diode's node up while the bypass was closed, so the line stood 2.3 mV from the diode's own level when the bypass opened, and then drifted towards it with the filter's 5 ms. At 1 nA of DAC current per mV at the victim's code that drift alone made the move. The DAC path alone (bank_settle's deck, bypass closed) is within 0.2 mV of the diode 60 us after IBIAS at every corner, so the bench now opens the bypass 60 us after IBIAS and starts its lines 3 us later. With that start-up and no other change the runs at tt stopped with 'timestep too small' at 152 us (as the neighbours' pedestals return during the reset after the upper-rail line, with and without 0.3 pF of strap capacitance between the rails of each pitch), and a run at fast_hot with the bypass opened 80 us after IBIAS read the victim at -2.900, -2.865, -2.739 and -2.912 nA: the quiet reading now held within 0.013 nA, but the lower-rail move was 0.161 nA and the upper-rail move 0.034 nA.
+Second attempt: the bench's start-up. A diagnostic copy of the bench at tt with a fourth line, quiet again after the lower-rail line, read the victim at 1.795, 1.801, 1.743 and 1.727 nA, so the quiet reading itself had moved by 0.068 nA from the first line to the fourth. The filtered gate line fell at a steady 0.43 uV/us through all four lines. The bench had opened the bypass 40 us after IBIAS, when the line was still settling through the bypass (time constant about 4.4 us at tt, set by the PMOS diode's impedance with the bypass's in series). Its settling current held the diode's node up while the bypass was closed, so the line stood 2.3 mV from the diode's own level when the bypass opened, and then drifted towards it with the filter's 5 ms. At 1 nA of DAC current per mV at the victim's code that drift alone made the move. In the DAC path alone (bank_settle's deck, bypass closed) the drop across the bypass 58 us after IBIAS was 5.4, 2.8 and 14 uV at tt, slow_cold and fast_hot, which at the ratio of 12.5 seen at tt between the drift after opening and that drop puts the line within 0.2 mV of the diode's own level (an estimate), so the bench now opens the bypass 60 us after IBIAS and starts its lines 3 us later. With that start-up and no other change the runs at tt stopped with 'timestep too small' at 152 us (as the neighbours' pedestals return during the reset after the upper-rail line, with and without 0.3 pF of strap capacitance between the rails of each pitch), and a run at fast_hot with the bypass opened 80 us after IBIAS read the victim at -2.900, -2.865, -2.739 and -2.912 nA: the quiet reading now held within 0.013 nA, but the lower-rail move was 0.161 nA and the upper-rail move 0.034 nA.
 
 The path of that move is the shared VREF line. In the lower-rail line the 1 kOhm VREF source carried 56 nA at tt while the neighbours' COL rose at about 40 mV/us, 8 nA a column, and the victim's COL followed VREF. At an operating point with INT railed low the amplifier's first-stage output X stood at 3.24 V and its tail at 3.25 V at tt (0.75 and 2.33 V in normal operation): with X at the rail the input device on VREF leaves saturation, the tail rises until the device on COL conducts, and the tail then follows COL. The ramp reaches VREF through the gate capacitance of the device on VREF, about 0.2 pF. A copy of the fast_hot run with the VREF source at 10 Ohm in place of the specification's 1 kOhm, run only to find the path, read moves of 0.003 and 0.001 nA.
 
-Third attempt: a clamp on X. First, two stacked diode-connected hv NMOS of 4 um x 2 um from X to VSSA in the amplifier held X at 1.85, 1.69 and 1.99 V at tt, fast_hot and slow_cold with INT railed low, so the tail moved by about 0.09 V once and then stayed. At X's working level they leaked 0.3 nA at tt and 3 nA at fast_hot (8.5 and 95 uV of amplifier offset). With that clamp and the new start-up the crosstalk bench ran through and read moves of 0.024 and 0.026 nA at tt with the neighbours at the upper and the lower rail, 0.0055 and 0.016 nA at slow_cold, and 0.0335 and 0.020 nA at fast_hot (signoff sim and `make bank-corners` on commit 51e5563), and the channel's phase margin, reset, swing, gain and noise rows read as before at tt on single benches. The CI run of commit 51e5563, though, failed the channel: 4 of the 8 mismatch samples of residual_mismatch stopped with 'timestep too small' at 31.76 us, as IBIAS ramps on, while X sat at 13 mV and the clamp was off. The node between the two diodes was then floating between two off devices. The same sample ran through without the clamp, stopped with the clamp at other sizes or with 20 fF on the middle node, and ran through with a largest step of 0.5 us. A single hv PMOS of 10 um x 1 um from X to VSSA with its gate on the first stage's load diode D2 has no internal node. With its well on X (for a lower threshold) it held X at 1.12, 0.92 and 1.18 V, but the stability bench's operating point then failed every stepping method, and with its well on VDDA the operating point converged in 1052 iterations (1053 without any clamp). The clamp is now that PMOS with its well on VDDA: in balance X equals D2 and it is off (under 1 uV of amplifier offset at every corner), and with INT railed low D2 falls near 0 V and X is held at 1.51, 1.51 and 1.48 V at tt, fast_hot and slow_cold, the tail again within 0.09 V of its working level. The stopped mismatch sample runs through its start-up with it, all eight samples ran through (residual_mismatch 0.736 to 6.834 nA at tt, signoff sim), and the phase margin read 74.24, 72.98 and 74.43 deg at tt, fast_hot and slow_cold.
+Third attempt: a clamp on X. First, two stacked diode-connected hv NMOS of 4 um x 2 um from X to VSSA in the amplifier held X at 1.85, 1.69 and 1.99 V at tt, fast_hot and slow_cold with INT railed low, so the tail moved by about 0.09 V once and then stayed. At X's working level they leaked 0.3 nA at tt and 3 nA at fast_hot (8.5 and 95 uV of amplifier offset). With that clamp and the new start-up the crosstalk bench ran through and read moves of 0.024 and 0.026 nA at tt with the neighbours at the upper and the lower rail, 0.0055 and 0.016 nA at slow_cold, and 0.0335 and 0.020 nA at fast_hot (signoff sim and `make bank-corners` on commit 51e5563), and the channel's phase margin, reset, swing, gain and noise rows read as before at tt on single benches. The CI run of commit 51e5563, though, failed the channel: 4 of the 8 mismatch samples of residual_mismatch stopped with 'timestep too small' at 31.76 us, as IBIAS ramps on, while X sat at 13 mV and the clamp was off. The node between the two diodes was then floating between two off devices. The same sample ran through without the clamp, stopped with the clamp at 10 um x 1 um or with 20 fF on the middle node, and ran through with a largest step of 0.5 us. A single hv PMOS of 10 um x 1 um from X to VSSA with its gate on the first stage's load diode D2 has no internal node. With its well on X (for a lower threshold) it held X at 1.12, 0.92 and 1.18 V, but the stability bench's operating point then failed every stepping method, and with its well on VDDA the operating point converged in 1052 iterations (1053 without any clamp). The clamp is now that PMOS with its well on VDDA: in balance X equals D2 and it is off (under 1 uV of amplifier offset at every corner), and with INT railed low D2 falls near 0 V and X is held at 1.51, 1.51 and 1.48 V at tt, fast_hot and slow_cold, the tail again within 0.09 V of its working level. The stopped mismatch sample runs through its start-up with it, all eight samples ran through (residual_mismatch 0.736 to 6.834 nA at tt, signoff sim), and the phase margin read 74.24, 72.98 and 74.43 deg at tt, fast_hot and slow_cold.
 
 The crosstalk bench then stopped twice with 'timestep too small' at tt, and each time a change of the bench's stimulus, not of the bank, let it run through. With IBIAS held at zero while VDDA ramped, the run stopped at 2.9 us on the input diode's node, which only the bench's 10 MOhm shunt then defines; IBIAS now ramps with VDDA (the bypass opens 61 us after it), and runs with a slower VDDA ramp or a 1 MOhm shunt also ran through. With the neighbours' codes stepping to 0 at 151 us, while their pedestals return in the reset after the upper-rail line, the run stopped at 151.0 us on bias_settle's node; the codes now step at 153 us, after the pedestals are back, and runs at 155 us read the same. The last figures are in the README's CI run (tt) and doc/bank.md (slow_cold and fast_hot).
 
@@ -144,4 +144,4 @@ The bank's configuration needed a slip in the bank bias that one of its short be
 
 ## Bank over its CPU budget
 
-In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), source stepping alone, a gmin factor of 100 or 1000, and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs. In the CI run of commit d275f23 the bank's configuration took 1739 CPU-s, 29.0 CPU-minutes, within its 30. The channel's took 7274 CPU-s, 121.2 CPU-minutes against 120 (117.5 in CI d8cdbf7), with the amplifier's clamp; it stays listed in signoff/pending.
+In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), gminsteps 0, a gmin factor of 100 (116 CPU-s) or 1000 (still running after 49 minutes, stopped), and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs. In the CI run of commit d275f23 the bank's configuration took 1739 CPU-s, 29.0 CPU-minutes, within its 30. The channel's took 7274 CPU-s, 121.2 CPU-minutes against 120 (117.5 in CI d8cdbf7), with the amplifier's clamp; it stays listed in signoff/pending.
