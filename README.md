@@ -165,4 +165,4 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit d275f23 with an empty HOME took 9297 s of CPU time (9218 s user, 79 s system), 155.0 CPU-minutes against the budget of 190 for all of CI, and 1476 s (24.6 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side; the DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its open items listed. The channel's configuration took 7274 CPU-s (7232 s user, 42 s system), 121.2 CPU-minutes against its 120, in 1445 s of wall time; it is over by 1 % and listed in signoff/pending (CI d8cdbf7 had taken 117.5 CPU-minutes before the amplifier clamp). The bank's took 1739 CPU-s (1713 s user, 26 s system), 29.0 CPU-minutes against its 30, in 998 s, with its settling and crosstalk benches at tt and its planted fault's three leakage runs; and the DAC array's 251 CPU-s in 107 s. Run alone on this machine, the bank's crosstalk bench took about 500 CPU-s at tt, the settling bench 176, the noise bench 115 a corner (110 of them in the whole bank's operating point) and the leakage bench 38 (doc/design_notes.md). Earlier runs: CI 1c1a21f took 212 CPU-minutes and 32.6 minutes of wall time with the bank's settling and crosstalk at every corner (the bank 75.7 CPU-minutes), and CI d8cdbf7 154.6 CPU-minutes and 24.4 minutes (the channel 117.5, the bank 33.4). The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).
+`.ci/run` on a fresh clone of commit d275f23 with an empty HOME took 9297 s of CPU time (9218 s user, 79 s system), 155.0 CPU-minutes against the budget of 190 for all of CI, and 1476 s (24.6 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side; the DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its open items listed. The channel's configuration took 7274 CPU-s (7232 s user, 42 s system), 121.2 CPU-minutes against its 120, in 1445 s of wall time; it is over by 1 % and listed in signoff/pending (CI d8cdbf7 had taken 117.5 CPU-minutes before the amplifier clamp). The bank's took 1739 CPU-s (1713 s user, 26 s system), 29.0 CPU-minutes against its 30, in 998 s, with its settling and crosstalk benches at tt and its planted fault's three leakage runs; and the DAC array's 251 CPU-s in 107 s. Run alone on this machine, the bank's crosstalk bench took about 500 CPU-s at tt, the settling bench 176, the noise bench 115 a corner (110 of them in the whole bank's operating point) and the leakage bench 38 (doc/design_notes.md). A second `.ci/run` on a fresh clone of commit 5ba0a79, which changed only comments in the amplifier and the crosstalk deck and the design notes, gave the same figures in every table and ended with exit status 0, but took 10806 s of CPU time (180.1 CPU-minutes) and 1688 s (28.1 min) of wall time: the channel 8509 CPU-s (141.8 CPU-minutes), the bank 1921 CPU-s (32.0 CPU-minutes) and the DAC array 251 CPU-s. The same work thus measured 17 % more CPU time in the later run on this machine, so the channel is over its budget in both runs and the bank over its own in the later one; both are listed in signoff/pending. Earlier runs: CI 1c1a21f took 212 CPU-minutes and 32.6 minutes of wall time with the bank's settling and crosstalk at every corner (the bank 75.7 CPU-minutes), and CI d8cdbf7 154.6 CPU-minutes and 24.4 minutes (the channel 117.5, the bank 33.4). The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI d275f23 every row of the channel and of the bank was met, the bank's crosstalk row among them (0.032 nA at tt; 0.016 to 0.034 nA at the other corners in doc/bank.md), after the filter's start-up in its bench and a clamp in the amplifier (doc/design_notes.md). The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The channel's configuration took 121.2 CPU-minutes against its 120 and is listed; the bank's took 29.0 against 30, and the whole run 155.0 CPU-minutes and 24.6 minutes of wall time against 190 and 30. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI d275f23 every row of the channel and of the bank was met, the bank's crosstalk row among them (0.032 nA at tt; 0.016 to 0.034 nA at the other corners in doc/bank.md), after the filter's start-up in its bench and a clamp in the amplifier (doc/design_notes.md). The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The channel's configuration took 121.2 CPU-minutes against its 120, the bank's 29.0 against 30, and the whole run 155.0 CPU-minutes and 24.6 minutes of wall time against 190 and 30; a second run of the same work (CI 5ba0a79) took 141.8, 32.0, 180.1 CPU-minutes and 28.1 minutes, so both configuration budgets are listed. The sequencer for the bank's eight columns is not built yet.

@@ -144,4 +144,4 @@ The bank's configuration needed a slip in the bank bias that one of its short be
 
 ## Bank over its CPU budget
 
-In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), gminsteps 0, a gmin factor of 100 (116 CPU-s) or 1000 (still running after 49 minutes, stopped), and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs. In the CI run of commit d275f23 the bank's configuration took 1739 CPU-s, 29.0 CPU-minutes, within its 30. The channel's took 7274 CPU-s, 121.2 CPU-minutes against 120 (117.5 in CI d8cdbf7), with the amplifier's clamp; it stays listed in signoff/pending.
+In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), gminsteps 0, a gmin factor of 100 (116 CPU-s) or 1000 (still running after 49 minutes, stopped), and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs. In the CI run of commit d275f23 the bank's configuration took 1739 CPU-s, 29.0 CPU-minutes, within its 30. The channel's took 7274 CPU-s, 121.2 CPU-minutes against 120 (117.5 in CI d8cdbf7), with the amplifier's clamp; it stays listed in signoff/pending. A second CI run, of commit 5ba0a79 (comments only changed), gave the same figures but 17 % more CPU time: the channel 141.8 and the bank 32.0 CPU-minutes, so the bank's budget is listed again.
