@@ -18,6 +18,11 @@ R_VREF = "10"
 C_PITCH = "20f"
 
 
+def run_ff(column):
+    """Wire capacitance in fF of a line run from the bias to a column."""
+    return int(C_PITCH[:-1]) * (column + 1)
+
+
 def column_ports(column):
     return [f"{line}_{column}" for line in LINES]
 
@@ -84,7 +89,7 @@ def netlist():
         out.append(f"Cwire_vref{k} vref{k} VSSA {C_PITCH}")
     for line in ("feed", "ibota", "ibbuf"):
         for k in range(COLUMNS):
-            out.append(f"Cwire_{line}{k} {line}{k} VSSA {int(C_PITCH[:-1]) * (k + 1)}f")
+            out.append(f"Cwire_{line}{k} {line}{k} VSSA {run_ff(k)}f")
     out += [".ends enkor_bank", ""]
     return "\n".join(out)
 
@@ -124,7 +129,7 @@ def dac_path_netlist():
         out.append(wrap([f"Xdac{k}", f"COL{k}", f"feed{k}"] + cg + ["VSSA", "dac_array"]))
     out += ["", "* wire loads outside the array: the column's own, and the feed's run along the bank"]
     for k in range(COLUMNS):
-        out.append(f"Cwire_vbn{k} feed{k} VSSA {50 + int(C_PITCH[:-1]) * (k + 1)}f")
+        out.append(f"Cwire_vbn{k} feed{k} VSSA {50 + run_ff(k)}f")
         out.append(f"Cwire_vcas{k} vcas{k} VSSA 50f")
         out.append(f"Cwire_col{k} COL{k} VSSA 150f")
     out += [".ends bank_dac_path", ""]
