@@ -106,7 +106,9 @@ save v(xbank.xcolumn7.int) v(xbank.xcolumn0.int) v(col0)
 tran 0.1u 196u
 
 * Victim's net current from its INT slope over the last 20 us of each line,
-* once the neighbours have reached their rails, through the nominal 10 pF
+* through the nominal 10 pF. The neighbours' INT reaches its rail near the
+* window's start (about 3 us into it in the lower-rail line at tt), and their
+* COL moves through the window, so the move includes both.
 meas tran int_a1 find v(xbank.xcolumn7.int) at=85u
 meas tran int_b1 find v(xbank.xcolumn7.int) at=105u
 meas tran int_a2 find v(xbank.xcolumn7.int) at=130u
