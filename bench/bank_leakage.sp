@@ -3,18 +3,25 @@ ENKOR bank DAC currents with the gate line's filter bypassed and open
 .include ../ip/bias_tap.spice
 .include ../ip/reference.spice
 .include ../ip/dac_switch.spice
+.include ../ip/ota.spice
+.include ../ip/buffer.spice
 .include bank_dac_path.spice
 
 * The bank's DAC path alone (bench/bank_dac_path.spice, typed out by
 * tools/gen_bank.py): the shared bias, the eight taps and each column's
-* reference, switches and array. Nothing else draws on the filtered
-* line, and the whole bank's operating point took minutes to converge.
+* reference, switches and array, with its amplifier in reset and buffer on
+* the taps' sinks. Nothing else draws on the filtered line, and the whole
+* bank's operating point took minutes to converge.
 
 * supplies and bias
 Vvdda vdda 0 {vdd}
 Vvssa vssa 0 0
 Ibias 0 ibias 10u
 Rbias_shunt ibias 0 10Meg
+
+* reference for the amplifiers and buffers, as in the channel's benches
+Vref vref_source 0 1.5
+Rref vref_source vref 1k
 
 * filter bypass at VDDA level, open first
 Vsettle settle 0 0
@@ -24,7 +31,7 @@ Vlines lines_source 0 {vdd}
 Rlines lines_source lines 1k
 
 * the bank's DAC path, every column at full scale
-Xpath ibias settle col0 col1 col2 col3 col4 col5 col6 col7 lines lines lines lines lines lines lines
+Xpath ibias settle vref col0 col1 col2 col3 col4 col5 col6 col7 lines lines lines lines lines lines lines
 + lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines
 + lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines
 + lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines lines
@@ -44,13 +51,12 @@ Vcol7 col7 0 1.48
 
 .csparam vdda_level={vdd}
 
-* Shunt every node by 1 POhm in place of the configuration's 10 TOhm. The
-* shunts of the internal nodes on the filtered line flow through the filter,
-* and at 10 TOhm they would hold the line about 2 mV below its diode, a
-* leakage of the simulator and not of the kit's devices.
-* KLU takes both operating points in 38 against 90 CPU-s at tt, with the
-* same shift to 0.3 %.
-.option rshunt=1e15 noopiter klu
+* Skip the direct Newton attempt and use KLU, which took both operating
+* points in 38 against 90 CPU-s at tt with the same shift to 0.3 %. The
+* shunts of the filtered line's inner nodes flow through the filter, so this
+* row needs the configuration's 1 POhm. At 10 TOhm they held the line about
+* 2 mV below its diode, a leakage of the simulator and not of the kit.
+.option noopiter klu
 
 .control
 set noaskquit

@@ -3,19 +3,26 @@ ENKOR bank DAC currents when every column steps at once
 .include ../ip/bias_tap.spice
 .include ../ip/reference.spice
 .include ../ip/dac_switch.spice
+.include ../ip/ota.spice
+.include ../ip/buffer.spice
 .include bank_dac_path.spice
 
 * The bank's DAC path alone (bench/bank_dac_path.spice, typed out by
 * tools/gen_bank.py): the shared bias with its filter, the eight taps and
 * each column's reference, switches and array, with the code lines at VDDA
-* level as the column's shifters drive them. The rails are ideal here, and
-* the crosstalk bench takes the drops along the bank.
+* level as the column's shifters drive them, and each column's amplifier in
+* reset and buffer on the taps' sinks. The rails are ideal here, and the
+* crosstalk bench takes the drops along the bank.
 
 * supplies, IBIAS stepped on at 2 us
 Vvdda vdda 0 {vdd}
 Vvssa vssa 0 0
 Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
 Rbias_shunt ibias 0 10Meg
+
+* reference for the amplifiers and buffers, as in the channel's benches
+Vref vref_source 0 1.5
+Rref vref_source vref 1k
 
 * filter bypass closed through start-up and opened 100 us after IBIAS
 Vsettle settle 0 PWL(0 {vdd} 102u {vdd} 102.05u 0)
@@ -71,7 +78,7 @@ Vb0_v b0_v_source 0 PWL(0 0 110u 0 110.05u 0)
 Rb0_v b0_v_source b0_v 1k
 
 * the bank's DAC path: columns 0 to 6 on the neighbours' lines, column 7 on its own
-Xpath ibias settle col0 col1 col2 col3 col4 col5 col6 col7 t6_n t5_n t4_n t3_n t2_n t1_n t0_n b3_n
+Xpath ibias settle vref col0 col1 col2 col3 col4 col5 col6 col7 t6_n t5_n t4_n t3_n t2_n t1_n t0_n b3_n
 + b2_n b1_n b0_n h t6_n t5_n t4_n t3_n t2_n t1_n t0_n b3_n b2_n b1_n b0_n h t6_n t5_n t4_n t3_n t2_n
 + t1_n t0_n b3_n b2_n b1_n b0_n h t6_n t5_n t4_n t3_n t2_n t1_n t0_n b3_n b2_n b1_n b0_n h t6_n t5_n
 + t4_n t3_n t2_n t1_n t0_n b3_n b2_n b1_n b0_n h t6_n t5_n t4_n t3_n t2_n t1_n t0_n b3_n b2_n b1_n
