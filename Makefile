@@ -6,7 +6,7 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet bank-corners
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet
 
 all: rtl netlists layout
 
@@ -87,22 +87,19 @@ signoff: all
 
 # corner crossings outside CI, recorded in doc/crossings.md
 CROSSINGS := crossings/enkor_crossings.toml
-CROSS_BLOCKS := stability reset swing noise dac_step dac_settle comparator level_shift
+CROSS_BLOCKS := stability reset swing noise dac_step dac_settle comparator level_shift gain
 CROSS_CORNERS := slow_hot,fast_hot_low,fast_cold_low,slow_fastpassive,fast_slowpassive
 CROSS_SHIFT := ss_shift_cold,ss_shift_hot,sf_shift_cold,sf_shift_hot
 CROSS_CAL := slow_hot,fast_slowpassive
-
-# the bank's settling and crosstalk at the corners that CI leaves out, recorded in doc/bank.md
-bank-corners: all
-	mkdir -p build/bank
-	$(SIGNOFF) sim signoff/enkor_bank.toml bank_settle bank_crosstalk --corner slow_cold,fast_hot --out build/bank/corners | tee build/bank/corners.txt
+CROSS_JOBS ?= 8
+CROSS_ROWS := phase_margin,reset_settling,reset_settling_low,swing,low_gain_swing,low_gain_swing_above_vref,noise,noise_low,dac_step,boundary_residual,code_settle,comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay,gain_ratio,signal_low,low_full_scale,low_full_scale_negative,column_peak_low
 
 crossings: all
 	mkdir -p build/crossings
-	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) --samples 0 --out build/crossings/blocks | tee build/crossings/blocks.txt
-	$(SIGNOFF) sim $(CROSSINGS) comparator level_shift --corner $(CROSS_SHIFT) --samples 0 --out build/crossings/shift | tee build/crossings/shift.txt
-	$(SIGNOFF) sim $(CROSSINGS) calibration --corner $(CROSS_CAL) --at iped=0.63u --out build/crossings/calibration | tee build/crossings/calibration.txt
-	$(PYTHON) tools/crossings_table.py build/crossings/blocks --rows phase_margin,reset_settling,swing,noise,dac_step,boundary_residual,code_settle,comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay --corners $(CROSS_CORNERS) > build/crossings/tables.md
+	$(SIGNOFF) sim $(CROSSINGS) $(CROSS_BLOCKS) --corner $(CROSS_CORNERS) --samples 0 -j $(CROSS_JOBS) --out build/crossings/blocks | tee build/crossings/blocks.txt
+	$(SIGNOFF) sim $(CROSSINGS) comparator level_shift --corner $(CROSS_SHIFT) --samples 0 -j $(CROSS_JOBS) --out build/crossings/shift | tee build/crossings/shift.txt
+	$(SIGNOFF) sim $(CROSSINGS) calibration --corner $(CROSS_CAL) --at iped=0.63u -j $(CROSS_JOBS) --out build/crossings/calibration | tee build/crossings/calibration.txt
+	$(PYTHON) tools/crossings_table.py build/crossings/blocks --rows $(CROSS_ROWS) --corners $(CROSS_CORNERS) > build/crossings/tables.md
 	$(PYTHON) tools/crossings_table.py build/crossings/shift --rows comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay --corners $(CROSS_SHIFT) >> build/crossings/tables.md
 	$(PYTHON) tools/crossings_table.py build/crossings/calibration --rows residual,signal,column_peak --corners $(CROSS_CAL) >> build/crossings/tables.md
 

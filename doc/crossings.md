@@ -1,6 +1,6 @@
 # Corner crossings
 
-The three corners of CI pair slow transistors with cold, low supply and slow passives, and fast transistors with hot, high supply and fast passives. The crossings below are the pairings that the specification's ranges allow and CI leaves out. They were run once, outside CI, with `make crossings` on 2026-12-24, on the schematic netlists with the DAC array from its extraction (build/layout/dac_array.gds of the same commit). Their configuration is crossings/enkor_crossings.toml, which holds the channel's limits at these corners.
+The three corners of CI pair slow transistors with cold, low supply and slow passives, and fast transistors with hot, high supply and fast passives. The crossings below are the pairings that the specification's ranges allow and CI leaves out. Their configuration is crossings/enkor_crossings.toml, which repeats the channel's limits at these corners and uses the same leaf cells and the same 1 POhm simulator shunt as signoff/enkor.toml.
 
 | Crossing | Process | Passives | VDDA | VDDD | Temperature |
 |---|---|---|---|---|---|
@@ -12,29 +12,44 @@ The three corners of CI pair slow transistors with cold, low supply and slow pas
 | ss_shift_cold, ss_shift_hot | ss | typical | 3.6 V | 1.08 V | 0 C, 70 C |
 | sf_shift_cold, sf_shift_hot | sf | typical | 3.6 V | 1.08 V | 0 C, 70 C |
 
-Every row was met at every crossing. The tables were typed out by tools/crossings_table.py from the runs' values.csv files.
+The crossings run outside CI with `make crossings`. CROSS_JOBS sets how many runs go at once (8 unless you give it), and tools/crossings_table.py types the tables below out of the runs' values.csv files into build/crossings/tables.md.
 
-## Block benches
+## Run of 2026-12-25
 
-The stability, reset, swing, noise, dac_step (nominal sample only), dac_settle, comparator and level_shift benches ran at commit a6ae00e. The comparator bench then stalled at fast_slowpassive with 'timestep too small' on a strobe (see the design notes), so it and dac_settle were run again at commit c287d06 with trtol 1 in both decks, and those figures are the ones shown.
+The figures below come from one `make crossings CROSS_JOBS=2` on 2026-12-25, at commit 941bea0 with the changes to crossings/enkor_crossings.toml and the Makefile that add the gain bench and the low-gain rows. The netlists are the schematics, with the DAC array from its extraction (build/layout/dac_array.gds of the same commit). The run took 2985 CPU seconds and 25.6 minutes of wall time on two cores of a shared machine.
+
+Every row was met at every crossing.
+
+### Channel benches at five crossings
+
+The low-gain swing rows stand at every crossing here, as the swing row does, while CI judges both at slow_cold alone.
 
 | Row | Unit | slow_hot | fast_hot_low | fast_cold_low | slow_fastpassive | fast_slowpassive |
 |---|---|---|---|---|---|---|
-| phase_margin | deg | 72.9347 | 72.1103 | 73.8732 | 72.6759 | 75.0921 |
-| reset_settling | us | 3.00724 | 2.64507 | 2.55319 | 2.60313 | 2.81611 |
+| phase_margin | deg | 72.8142 | 71.97 | 73.7295 | 72.5339 | 74.9725 |
+| reset_settling | us | 2.78185 | 2.41865 | 2.33654 | 2.44383 | 2.6368 |
+| reset_settling_low | us | 2.96185 | 2.53865 | 2.41654 | 2.54383 | 2.7568 |
 | swing | V | 1.9534 | 2.0897 | 2.0691 | 1.9314 | 2.7103 |
-| noise | nA rms | 0.0352432 | 0.0352372 | 0.0337455 | 0.0337486 | 0.0352624 |
-| dac_step | LSB | 1.0 | 1.0001 | 1.00001 | 0.999993 | 1.00001 |
-| boundary_residual | nA | 4.93225 | 4.94842 | 4.93493 | 4.92716 | 4.94801 |
-| code_settle | nA | 0.0017 | 0.001 | 0.0004 | 0.0006 | 0.0015 |
+| low_gain_swing | V | 1.9817 | 2.1139 | 2.0932 | 1.9599 | 2.7316 |
+| low_gain_swing_above_vref | V | 0.6653 | 0.7883 | 0.7418 | 0.6148 | 1.3936 |
+| noise | nA rms | 0.0345419 | 0.0345274 | 0.0330892 | 0.0331136 | 0.0344471 |
+| noise_low | nA rms | 0.035023 | 0.034826 | 0.033319 | 0.0333793 | 0.0348652 |
+| dac_step | LSB | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
+| boundary_residual | nA | 4.93352 | 4.94464 | 4.93501 | 4.92344 | 4.94908 |
+| code_settle | nA | 0.0215 | 0.0247 | 0.0404 | 0.0523 | 0.0295 |
 | comparator_rails |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | shifter_levels |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | shifter_up_edge | ns | 9.56091 | 6.72333 | 5.84567 | 8.49493 | 5.6514 |
-| shifter_down_delay | ns | 4.74903 | 4.44918 | 4.52215 | 4.87012 | 4.21148 |
+| shifter_down_delay | ns | 4.74903 | 4.4492 | 4.52215 | 4.87012 | 4.21148 |
+| gain_ratio |  | 4.99983 | 4.99975 | 4.99971 | 4.99972 | 4.9998 |
+| signal_low | nA | 181.115 | 221.295 | 221.374 | 221.373 | 181.117 |
+| low_full_scale | % | 0.00355262 | 0.00499472 | 0.0035673 | 0.00295949 | 0.00320015 |
+| low_full_scale_negative | % | 0.00255263 | 0.00118791 | 0.000621868 | 0.00189126 | 0.00208275 |
+| column_peak_low | V | 1.68639 | 1.93937 | 1.9364 | 1.93872 | 1.68469 |
 
-## Level shifters and comparator at high VDDA with low VDDD
+The dac_step bench ran the nominal sample alone. It was the slowest run by far, because its code sweep fell back on dynamic gmin stepping at six codes under the 1 POhm shunt: about 19.5 minutes at fast_cold_low and 5 minutes at slow_fastpassive, against a few seconds at the other crossings (wall time from the run folders).
 
-Run at commit c287d06.
+### Level shifters and comparator at high VDDA with low VDDD
 
 | Row | Unit | ss_shift_cold | ss_shift_hot | sf_shift_cold | sf_shift_hot |
 |---|---|---|---|---|---|
@@ -43,14 +58,22 @@ Run at commit c287d06.
 | shifter_up_edge | ns | 7.55063 | 8.43935 | 5.35987 | 6.11809 |
 | shifter_down_delay | ns | 4.91182 | 4.79612 | 4.66843 | 4.60682 |
 
-## Calibration at the two harshest crossings
+### Calibration at the two harshest crossings
 
-The calibration bench ran at slow_hot, which has the slowest devices with the hottest leakage, and at fast_slowpassive, which has the highest supply and the most leakage, with the pedestal at 0.63 uA. It first ran at commit c287d06 (residual 6.31111 and 1.46076 nA), and again with the deck of commit 7a7b8ac, whose line windows are 100 us long and whose IBIAS ramps over 5 us. The figures below are those of the second run.
+The calibration bench runs at slow_hot, which has the slowest devices with the hottest leakage, and at fast_slowpassive, which has the highest supply and the most leakage, with the pedestal at 0.63 uA.
 
 | Row | Unit | slow_hot | fast_slowpassive |
 |---|---|---|---|
-| residual | nA | 6.31066 | 1.46096 |
-| signal | nA | 0.9055 | 0.9055 |
-| column_peak | V | 1.95282 | 1.98891 |
+| residual | nA | 6.51682 | 1.26172 |
+| signal | nA | 0.905765 | 0.905765 |
+| column_peak | V | 1.95384 | 1.99136 |
 
 The search found code 64 at slow_hot and code 63 at fast_slowpassive, each with cal_done set and cal_range clear.
+
+### Gain bench at fast_cold_low
+
+The design review's fourth round recorded a stop of the gain bench at fast_cold_low with 'timestep too small' at 1.01 ms on node COL, as RST closes after the +250 nA low-gain line. At commit 941bea0 with the 1 POhm shunt the unchanged deck ran through at every crossing. At that edge INT stands at 0.446 V, the reset switch pulls COL down to 0.79 V, and COL is back at VREF within 0.6 us. The smallest time step there was 7.0 ps, against 6.8 to 8.3 ps at the RST edges of 410, 810 and 1210 us, so the edge at 1.01 ms is no harder for the simulator than the others.
+
+## Earlier run
+
+The previous run, on 2026-12-24 at commits a6ae00e, c287d06 and 7a7b8ac, was made before the low-gain capacitor CF2 was added and before the bias was split into a shared chain with a filtered gate line. It had neither the gain bench nor the low-gain rows, and every row was met. Most of its figures agree with the ones above within 2.5 percent. The exceptions are reset_settling, which read 2.55 to 3.01 us and is now 7 to 9 percent shorter, code_settle, which read 0.0004 to 0.0017 nA before the filtered gate line and reads 0.02 to 0.05 nA now, and the calibration residual, which read 6.31 and 1.46 nA at slow_hot and fast_slowpassive.
