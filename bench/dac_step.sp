@@ -76,6 +76,10 @@ Rhint vcas_hint vcas 1
 * well within the 20 iterations.
 .option noopiter itl2=20 gminfactor=5
 
+* Factor with KLU. Under the 1 POhm shunt the default solver took 146 CPU-s a
+* sample at tt, KLU 3.9 CPU-s with the same figures to six digits.
+.option klu
+
 .control
 set noaskquit
 save i(Vcol)

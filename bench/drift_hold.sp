@@ -58,6 +58,11 @@ Ccmp cmp 0 20f
 * 31.6 us, while IBIAS ramps, under the default trtol of 7.
 .option trtol=1
 
+* Factor with KLU, as the calibration bench does. Under the 1 POhm shunt the
+* default solver took 607 CPU-s for the line at 27 C and KLU 33 CPU-s, with
+* the net current within 0.0003 nA.
+.option klu
+
 .tran 1u 340u
 .save v(out)
 

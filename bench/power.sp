@@ -33,8 +33,11 @@ Rh code_source h 1k
 Vg g_source 0 0
 Rg g_source g 1k
 
-* filter bypass open, as after calibration
-Vsettle settle_source 0 0
+* Filter bypass closed for the operating point and opened at 5 us, as after
+* calibration. With the bypass open from the start, the operating point
+* failed in every stepping method under the 1 POhm shunt, and the transient
+* start that follows it left PGATE at VDDA with KLU, far from settled.
+Vsettle settle_source 0 PWL(0 {vddd} 5u {vddd} 5.01u 0)
 Rsettle settle_source bias_settle 1k
 
 * line cycling: 10 us reset, one comparator strobe, 200 us lines
@@ -49,6 +52,10 @@ Vexpo expo 0 0
 Xcore col out vref ibias rst cmp_clk cmp t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h g bias_settle vdda vddd vssa enkor_core
 Cout out 0 10p
 Ccmp cmp 0 20f
+
+* Factor with KLU, which took the run from 1052 to 51 CPU-s with the same
+* figure
+.option klu
 
 .tran 1u 600u
 .save v(vdda) v(vddd) i(Vvdda) i(Vvddd) v(ibias)
