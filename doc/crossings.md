@@ -16,7 +16,7 @@ The crossings run outside CI with `make crossings`. CROSS_JOBS sets how many run
 
 ## Run of 2026-12-25
 
-The figures below come from one `make crossings CROSS_JOBS=2` on 2026-12-25, at commit 941bea0 with the changes to crossings/enkor_crossings.toml and the Makefile that add the gain bench and the low-gain rows. The netlists are the schematics, with the DAC array from its extraction (build/layout/dac_array.gds of the same commit). The run took 2985 CPU seconds and 25.6 minutes of wall time on two cores of a shared machine.
+The figures below come from one `make crossings CROSS_JOBS=2` on 2026-12-25, at commit 941bea0 with the changes to crossings/enkor_crossings.toml and the Makefile that add the gain bench and the low-gain rows, committed after it as 5efda7d. The netlists are the schematics, with the DAC array from its extraction (build/layout/dac_array.gds of the same commit). The run took 2985 CPU seconds and 25.6 minutes of wall time on two cores of a shared machine.
 
 Every row was met at every crossing.
 
@@ -47,7 +47,7 @@ The low-gain swing rows stand at every crossing here, as the swing row does, whi
 | low_full_scale_negative | % | 0.00255263 | 0.00118791 | 0.000621868 | 0.00189126 | 0.00208275 |
 | column_peak_low | V | 1.68639 | 1.93937 | 1.9364 | 1.93872 | 1.68469 |
 
-The dac_step bench ran the nominal sample alone. It was the slowest run by far, because its code sweep fell back on dynamic gmin stepping at six codes under the 1 POhm shunt: about 19.5 minutes at fast_cold_low and 5 minutes at slow_fastpassive, against a few seconds at the other crossings (wall time from the run folders).
+The dac_step bench ran the nominal sample alone. In this run its deck still used the default solver, and its sweep fell back on dynamic gmin stepping at six codes under the 1 POhm shunt, about 19.5 minutes at fast_cold_low and 5 minutes at slow_fastpassive. With the deck of commit a4f009e, which factors with KLU, `signoff sim crossings/enkor_crossings.toml dac_step --samples 0` at the five crossings took 32 CPU-s in all and gave the same figures (boundary_residual 4.9234 to 4.9491 nA, every step 1 LSB).
 
 ### Level shifters and comparator at high VDDA with low VDDD
 
@@ -72,7 +72,7 @@ The search found code 64 at slow_hot and code 63 at fast_slowpassive, each with 
 
 ### Gain bench at fast_cold_low
 
-The design review's fourth round recorded a stop of the gain bench at fast_cold_low with 'timestep too small' at 1.01 ms on node COL, as RST closes after the +250 nA low-gain line. At commit 941bea0 with the 1 POhm shunt the unchanged deck ran through at every crossing. At that edge INT stands at 0.446 V, the reset switch pulls COL down to 0.79 V, and COL is back at VREF within 0.6 us. The smallest time step there was 7.0 ps, against 6.8 to 8.3 ps at the RST edges of 410, 810 and 1210 us, so the edge at 1.01 ms is no harder for the simulator than the others.
+The design review's fourth round recorded a stop of the gain bench at fast_cold_low with 'timestep too small' at 1.01 ms on node COL, as RST closes after the +250 nA low-gain line. A copy of the fast_cold_low run with rshunt=1e12, as the crossings then set, stopped in the same place again. At commit 941bea0 with the 1 POhm shunt the unchanged deck ran through at every crossing. At that edge INT stands at 0.446 V, the reset switch pulls COL down to 0.79 V, and COL is back at VREF within 0.6 us. The smallest time step there was 7.0 ps, against 6.8 to 8.3 ps at the RST edges of 410, 810 and 1210 us, so the edge at 1.01 ms is no harder for the simulator than the others.
 
 ## Earlier run
 
