@@ -14,18 +14,21 @@ ENKOR bank DAC currents when every column steps at once
 * reset and buffer on the taps' sinks. The rails are ideal here, and the
 * crosstalk bench takes the drops along the bank.
 
-* supplies, IBIAS stepped on at 2 us
-Vvdda vdda 0 {vdd}
+* Ramp VDDA, VREF and IBIAS up together over 2 us from zero. With the
+* supplies on and IBIAS at zero the amplifiers' and buffers' bias pins float,
+* and under the 1 POhm shunt that operating point failed every stepping
+* method; its transient fallback left the rows 0.02 nA high.
+Vvdda vdda 0 PWL(0 0 2u {vdd})
 Vvssa vssa 0 0
-Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
+Ibias 0 ibias PWL(0 0 2u 10u)
 Rbias_shunt ibias 0 10Meg
 
 * reference for the amplifiers and buffers, as in the channel's benches
-Vref vref_source 0 1.5
+Vref vref_source 0 PWL(0 0 2u 1.5)
 Rref vref_source vref 1k
 
 * filter bypass closed through start-up and opened 100 us after IBIAS
-Vsettle settle 0 PWL(0 {vdd} 102u {vdd} 102.05u 0)
+Vsettle settle 0 PWL(0 0 2u {vdd} 102u {vdd} 102.05u 0)
 
 * Codes through 1 kOhm: every column steps from 0 to 64 at 110 us, at the
 * first trial. At 160 us columns 0 to 6 return to 0, and at 190 us they step

@@ -227,3 +227,46 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
      - CPU and wall time of CI recorded in the README at every landing;
        CI ea57531 took 113.7 CPU-minutes (the channel 110.1) and 19.9
        minutes of wall time
+   * - F1
+     - The simulator's node shunt acts as a leakage on the filtered gate
+       line. At 1 TOhm an operating point drags the line, while a transient
+       that settles it through the closed bypass does not, so the model's
+       DAC table (an operating point) and its replay (a transient) saw two
+       biases, and model_agreement read 1.21 nA at tt and 0.635 uA and
+       1.80 nA at fast_hot and 1.2 uA, against 2 nA.
+     - hides a model error behind an artefact; thin margin
+     - One shunt of 1 POhm in every configuration, the one with which the
+       bank's leakage row is judged. The runs that slowed or lost their
+       operating point with it were mended in their decks (KLU, the filter's
+       bypass closed for the first point, a ramped start-up of the bank's
+       DAC path), never by another shunt (doc/design_notes.md).
+     - model_agreement at every corner and pedestal, under 0.75 nA; the
+       planted fault bias_without_bypass, which now runs through and is
+       caught at every corner
+   * - F2
+     - The bank's settle, hold and crosstalk rows ran at tt alone in CI,
+       with the other corners in a make target.
+     - gap in coverage
+     - The three rows at every corner in CI, and one budget for all of CI
+       (190 CPU-minutes, 30 minutes of wall time on 8 cores), judged from a
+       run on an idle machine.
+     - signoff/enkor_bank.toml at tt, slow_cold and fast_hot; CI's CPU and
+       wall time in the README
+   * - F3
+     - At the crossing of ff, 3.0 V and 0 C with bcs passives the gain
+       bench stopped with 'timestep too small' at 1.01 ms, on COL, as RST
+       closes after the +250 nA low-gain line. The crossings had not run
+       since CF2 was added.
+     - a row unmeasured at a corner that the ranges allow
+     - The stop came with the 1 TOhm shunt and does not occur at 1 POhm, with
+       the deck unchanged. The crossings run the gain bench and the
+       channel's low-gain rows.
+     - doc/crossings.md, every row of both gains at the five crossings
+   * - F4
+     - The bank's DAC-path bench and the model's DAC table held each OTA and
+       buffer bias pin with an ideal 1.2 V source.
+     - ideal stand-in between blocks
+     - Each pin drives the ota cell, held in reset at VREF, and the buffer
+       cell at VREF with the output load of the channel's benches.
+     - bank_settle, bank_hold and bank_leakage; model_agreement and the
+       model's other rows

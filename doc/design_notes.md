@@ -106,7 +106,21 @@ With both changes, 33 calibration runs (the three corners at the three pedestals
 
 ## Shunt resistors of the simulator drag the filtered gate line
 
-The first channel runs with the filtered gate line read a DAC LSB of 10.24 nA at tt in dac_step, against 9.85 nA before, with the same feed current in a separate operating point. The option rshunt=1e12 puts 1 TOhm from every node to ground, internal nodes of the PSP devices included, and with the filter's resistor open the shunts on the stack of the resistor and on the feeds' gates drew the line 25 to 28 mV below the diode (0.9 mV with the NMOS resistor used now), which a real leakage of that size would also do. At 1e15 the offset is 2 to 23 uV, and the operating points and transients of the channel still converged, so both configurations now set rshunt=1e15. The LSB returned to 9.853 nA.
+The first channel runs with the filtered gate line read a DAC LSB of 10.24 nA at tt in dac_step, against 9.85 nA before, with the same feed current in a separate operating point. The option rshunt=1e12 puts 1 TOhm from every node to ground, internal nodes of the PSP devices included, and with the filter's resistor open the shunts on the stack of the resistor and on the feeds' gates drew the line 25 to 28 mV below the diode (0.9 mV with the NMOS resistor used now), which a real leakage of that size would also do. At 1e15 the offset is 2 to 23 uV. This note once said that both configurations then set rshunt=1e15, but they did not: because 1e15 made dac_step twelve times slower, the channel's and the DAC array's configurations kept 1e12, the bank's set 1e13, and only the bank's leakage deck set 1e15. Every operating-point run of the channel therefore carried the drag, and the model's DAC table (an operating point) and its replay (a transient that settles the line through the closed bypass) saw two different biases. model_agreement grew from 0.04 to 1.21 nA at tt and 0.635 uA, and to 1.80 nA at fast_hot and 1.2 uA. The next section records how every configuration now runs at 1e15.
+
+## One shunt of 1 POhm in every run
+
+Every configuration (the channel, the bank, the DAC array and the crossings) sets rshunt=1e15, the shunt with which the bank's leakage row is judged, so that no operating point drags the filtered gate line, and the leakage deck no longer sets its own. The runs that started from a hard operating point slowed or lost their start with it, and each was mended in its deck, with the figures below from `signoff sim` at tt on the extracted array unless named.
+
+| Run | At 1e15 before the mend | Mend | After |
+|---|---|---|---|
+| power | 1052 CPU-s; with KLU alone 84 CPU-s but 0.4213 mW, since the failed operating point left PGATE at VDDA and 48 MOhm with 100 pF cannot settle it in 600 us | bypass closed for the operating point and opened at 5 us, KLU | 45 CPU-s, 0.433238 mW (the default solver gives the same in 1027 CPU-s) |
+| drift, each held line | 607 CPU-s at 27 C | KLU, as the calibration deck | 26 to 33 CPU-s, net current within 0.0003 nA |
+| dac_step, each sample | 146 CPU-s | KLU | 3.9 CPU-s, the same figures to six digits |
+| model's DAC table | 131 CPU-s at tt, about 550 at slow_cold, in gmin stepping | KLU, and a first sweep point at code 0 with the bypass closed, left out of the table | 18, 12 and 7 CPU-s at tt, slow_cold and fast_hot, the table the same to six digits |
+| bank_settle | operating point failed every stepping method once the bias pins drove real amplifiers and buffers, and its transient fallback read 0.0267 nA settle and 0.0076 nA hold in 312 CPU-s | VDDA, VREF and IBIAS ramp together from zero over 2 us, so the operating point is the unpowered one | 206 CPU-s at tt, settle 0.0031 and hold 0.0001 nA, as the path with ideal pins read; 0.0024 and 0 nA at slow_cold, 0.013 and 0 nA at fast_hot |
+
+dac_settle's operating point also falls back to a transient start at 1e15, but the transient agrees with the 1e12 run within 0.0015 nA 20 us after its step, and the run took 61 against 48 CPU-s, so that deck is unchanged. Its row moved from 0.0221 to 0.0424 nA at tt, in the settled reference value that the deck takes at its end, and stays far inside 0.5 nA. The transient runs that start from zero (calibration, gain, stability, noise, reset, swing, comparator, level shifters) kept their time.
 
 ## Resistor of the gate-line filter stops the time step
 
@@ -145,3 +159,23 @@ The bank's configuration needed a slip in the bank bias that one of its short be
 ## Bank over its CPU budget
 
 In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against 1800. Run alone on this machine, the leakage bench took 90 CPU-s a corner with the default solver and 38 with KLU, with the same shift to 0.3 %; the settling bench 252 CPU-s at a largest step of 0.1 us and 176 at 0.5 us, its rows within 0.003 nA; the noise bench 115 CPU-s a corner, 110 of them in the whole bank's operating point (1331 Newton iterations of dynamic gmin stepping). KLU breaks the operating point (NaN after 4017 iterations) and .noise does not run with it; the direct Newton attempt (with itl1 1000 as well), gminsteps 0, a gmin factor of 100 (116 CPU-s) or 1000 (still running after 49 minutes, stopped), and reltol 1e-3 all took longer. The leakage and settling decks now use KLU and the larger step. The crosstalk bench's longer start-up adds about 20 us of the whole bank, and the new fault adds three leakage runs. In the CI run of commit d275f23 the bank's configuration took 1739 CPU-s, 29.0 CPU-minutes, within its 30. The channel's took 7274 CPU-s, 121.2 CPU-minutes against 120 (117.5 in CI d8cdbf7), with the amplifier's clamp; it stays listed in signoff/pending. A second CI run, of commit 5ba0a79 (comments only changed), gave the same figures but 17 % more CPU time: the channel 141.8 and the bank 32.0 CPU-minutes, so the bank's budget is listed again.
+
+## Bias pins of the DAC path and the model's table held by ideal sources
+
+The bank's DAC-path bench (bench/bank_dac_path.spice, used by bank_settle and bank_leakage) and the model's DAC table held each OTA and buffer bias pin with an ideal 1.2 V source from VDDA, in place of the blocks that the pin feeds. Each pin now drives the ota cell, held in reset with its output on its inverting input and 100 fF of INT wire, and the buffer cell with its input at VREF and 10 pF and 100 fF on OUT. VREF is 1.5 V through 1 kOhm, shared by the bank's eight columns. The model's table did not move to six digits at tt, and bank_leakage read 0.0265, 0.0191 and 0.0224 nA at tt, slow_cold and fast_hot, as before. The settling deck's start-up had to change with it (previous section).
+
+## Gain bench at fast_cold_low
+
+At the crossing fast_cold_low (ff, bcs passives, 3.0 V, 0 C) the gain bench stopped with 'timestep too small' at 1.01 ms on node COL, as RST closes after the +250 nA low-gain line. A copy of that run with rshunt=1e12, as the crossings then set, stopped in the same place again (54 CPU-s), and the same deck with the crossings' present 1e15 runs through in 83 CPU-s with every row met (gain_ratio 4.9997, signal_low 221.37 nA, column_peak_low 1.936 V). At that edge INT stands at 0.446 V, the reset switch pulls COL down to 0.79 V, and COL is back at VREF within 0.6 us. The smallest time step there is 7.0 ps, against 6.8 to 8.3 ps at the other RST edges, so the circuit does not misbehave there. The stop belonged to the run with the 1 TOhm shunt, and the deck is unchanged. The crossing is now a row of doc/crossings.md, where every row of both gains was met.
+
+## Model agreement at 1.2 uA
+
+With the one shunt and the loaded bias pins, model_agreement read 0.065, 0.053 and 0.458 nA at tt (0.2, 0.635 and 1.2 uA), 0.079, 0.069 and 0.271 nA at slow_cold, and 0.042, 0.034 and 0.681 nA at fast_hot (`signoff sim signoff/enkor.toml model`, model and extracted array). At 1.2 uA the whole of it is at the first strobe, and the later strobes agree within 0.03 nA. At that strobe the first trial leaves +566 nA for 95 us, INT rails low and COL climbs to 2.785 V, the same on transistors and in the model within 1.5 mV. The array's output current is not linear in COL: its relative slope at code 127 is 333 ppm/V from 1.5 to 2.5 V, which the table measures as g_dac_rel, but 939 ppm/V from 1.5 to 2.785 V. At code 64 and 2.785 V the array sinks 631.33 nA where the model's linear term gives 630.84 nA, which accounts for the 0.46 nA at tt. The offset is the model's, a linear output conductance, and a second table point at the first trial's column level would remove it. It is left as it is, because the row is met at every corner and pedestal with the figure under 0.75 nA and only the first strobe, whose decision is never close, carries it.
+
+## Crosstalk under the 1 POhm shunt
+
+With the bank at 1e15 the crosstalk row read 0.0385 nA at fast_hot, against 0.034 nA at 1e13 (`make bank-corners` on d275f23). A copy of the same fast_hot run with 1e13 read 0.034 nA again, so the change is the shunt's. At 1e13 the shunts of the filtered line's inner nodes pulled the line after the bypass opened, with the filter's 5 ms, so the three readings drifted by about 0.004 nA a line in one direction: the quiet line read -2.8255 against -2.8285 nA, the upper-rail line -2.7915 against -2.790 nA and the lower-rail line -2.8045 against -2.799 nA. That drift partly cancelled the upper-rail move. At 1e15 the line holds, and the moves of 0.0385 and 0.0295 nA are the bank's own.
+
+## Planted fault bias_without_bypass under the 1 POhm shunt
+
+With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'timestep too small' at 5.3 and 5.9 us at slow_cold and fast_hot. With 1e15 and no change of the deck it runs through at every corner and reads 605.2, 608.9 and 603.4 nA at tt, slow_cold and fast_hot (on a patched copy, extracted array), against 0.5 nA, so signoff now counts the change at every corner.
