@@ -56,7 +56,7 @@ The picture is drawn from the built GDS by layout/plot_layout.py (`make layout-p
 
 model/enkor_channel.sv models enkor_core as its equations: the DAC current is code 0's plus what each line and H add alone, scaled by the array's output conductance where the summing node leaves VREF; INT starts from VREF plus the amplifier's offset and the reset switch's injection step when RST falls, and falls by the net charge over the feedback capacitance (c_f, or c_f_low when g is high), held between the amplifier's rails, beyond which the summing node leaves the virtual ground; the comparator decides on the strobe with its own offset. model/enkor_model_bench.sv puts it beside rtl/enkor_cal.sv with a controller that has the calibration bench's timing, and runs a calibration, the 128-code sweep, a pedestal sweep or one line at a held code.
 
-The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simulates the blocks on transistors at the corner being judged: the DAC table with code 0, each of the eleven code lines alone, H alone and the whole codes 63, 64 and 127 (bench/model_dac.sp, with the extracted array), the integrator's offset, reset step, feedback capacitance at both gains and rails (bench/model_integrator.sp), and the comparator's offset (bench/comparator_offset.sp). It writes parameters.txt, which the model reads. Without a pedestal it sweeps the 128 codes (DNL, INL), calibrates the model at every pedestal from 0.2 to 1.2 uA in 1 nA steps (model_residual), and runs one low-gain line at code 64 with H, a 0.635 uA pedestal and a 200 nA signal on the model and on transistors (bench/model_low_gain.sp), whose INT ramps it refers to the input through the model's c_f_low (model_low_gain_agreement). At each of the three pedestals it calibrates the model and replays the model's seven trial codes and its final code on the whole channel on transistors from start-up, with the logic's timing (bench/model_replay.sp), and compares the net integrator current at each strobe and on the first dark line (model_agreement, review finding D2). It shares no results with other benches.
+The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simulates the blocks on transistors at the corner being judged: the DAC table with code 0, each of the eleven code lines alone, H alone and the whole codes 63, 64 and 127 (bench/model_dac.sp, with the extracted array, and the ota and buffer cells on the bias's OTA and buffer pins), the integrator's offset, reset step, feedback capacitance at both gains and rails (bench/model_integrator.sp), and the comparator's offset (bench/comparator_offset.sp). It writes parameters.txt, which the model reads. Without a pedestal it sweeps the 128 codes (DNL, INL), calibrates the model at every pedestal from 0.2 to 1.2 uA in 1 nA steps (model_residual), and runs one low-gain line at code 64 with H, a 0.635 uA pedestal and a 200 nA signal on the model and on transistors (bench/model_low_gain.sp), whose INT ramps it refers to the input through the model's c_f_low (model_low_gain_agreement). At each of the three pedestals it calibrates the model and replays the model's seven trial codes and its final code on the whole channel on transistors from start-up, with the logic's timing (bench/model_replay.sp), and compares the net integrator current at each strobe and on the first dark line (model_agreement, review finding D2). It shares no results with other benches.
 
 ## Logic bench, reset test and flow
 
@@ -66,68 +66,70 @@ flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit d275f23 with an empty HOME on 2026-12-25 (signoff 1.6c), named CI d275f23 below. CI runs the bank's settling and crosstalk benches at tt alone; their other corners come from `make bank-corners` and are in doc/bank.md. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit b447bbe with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.34 and named CI b447bbe below. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.661, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8893, slow_cold iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 0.736 to 6.834 in 8 samples | 6.834, tt iped=0.63u sample 7 | nA | extracted array | met |
-| noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| residual | at most 15 | 3.474 (iped=0.2u) / 1.996 (iped=0.635u) / 1.393 (iped=1.2u) | 5.497, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 1.107, fast_hot iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 0.9962, tt iped=0.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 0.7963 to 6.678 in 8 samples | 6.678, tt iped=0.63u sample 7 | nA | extracted array | met |
+| noise | at most 0.05 | 0.03372 | 0.03444, fast_hot | nA rms | extracted array, estimate from .noise | met |
 | phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
 | swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
 | reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
-| dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
-| power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
-| model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
+| dac_step | at least 0.5, at most 1.5 | 0.6854 to 1.096 in 30 samples | 0.6854, tt sample 29 | LSB | extracted array | met |
+| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted array | met |
+| model_agreement | at most 2 | 0.06505 (iped=0.2u) / 0.05266 (iped=0.635u) / 0.458 (iped=1.2u) | 0.6811, fast_hot iped=1.2u | nA | model and extracted array | met |
 | logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.895 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
-| boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
+| boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0424 | 0.0561, slow_cold | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
 | comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
 | shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
 | shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
-| model_superposition | at most 1 | 0.003191 | 0.005363, slow_cold | nA | model | met |
-| model_residual | at most 15 | 4.944 | 4.958, fast_hot | nA | model | met |
-| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, fast_hot |  | extracted array | met |
+| model_superposition | at most 1 | 0.002496 | 0.002603, fast_hot | nA | model | met |
+| model_residual | at most 15 | 4.935 | 4.955, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, tt |  | extracted array | met |
 | signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
 | signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
-| low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
+| low_full_scale | at most 0.2 | 0.002876 | 0.005131, fast_hot | % | extracted array | met |
 | low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
 | column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
 | low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
 | low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
 | reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
-| noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
+| noise_low | at most 0.05 | 0.03405 | 0.03474, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.003263 | 0.006097, slow_cold | nA | model and extracted array | met |
 
-Every row of the channel was met. Of its eight planted faults, six were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref. bias_without_bypass was caught at tt (code_settle 551 nA), while its faulted runs at slow_cold and fast_hot stopped with 'timestep too small', so signoff counted no change of the row. Both stand in signoff/pending.
+Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. bias_without_bypass is now caught at every corner, because its faulted runs no longer stop under the 1 POhm shunt (code_settle about 605 nA at each corner against 0.5 nA).
 
 The bank (signoff/enkor_bank.toml), the project's own rows:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0008 | 0.0008, tt | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.032 | 0.032, tt | nA | extracted arrays | met |
+| bank_settle | at most 0.5 | 0.0031 | 0.013, fast_hot | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.038 | 0.0385, fast_hot | nA | extracted arrays | met |
 | bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
-| bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
-| bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
-The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.024 and 0.032 nA at tt, against 0.05 nA, after two changes found in the second and third attempts (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner.
+The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot, against 0.05 nA. Two changes found in the crosstalk's second and third attempts hold it there (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The settling and leakage benches simulate the bank's DAC path with each column's amplifier, held in reset, and buffer on the taps' sinks. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner.
+
+Against the previous run, CI d275f23 at 1 TOhm (the bank at 10 TOhm), three rows moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
 
 ### Corner crossings
 
-The pairings of process, passives, supply and temperature that CI leaves out were run once outside CI with `make crossings` (crossings/enkor_crossings.toml); doc/crossings.md records every figure with its date and commit. They were run on the channel before CF2 was added and have not been run again since, so the low-gain rows have no figures at the crossings. Every row was met at every crossing: phase margin 72.1 deg or more, reset settling 3.01 us or less, swing 1.93 V or more, noise 0.0353 nA rms or less, boundary_residual 4.95 nA or less, comparator and shifters with no errors and edges within 9.6 ns, and the calibration at 0.63 uA with residual 6.31 nA at slow_hot and 1.46 nA at fast_slowpassive.
+The pairings of process, passives, supply and temperature that CI leaves out are run outside CI with `make crossings` (crossings/enkor_crossings.toml, with the channel's leaf cells, limits and 1 POhm shunt), and doc/crossings.md records every figure with its date and commit. The last run, at commit 941bea0 with the gain bench and the low-gain rows added (5efda7d) on 2026-12-25, on the schematic with the extracted DAC array, met every row of both gains at every crossing: phase margin 71.97 deg or more, reset settling 2.78 us or less (2.96 us at low gain), swing 1.93 V or more (1.96 V at low gain, 0.61 V of it above VREF), noise 0.0345 nA rms or less (0.0350 at low gain), boundary_residual 4.95 nA or less, gain ratio 4.9997 to 4.9998, signal_low 181.1 to 221.4 nA, low-gain full scale within 0.005 %, comparator and shifters with no errors and edges within 9.6 ns, and the calibration at 0.63 uA with residual 6.52 nA at slow_hot and 1.26 nA at fast_slowpassive. The gain bench's stop at fast_cold_low, which the design review's fourth round recorded, came with the earlier 1 TOhm shunt and does not occur at 1 POhm (doc/design_notes.md).
 
 ## Running it
 
@@ -165,4 +167,13 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit d275f23 with an empty HOME took 9297 s of CPU time (9218 s user, 79 s system), 155.0 CPU-minutes against the budget of 190 for all of CI, and 1476 s (24.6 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side; the DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its open items listed. The channel's configuration took 7274 CPU-s (7232 s user, 42 s system), 121.2 CPU-minutes against its 120, in 1445 s of wall time; it is over by 1 % and listed in signoff/pending (CI d8cdbf7 had taken 117.5 CPU-minutes before the amplifier clamp). The bank's took 1739 CPU-s (1713 s user, 26 s system), 29.0 CPU-minutes against its 30, in 998 s, with its settling and crosstalk benches at tt and its planted fault's three leakage runs; and the DAC array's 251 CPU-s in 107 s. Run alone on this machine, the bank's crosstalk bench took about 500 CPU-s at tt, the settling bench 176, the noise bench 115 a corner (110 of them in the whole bank's operating point) and the leakage bench 38 (doc/design_notes.md). A second `.ci/run` on a fresh clone of commit 5ba0a79, which changed only comments in the amplifier and the crosstalk deck and the design notes, gave the same figures in every table and ended with exit status 0, but took 10806 s of CPU time (180.1 CPU-minutes) and 1688 s (28.1 min) of wall time: the channel 8509 CPU-s (141.8 CPU-minutes), the bank 1921 CPU-s (32.0 CPU-minutes) and the DAC array 251 CPU-s. The same work thus measured 17 % more CPU time in the later run on this machine, so the channel is over its budget in both runs and the bank over its own in the later one; both are listed in signoff/pending. Earlier runs: CI 1c1a21f took 212 CPU-minutes and 32.6 minutes of wall time with the bank's settling and crosstalk at every corner (the bank 75.7 CPU-minutes), and CI d8cdbf7 154.6 CPU-minutes and 24.4 minutes (the channel 117.5, the bank 33.4). The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).
+`.ci/run` on a fresh clone of commit b447bbe with an empty HOME, started on an otherwise idle machine (load average 0.34), took 10138 s of CPU time (10060 s user, 78 s system), 169.0 CPU-minutes against the budget of 190 for all of CI, and 1510 s (25.2 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
+
+| Configuration | CPU time | Wall time |
+|---|---|---|
+| signoff/enkor.toml (channel) | 6689 s (6650 s user, 39 s system), 111.5 CPU-minutes | 1479 s |
+| signoff/enkor_bank.toml (bank, every row at every corner) | 3208 s (3179 s user, 29 s system), 53.5 CPU-minutes | 1158 s |
+| signoff/dac_array.toml | 207 s (202 s user, 5 s system), 3.4 CPU-minutes | 89 s |
+| build and tests | the rest, about 0.6 CPU-minutes | |
+
+The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

@@ -130,22 +130,22 @@ RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with
 
 Note that ngspice renames a node of an instance line from the 100th node on whose name is also a parameter's, so in a deck the logic supply's node must not be named after the vddd parameter (the bank's benches name it vdd_logic).
 
-The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with ideal rails), the noise and crosstalk benches the whole bank.
+The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with each column's amplifier held in reset and its buffer on the taps' sinks, and ideal rails), the noise and crosstalk benches the whole bank.
 
-Results of the bank by corner (CI d275f23, see Results). CI runs the settling and crosstalk benches at tt alone, and doc/bank.md gives their slow_cold and fast_hot figures from `make bank-corners`:
+Results of the bank by corner (CI b447bbe, see Results), every row at every corner:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0008 | 0.0008, tt | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.032 | 0.032, tt | nA | extracted arrays | met |
+| bank_settle | at most 0.5 | 0.0031 | 0.013, fast_hot | nA | extracted arrays | met |
+| bank_hold | at most 0.1 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
+| bank_crosstalk | at most 0.05 | 0.038 | 0.0385, fast_hot | nA | extracted arrays | met |
 | bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
-| bank_noise_common | at most 0.01 | 0.006589 | 0.006779, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
-| bank_noise_own | at most 0.05 | 0.03284 | 0.03362, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
+| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
 ![Bank noise density](datasheet_bank_noise.png)
 
-Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI d275f23). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
+Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI b447bbe). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
 ## Behavioural model
 
@@ -155,53 +155,53 @@ model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for sy
 - While RST is high, INT and the summing node sit at VREF plus the amplifier's offset. When RST falls, INT starts from there plus the reset switch's injection step, and then falls by the charge of the net current over the feedback capacitance, c_f with g low and c_f_low with g high. INT is held between the amplifier's rails; beyond them the summing node leaves the virtual ground and the charge lies on the column and the feedback capacitor together.
 - On a rising edge of cmp_clk, cmp becomes 1 when INT is below VREF plus the comparator's offset.
 
-Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_f_low, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
+Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_f_low, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The array's output conductance is taken as linear, as the model bench measures it at code 127 between 1.5 and 2.5 V on COL (333 ppm/V at tt). Above about 2.5 V it grows (939 ppm/V on average from 1.5 to 2.785 V), so where a first trial at 1.2 uA rails INT and lifts COL to about 2.8 V, the model's DAC current is about 0.5 nA low. That trial's decision is never close, and it is the worst of model_agreement. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit d275f23 with an empty HOME on 2026-12-25 (signoff 1.6c), named CI d275f23 below. CI runs the bank's settling and crosstalk benches at tt alone; their other corners come from `make bank-corners` and are in doc/bank.md. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit b447bbe with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.34 and named CI b447bbe below. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.514 (iped=0.2u) / 2.093 (iped=0.635u) / 1.297 (iped=1.2u) | 5.661, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.8893, slow_cold iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9922 (iped=0.2u) / 0.9839 (iped=0.635u) / 0.9731 (iped=1.2u) | 0.9731, tt iped=1.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 0.736 to 6.834 in 8 samples | 6.834, tt iped=0.63u sample 7 | nA | extracted array | met |
-| noise | at most 0.05 | 0.03374 | 0.03446, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| residual | at most 15 | 3.474 (iped=0.2u) / 1.996 (iped=0.635u) / 1.393 (iped=1.2u) | 5.497, slow_cold iped=1.2u | nA | extracted array | met |
+| signal | at least 0.8, at most 1.2 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 1.107, fast_hot iped=1.2u | nA | extracted array | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 0.9962, tt iped=0.2u | nA | extracted array | met |
+| residual_mismatch | at most 15 | 0.7963 to 6.678 in 8 samples | 6.678, tt iped=0.63u sample 7 | nA | extracted array | met |
+| noise | at most 0.05 | 0.03372 | 0.03444, fast_hot | nA rms | extracted array, estimate from .noise | met |
 | phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
 | swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
 | reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
-| dac_step | at least 0.5, at most 1.5 | 0.6855 to 1.096 in 30 samples | 0.6855, tt sample 29 | LSB | extracted array | met |
-| power | at most 0.75 | 0.4333 | 0.4333, tt | mW | extracted array | met |
-| model_agreement | at most 2 | 0.7973 (iped=0.2u) / 1.214 (iped=0.635u) / 1.513 (iped=1.2u) | 1.797, fast_hot iped=1.2u | nA | model and extracted array | met |
+| dac_step | at least 0.5, at most 1.5 | 0.6854 to 1.096 in 30 samples | 0.6854, tt sample 29 | LSB | extracted array | met |
+| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted array | met |
+| model_agreement | at most 2 | 0.06505 (iped=0.2u) / 0.05266 (iped=0.635u) / 0.458 (iped=1.2u) | 0.6811, fast_hot iped=1.2u | nA | model and extracted array | met |
 | logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.895 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
-| boundary_residual | at most 13.35 | 4.863 to 7.533 in 30 samples | 7.533, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0221 | 0.0243, fast_hot | nA | extracted array | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
+| boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0424 | 0.0561, slow_cold | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
 | comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
 | shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
 | shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
-| model_superposition | at most 1 | 0.003191 | 0.005363, slow_cold | nA | model | met |
-| model_residual | at most 15 | 4.944 | 4.958, fast_hot | nA | model | met |
-| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, fast_hot |  | extracted array | met |
+| model_superposition | at most 1 | 0.002496 | 0.002603, fast_hot | nA | model | met |
+| model_residual | at most 15 | 4.935 | 4.955, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, tt |  | extracted array | met |
 | signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
 | signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
-| low_full_scale | at most 0.2 | 0.002877 | 0.005131, fast_hot | % | extracted array | met |
+| low_full_scale | at most 0.2 | 0.002876 | 0.005131, fast_hot | % | extracted array | met |
 | low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
 | column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
 | low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
 | low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
 | reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
-| noise_low | at most 0.05 | 0.03407 | 0.03476, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| model_low_gain_agreement | at most 2 | 0.005206 | 0.006959, fast_hot | nA | model and extracted array | met |
+| noise_low | at most 0.05 | 0.03405 | 0.03474, fast_hot | nA rms | extracted array, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.003263 | 0.006097, slow_cold | nA | model and extracted array | met |
 
 ## Curves
 
@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI d275f23 every row of the channel and of the bank was met, the bank's crosstalk row among them (0.032 nA at tt; 0.016 to 0.034 nA at the other corners in doc/bank.md), after the filter's start-up in its bench and a clamp in the amplifier (doc/design_notes.md). The planted faults int_switch_nmos_alone (not caught by low_full_scale_negative) and bias_without_bypass (caught at tt, its faulted runs at the other corners stop) stay open. The channel's configuration took 121.2 CPU-minutes against its 120, the bank's 29.0 against 30, and the whole run 155.0 CPU-minutes and 24.6 minutes of wall time against 190 and 30; a second run of the same work (CI 5ba0a79) took 141.8, 32.0, 180.1 CPU-minutes and 28.1 minutes, so both configuration budgets are listed. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI b447bbe every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 169.0 CPU-minutes and 25.2 minutes of wall time against 190 and 30, started on an idle machine. The sequencer for the bank's eight columns is not built yet.

@@ -174,8 +174,16 @@ With the one shunt and the loaded bias pins, model_agreement read 0.065, 0.053 a
 
 ## Crosstalk under the 1 POhm shunt
 
-With the bank at 1e15 the crosstalk row read 0.0385 nA at fast_hot, against 0.034 nA at 1e13 (`make bank-corners` on d275f23). A copy of the same fast_hot run with 1e13 read 0.034 nA again, so the change is the shunt's. At 1e13 the shunts of the filtered line's inner nodes pulled the line after the bypass opened, with the filter's 5 ms, so the three readings drifted by about 0.004 nA a line in one direction: the quiet line read -2.8255 against -2.8285 nA, the upper-rail line -2.7915 against -2.790 nA and the lower-rail line -2.8045 against -2.799 nA. That drift partly cancelled the upper-rail move. At 1e15 the line holds, and the moves of 0.0385 and 0.0295 nA are the bank's own.
+With the bank at 1e15 the crosstalk row read 0.038 nA at tt and 0.0385 nA at fast_hot in CI b447bbe, against 0.032 nA at tt in CI d275f23 and 0.034 nA at fast_hot in `make bank-corners` on the same commit, both at 1e13. Copies of the CI runs at tt and fast_hot with 1e13 read 0.032 and 0.034 nA again, so the change is the shunt's. At 1e13 the shunts of the filtered line's inner nodes pulled the line once the bypass opened, with the filter's 5 ms, so the three readings drifted in one direction by about 0.003 nA a line at tt and 0.004 nA at fast_hot. At tt the quiet, upper-rail and lower-rail lines read -0.9625, -0.9385 and -0.9305 nA at 1e13 against -0.9665, -0.9395 and -0.9285 nA at 1e15. That drift had partly cancelled both moves. At 1e15 the line holds, and the moves of 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot are the bank's own, against 0.05 nA.
+
+## Signal of the channel without the shunt's drift
+
+In CI d275f23 the signal row read 0.9922, 0.9839 and 0.9731 nA at tt for 0.2, 0.635 and 1.2 uA, and its worst was 0.8893 nA at slow_cold and 1.2 uA. In CI b447bbe it reads 0.9962 to 0.9966 nA at tt at every pedestal, 0.906 nA at slow_cold and 1.107 nA at fast_hot, which is the nominal 10 pF over the corner's feedback capacitance (11.0 and 9.0 pF). A copy of the CI run at tt and 1.2 uA with 1e12 read 0.9731 nA and a residual of 1.297 nA again (1.393 nA at 1e15), so the change is the shunt's. The loss grew with the code, 0.8 % at 0.2 uA and 2.7 % at 1.2 uA, as a drift of the filtered line towards its dragged level between the dark and the lit line would make. The line itself was not probed in that copy. The worst signal now stands at fast_hot, 0.093 nA inside its upper limit, where it stood 0.089 nA inside the lower one.
 
 ## Planted fault bias_without_bypass under the 1 POhm shunt
 
 With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'timestep too small' at 5.3 and 5.9 us at slow_cold and fast_hot. With 1e15 and no change of the deck it runs through at every corner and reads 605.2, 608.9 and 603.4 nA at tt, slow_cold and fast_hot (on a patched copy, extracted array), against 0.5 nA, so signoff now counts the change at every corner.
+
+## CI with every bank row at every corner
+
+With the bank's settling, hold and crosstalk rows at every corner and the one 1 POhm shunt, `.ci/run` on a fresh clone of commit b447bbe, started with a load average of 0.34, took 169.0 CPU-minutes and 1510 s of wall time: the channel 111.5 CPU-minutes (1479 s), the bank 53.5 (1158 s) and the DAC array 3.4 (89 s). This is within the single budget of 190 CPU-minutes and 30 minutes. The channel took 106.1 CPU-minutes at 45afa23 with the 1 TOhm shunt; the rest of its 111.5 is mostly the dac_settle runs, whose operating point now falls back to a transient start, and the bank's 28.5 CPU-minutes more are its rows at two more corners and the settling deck's amplifiers and buffers. Without the mends of the section "One shunt of 1 POhm in every run" the same rows had taken 3486 s of wall time for the channel alone.
