@@ -186,4 +186,4 @@ With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'time
 
 ## CI with every bank row at every corner
 
-With the bank's settling, hold and crosstalk rows at every corner and the one 1 POhm shunt, `.ci/run` on a fresh clone of commit b447bbe, started with a load average of 0.34, took 169.0 CPU-minutes and 1510 s of wall time: the channel 111.5 CPU-minutes (1479 s), the bank 53.5 (1158 s) and the DAC array 3.4 (89 s). This is within the single budget of 190 CPU-minutes and 30 minutes. The channel took 106.1 CPU-minutes at 45afa23 with the 1 TOhm shunt; the rest of its 111.5 is mostly the dac_settle runs, whose operating point now falls back to a transient start, and the bank's 28.5 CPU-minutes more are its rows at two more corners and the settling deck's amplifiers and buffers. Without the mends of the section "One shunt of 1 POhm in every run" the same rows had taken 3486 s of wall time for the channel alone.
+With the bank's settling, hold and crosstalk rows at every corner and the one 1 POhm shunt, `.ci/run` on a fresh clone of commit b447bbe, started with a load average of 0.34, took 169.0 CPU-minutes and 1510 s of wall time: the channel 111.5 CPU-minutes (1479 s), the bank 53.5 (1158 s) and the DAC array 3.4 (89 s). This is within the single budget of 190 CPU-minutes and 30 minutes. The channel took 106.1 CPU-minutes at 45afa23 with the 1 TOhm shunt, and its 5.4 CPU-minutes more were not split by bench. Of the bank's 28.5 CPU-minutes more than at 45afa23, about 22 are the settling and crosstalk benches at two more corners (about 210 and 450 CPU-s a corner), and most of the rest the amplifiers and buffers in the DAC-path decks. Without the mends of the section "One shunt of 1 POhm in every run" the same rows had taken 3486 s of wall time for the channel alone.
