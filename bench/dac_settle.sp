@@ -2,10 +2,13 @@ ENKOR DAC current after the first trials' code steps
 .include channel_bias.spice
 .include ../ip/dac_switch.spice
 
-* supplies and bias current, IBIAS stepped on at 2 us
-Vvdda vdda 0 {vdd}
+* Supplies, IBIAS and VREF ramp up together over the first 2 us of the
+* transient, while the operating points below take their dc values. With
+* VDDA on and IBIAS at zero the amplifier's and buffer's bias pins float, and
+* under the 1 POhm shunt that start failed every stepping method.
+Vvdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
 Vvssa vssa 0 0
-Ibias 0 ibias dc 10u PULSE(0 10u 2u 100n 100n 1 2)
+Ibias 0 ibias dc 10u pwl(0 0 2u 10u)
 Rbias_shunt ibias 0 10Meg
 
 * column at 1.5 V with its 20 pF, sink current read from Vcol
@@ -16,20 +19,20 @@ Ccolumn col 0 20p
 * Code sequence at VDDA level through 1 kOhm. Every segment is on from the
 * start to time VBN, then 0 to 64 at 120 us, 0 to 32 at 160 us and 0 to 8 at
 * 200 us, each held for 20 us, as in the first trials.
-Vt6 t6_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vt5 t5_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vt4 t4_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vt3 t3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
-Vt2 t2_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
-Vt1 t1_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
+Vt6 t6_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vt5 t5_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vt4 t4_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vt3 t3_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
+Vt2 t2_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0)
+Vt1 t1_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
 + 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vt0 t0_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
+Vt0 t0_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0 120u 0 120.01u {vdd} 140u {vdd} 140.01u 0
 + 160u 0 160.01u {vdd} 180u {vdd} 180.01u 0)
-Vb3 b3_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0 200u 0 200.01u {vdd})
-Vb2 b2_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vb1 b1_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vb0 b0_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
-Vh h_source 0 dc 0 pwl(0 {vdd} 40u {vdd} 40.01u 0)
+Vb3 b3_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0 200u 0 200.01u {vdd})
+Vb2 b2_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vb1 b1_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vb0 b0_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
+Vh h_source 0 dc 0 pwl(0 0 2u {vdd} 40u {vdd} 40.01u 0)
 
 Rt6 t6_source t6 1k
 Rt5 t5_source t5 1k
@@ -46,17 +49,24 @@ Rh h_source h 1k
 
 * Filter bypass closed through start-up and opened 100 us after IBIAS, at
 * the first trial, as enkor_cal's bias_settle after the start-up wait
-Vsettle settle 0 PWL(0 {vdd} 102u {vdd} 102.01u 0)
+Vsettle settle 0 dc {vdd} pwl(0 0 2u {vdd} 102u {vdd} 102.01u 0)
 Xbias ibias vbn vcas ibota ibbuf settle vdda vssa channel_bias
 Xswitch vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
 + cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vdda vssa dac_switch
 Xdac col vbn cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vssa dac_array
 
-* OTA and buffer bias pins, a PMOS diode below VDDA
-Vota vdda ibota_diode 1.2
-Rota ibota_diode ibota 1k
-Vbuf vdda ibbuf_diode 1.2
-Rbuf ibbuf_diode ibbuf 1k
+* Reference as in the benches, 1.5 V through 1 kOhm
+Vref vref_source 0 dc 1.5 pwl(0 0 2u 1.5)
+Rref vref_source vref 1k
+
+* Integrator amplifier held in reset, its output on its inverting input
+Xota vref int int ibota vdda vssa ota
+Cwire_int int 0 100f
+
+* output buffer at VREF with the benches' output load
+Xbuffer vref out ibbuf vdda vssa buffer
+Cout out 0 10p
+Cwire_out out 0 100f
 
 * wire loads outside the array, as in the channel
 Cwire_col col 0 150f
@@ -70,8 +80,10 @@ Cwire_vcas vcas 0 50f
 
 * Skip the direct Newton attempt on the operating point. It stalls for
 * minutes on the weakly biased stack nodes of the array, while gmin stepping
-* converges in about a second.
-.option noopiter
+* converges in about a second. Factor with KLU: with the amplifier and buffer
+* on the bias pins the default solver took over 15 CPU-minutes at tt and
+* slow_cold, KLU 45 CPU-s.
+.option noopiter klu
 
 .control
 set noaskquit

@@ -2,6 +2,8 @@ ENKOR DAC steps at the segment boundaries
 .include ../ip/bias.spice
 .include ../ip/bias_tap.spice
 .include ../ip/reference.spice
+.include ../ip/ota.spice
+.include ../ip/buffer.spice
 .include channel_bias.spice
 .include ../ip/dac_switch.spice
 
@@ -50,11 +52,18 @@ Xswitch vcas t6 t5 t4 t3 t2 t1 t0 b3 b2 b1 b0 h
 + cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vdda vssa dac_switch
 Xdac col vbn cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 cg_h vssa dac_array
 
-* OTA and buffer bias pins, a PMOS diode below VDDA
-Vota vdda ibota_diode 1.2
-Rota ibota_diode ibota 1k
-Vbuf vdda ibbuf_diode 1.2
-Rbuf ibbuf_diode ibbuf 1k
+* Reference as in the benches, 1.5 V through 1 kOhm
+Vref vref_source 0 1.5
+Rref vref_source vref 1k
+
+* Integrator amplifier held in reset, its output on its inverting input
+Xota vref int int ibota vdda vssa ota
+Cwire_int int 0 100f
+
+* output buffer at VREF with the benches' output load
+Xbuffer vref out ibbuf vdda vssa buffer
+Cout out 0 10p
+Cwire_out out 0 100f
 
 * wire loads outside the array, as in the channel
 Cwire_col col 0 150f

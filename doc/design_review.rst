@@ -267,6 +267,8 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        buffer bias pin with an ideal 1.2 V source.
      - ideal stand-in between blocks
      - Each pin drives the ota cell, held in reset at VREF, and the buffer
-       cell at VREF with the output load of the channel's benches.
+       cell at VREF with the output load of the channel's benches. The
+       channel's dac_step and dac_settle decks, which had the same ideal
+       sources, drive the same cells.
      - bank_settle, bank_hold and bank_leakage; model_agreement and the
-       model's other rows
+       model's other rows; dac_step, boundary_residual and code_settle

@@ -120,7 +120,7 @@ Every configuration (the channel, the bank, the DAC array and the crossings) set
 | model's DAC table | 131 CPU-s at tt, about 550 at slow_cold, in gmin stepping | KLU, and a first sweep point at code 0 with the bypass closed, left out of the table | 18, 12 and 7 CPU-s at tt, slow_cold and fast_hot, the table the same to six digits |
 | bank_settle | operating point failed every stepping method once the bias pins drove real amplifiers and buffers, and its transient fallback read 0.0267 nA settle and 0.0076 nA hold in 312 CPU-s | VDDA, VREF and IBIAS ramp together from zero over 2 us, so the operating point is the unpowered one | 206 CPU-s at tt, settle 0.0031 and hold 0.0001 nA, as the path with ideal pins read; 0.0024 and 0 nA at slow_cold, 0.013 and 0 nA at fast_hot |
 
-dac_settle's operating point also falls back to a transient start at 1e15, but the transient agrees with the 1e12 run within 0.0015 nA 20 us after its step, and the run took 61 against 48 CPU-s, so that deck is unchanged. Its row moved from 0.0221 to 0.0424 nA at tt, in the settled reference value that the deck takes at its end, and stays far inside 0.5 nA. The transient runs that start from zero (calibration, gain, stability, noise, reset, swing, comparator, level shifters) kept their time.
+dac_settle's transient start also failed every stepping method at 1e15 and fell back to a transient operating point, which took its row from 0.0221 to 0.0424 nA at tt. Once the amplifier and buffer cells drove the bias pins (next section) that fallback ran for over 15 CPU-minutes at tt and slow_cold without ending. The deck now ramps VDDA, VREF, IBIAS and the code lines up together over the first 2 us of the transient, while its operating points of the settled codes keep their dc values, and it factors with KLU. It reads 0.0179, 0.0151 and 0.0203 nA at tt, slow_cold and fast_hot in about 40 CPU-s each (`signoff sim signoff/enkor.toml dac_settle --samples 0`), and the planted fault bias_without_bypass reads 630.6, 629.0 and 632.2 nA on a patched copy. The transient runs that start from zero (calibration, gain, stability, noise, reset, swing, comparator, level shifters) kept their time.
 
 ## Resistor of the gate-line filter stops the time step
 
@@ -162,7 +162,7 @@ In the CI run of commit d8cdbf7 the bank's configuration took 2007 CPU-s against
 
 ## Bias pins of the DAC path and the model's table held by ideal sources
 
-The bank's DAC-path bench (bench/bank_dac_path.spice, used by bank_settle and bank_leakage) and the model's DAC table held each OTA and buffer bias pin with an ideal 1.2 V source from VDDA, in place of the blocks that the pin feeds. Each pin now drives the ota cell, held in reset with its output on its inverting input and 100 fF of INT wire, and the buffer cell with its input at VREF and 10 pF and 100 fF on OUT. VREF is 1.5 V through 1 kOhm, shared by the bank's eight columns. The model's table did not move to six digits at tt, and bank_leakage read 0.0265, 0.0191 and 0.0224 nA at tt, slow_cold and fast_hot, as before. The settling deck's start-up had to change with it (previous section).
+The bank's DAC-path bench (bench/bank_dac_path.spice, used by bank_settle and bank_leakage) and the model's DAC table held each OTA and buffer bias pin with an ideal 1.2 V source from VDDA, in place of the blocks that the pin feeds. Each pin now drives the ota cell, held in reset with its output on its inverting input and 100 fF of INT wire, and the buffer cell with its input at VREF and 10 pF and 100 fF on OUT. VREF is 1.5 V through 1 kOhm, shared by the bank's eight columns. The channel's dac_step and dac_settle decks had the same ideal sources and now drive the same cells. The model's table did not move to six digits at tt, dac_step's samples did not move (1.03048 and 0.899424 LSB for the first two at tt), and bank_leakage read 0.0265, 0.0191 and 0.0224 nA at tt, slow_cold and fast_hot, as before. The settling decks' start-up had to change with it (previous section).
 
 ## Gain bench at fast_cold_low
 
@@ -182,7 +182,7 @@ In CI d275f23 the signal row read 0.9922, 0.9839 and 0.9731 nA at tt for 0.2, 0.
 
 ## Planted fault bias_without_bypass under the 1 POhm shunt
 
-With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'timestep too small' at 5.3 and 5.9 us at slow_cold and fast_hot. With 1e15 and no change of the deck it runs through at every corner and reads 605.2, 608.9 and 603.4 nA at tt, slow_cold and fast_hot (on a patched copy, extracted array), against 0.5 nA, so signoff now counts the change at every corner.
+With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'timestep too small' at 5.3 and 5.9 us at slow_cold and fast_hot. With 1e15 and no change of the deck it runs through at every corner and reads 605.2, 608.9 and 603.4 nA at tt, slow_cold and fast_hot (on a patched copy, extracted array), against 0.5 nA, so signoff now counts the change at every corner. With the ramped start of the deck that followed (section "One shunt of 1 POhm in every run") it reads 630.6, 629.0 and 632.2 nA.
 
 ## CI with every bank row at every corner
 
