@@ -36,7 +36,7 @@ The low-gain swing rows stand at every crossing here, as the swing row does, whi
 | noise_low | nA rms | 0.035023 | 0.034826 | 0.033319 | 0.0333793 | 0.0348652 |
 | dac_step | LSB | 1.0 | 1.0 | 1.0 | 1.0 | 1.0 |
 | boundary_residual | nA | 4.93352 | 4.94464 | 4.93501 | 4.92344 | 4.94908 |
-| code_settle | nA | 0.0215 | 0.0247 | 0.0404 | 0.0523 | 0.0295 |
+| code_settle | nA | 0.0215 | 0.0235 | 0.0182 | 0.0188 | 0.0171 |
 | comparator_rails |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | shifter_levels |  | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
 | shifter_up_edge | ns | 9.56091 | 6.72333 | 5.84567 | 8.49493 | 5.6514 |
@@ -47,7 +47,7 @@ The low-gain swing rows stand at every crossing here, as the swing row does, whi
 | low_full_scale_negative | % | 0.00255263 | 0.00118791 | 0.000621868 | 0.00189126 | 0.00208275 |
 | column_peak_low | V | 1.68639 | 1.93937 | 1.9364 | 1.93872 | 1.68469 |
 
-The dac_step bench ran the nominal sample alone. In this run its deck still used the default solver, and its sweep fell back on dynamic gmin stepping at six codes under the 1 POhm shunt, about 19.5 minutes at fast_cold_low and 5 minutes at slow_fastpassive. With the deck of commit a4f009e, which factors with KLU, `signoff sim crossings/enkor_crossings.toml dac_step --samples 0` at the five crossings took 32 CPU-s in all and gave the same figures (boundary_residual 4.9234 to 4.9491 nA, every step 1 LSB).
+The dac_step bench ran the nominal sample alone. In this run its deck still used the default solver, and its sweep fell back on dynamic gmin stepping at six codes under the 1 POhm shunt, about 19.5 minutes at fast_cold_low and 5 minutes at slow_fastpassive. The dac_step and dac_settle rows above come instead from a rerun of both benches at the five crossings with the decks of commit 8b3b42b, which factor with KLU, drive the bias pins with the amplifier and buffer cells, and (dac_settle) ramp the supplies, IBIAS and VREF up at the start (`signoff sim crossings/enkor_crossings.toml dac_settle dac_step --samples 0`, 325 CPU-s for the ten runs). dac_step and boundary_residual read as in the first run to four digits, and code_settle, which read 0.0215 to 0.0523 nA with the earlier dac_settle deck, now reads 0.0171 to 0.0235 nA.
 
 ### Level shifters and comparator at high VDDA with low VDDD
 
