@@ -66,7 +66,7 @@ flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit b447bbe with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.34 and named CI b447bbe below. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.50 and named CI 1ae63a0 below. An earlier run of the same circuits, CI b447bbe, gave the same figures in every row but code_settle, whose deck changed between the two (doc/design_notes.md). Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
@@ -90,7 +90,7 @@ The channel (signoff/enkor.toml), every row of the specification and the project
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
 | column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
 | boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0424 | 0.0561, slow_cold | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0179 | 0.0203, fast_hot | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
 | comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
@@ -110,7 +110,7 @@ The channel (signoff/enkor.toml), every row of the specification and the project
 | noise_low | at most 0.05 | 0.03405 | 0.03474, fast_hot | nA rms | extracted array, estimate from .noise | met |
 | model_low_gain_agreement | at most 2 | 0.003263 | 0.006097, slow_cold | nA | model and extracted array | met |
 
-Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. bias_without_bypass is now caught at every corner, because its faulted runs no longer stop under the 1 POhm shunt (code_settle about 605 nA at each corner against 0.5 nA).
+Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. bias_without_bypass is now caught at every corner, because its faulted runs no longer stop under the 1 POhm shunt (code_settle 629 to 632 nA against 0.5 nA).
 
 The bank (signoff/enkor_bank.toml), the project's own rows:
 
@@ -125,7 +125,7 @@ The bank (signoff/enkor_bank.toml), the project's own rows:
 
 The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot, against 0.05 nA. Two changes found in the crosstalk's second and third attempts hold it there (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The settling and leakage benches simulate the bank's DAC path with each column's amplifier, held in reset, and buffer on the taps' sinks. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner.
 
-Against the previous run, CI d275f23 at 1 TOhm (the bank at 10 TOhm), three rows moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
+Against CI d275f23, the run before at 1 TOhm (the bank at 10 TOhm), three rows moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
 
 ### Corner crossings
 
@@ -167,13 +167,13 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit b447bbe with an empty HOME, started on an otherwise idle machine (load average 0.34), took 10138 s of CPU time (10060 s user, 78 s system), 169.0 CPU-minutes against the budget of 190 for all of CI, and 1510 s (25.2 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
+`.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME, started on an otherwise idle machine (load average 0.50), took 10263 s of CPU time (10187 s user, 76 s system), 171.1 CPU-minutes against the budget of 190 for all of CI, and 1549 s (25.8 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| signoff/enkor.toml (channel) | 6689 s (6650 s user, 39 s system), 111.5 CPU-minutes | 1479 s |
-| signoff/enkor_bank.toml (bank, every row at every corner) | 3208 s (3179 s user, 29 s system), 53.5 CPU-minutes | 1158 s |
-| signoff/dac_array.toml | 207 s (202 s user, 5 s system), 3.4 CPU-minutes | 89 s |
-| build and tests | the rest, about 0.6 CPU-minutes | |
+| signoff/enkor.toml (channel) | 6788 s (6747 s user, 41 s system), 113.1 CPU-minutes | 1528 s |
+| signoff/enkor_bank.toml (bank, every row at every corner) | 3137 s (3110 s user, 27 s system), 52.3 CPU-minutes | 1157 s |
+| signoff/dac_array.toml | 316 s (311 s user, 5 s system), 5.3 CPU-minutes | 133 s |
+| build and tests | the rest, about 0.4 CPU-minutes | |
 
-The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).
+CI b447bbe, the run before the last change to the DAC decks, took 169.0 CPU-minutes and 1510 s from a load average of 0.34 (the channel 111.5, the bank 53.5 and the DAC array 3.4 CPU-minutes). The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

@@ -132,7 +132,7 @@ Note that ngspice renames a node of an instance line from the 100th node on whos
 
 The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with each column's amplifier held in reset and its buffer on the taps' sinks, and ideal rails), the noise and crosstalk benches the whole bank.
 
-Results of the bank by corner (CI b447bbe, see Results), every row at every corner:
+Results of the bank by corner (CI 1ae63a0, see Results), every row at every corner:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
@@ -145,7 +145,7 @@ Results of the bank by corner (CI b447bbe, see Results), every row at every corn
 
 ![Bank noise density](datasheet_bank_noise.png)
 
-Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI b447bbe). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
+Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI 1ae63a0). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
 ## Behavioural model
 
@@ -159,7 +159,7 @@ Its parameters are read with `load_parameters(path)` from lines of the form `nam
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit b447bbe with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.34 and named CI b447bbe below. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.50 and named CI 1ae63a0 below. An earlier run of the same circuits, CI b447bbe, gave the same figures in every row but code_settle, whose deck changed between the two (doc/design_notes.md). Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel:
 
@@ -183,7 +183,7 @@ The channel:
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
 | column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
 | boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0424 | 0.0561, slow_cold | nA | extracted array | met |
+| code_settle | at most 0.5 | 0.0179 | 0.0203, fast_hot | nA | extracted array | met |
 | comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
 | comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
@@ -249,4 +249,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI b447bbe every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 169.0 CPU-minutes and 25.2 minutes of wall time against 190 and 30, started on an idle machine. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI 1ae63a0 every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 171.1 CPU-minutes and 25.8 minutes of wall time against 190 and 30, started on an idle machine. The sequencer for the bank's eight columns is not built yet.

@@ -187,3 +187,5 @@ With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'time
 ## CI with every bank row at every corner
 
 With the bank's settling, hold and crosstalk rows at every corner and the one 1 POhm shunt, `.ci/run` on a fresh clone of commit b447bbe, started with a load average of 0.34, took 169.0 CPU-minutes and 1510 s of wall time: the channel 111.5 CPU-minutes (1479 s), the bank 53.5 (1158 s) and the DAC array 3.4 (89 s). This is within the single budget of 190 CPU-minutes and 30 minutes. The channel took 106.1 CPU-minutes at 45afa23 with the 1 TOhm shunt, and its 5.4 CPU-minutes more were not split by bench. Of the bank's 28.5 CPU-minutes more than at 45afa23, about 22 are the settling and crosstalk benches at two more corners (about 210 and 450 CPU-s a corner), and most of the rest the amplifiers and buffers in the DAC-path decks. Without the mends of the section "One shunt of 1 POhm in every run" the same rows had taken 3486 s of wall time for the channel alone.
+
+After the DAC step and settling decks took the amplifier and buffer cells and the settling deck its ramped start, `.ci/run` on a fresh clone of commit 1ae63a0, started with a load average of 0.50, took 171.1 CPU-minutes and 1549 s: the channel 113.1 CPU-minutes (1528 s), the bank 52.3 (1157 s) and the DAC array 5.3 (133 s). Every figure matched CI b447bbe but code_settle, which fell from 0.0424 to 0.0179 nA at tt and from 0.0561 (slow_cold) to 0.0203 nA (fast_hot) worst, since its deck no longer starts from a transient operating point.
