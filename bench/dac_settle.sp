@@ -59,14 +59,8 @@ Xdac col vbn cg_t6 cg_t5 cg_t4 cg_t3 cg_t2 cg_t1 cg_t0 cg_b3 cg_b2 cg_b1 cg_b0 c
 Vref vref_source 0 dc 1.5 pwl(0 0 2u 1.5)
 Rref vref_source vref 1k
 
-* Integrator amplifier held in reset, its output on its inverting input
-Xota vref int int ibota vdda vssa ota
-Cwire_int int 0 100f
-
-* output buffer at VREF with the benches' output load
-Xbuffer vref out ibbuf vdda vssa buffer
-Cout out 0 10p
-Cwire_out out 0 100f
+* amplifier in reset and buffer on the bias pins
+Xloads vref ibota ibbuf vdda vssa bias_pin_loads
 
 * wire loads outside the array, as in the channel
 Cwire_col col 0 150f
