@@ -1,5 +1,6 @@
-"""Logic bench and reset test of enkor_cal in Icarus."""
+"""Logic bench and reset test of enkor_cal in Icarus, for the channel or the bank."""
 
+import argparse
 import os
 import pathlib
 import re
@@ -7,11 +8,20 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = ("model/enkor_channel.sv", "rtl/enkor_cal.sv")
-RUNS = (
-    ("logic_bench", "bench/logic/enkor_logic_bench.sv", "failures"),
-    ("cal_reset", "bench/logic/enkor_cal_reset.sv", "unknown_outputs"),
-)
+SOURCES = ("model/enkor_channel.sv", "rtl/enkor_bank_cal.sv", "rtl/enkor_cal.sv")
+
+# Runs of each size: name, bench file, top module, its column count (None
+# for a bench without the parameter) and the figure that it prints
+RUNS = {
+    "channel": (
+        ("logic_bench", "bench/logic/enkor_logic_bench.sv", "enkor_logic_bench", None, "failures"),
+        ("cal_reset", "bench/logic/enkor_cal_reset.sv", "enkor_cal_reset", 1, "unknown_outputs"),
+    ),
+    "bank": (
+        ("bank_logic_bench", "bench/logic/enkor_bank_logic_bench.sv", "enkor_bank_logic_bench", None, "failures"),
+        ("bank_cal_reset", "bench/logic/enkor_cal_reset.sv", "enkor_cal_reset", 8, "unknown_outputs"),
+    ),
+}
 TIMEOUT = 120
 
 
@@ -35,18 +45,19 @@ def failures(text):
     return value
 
 
-def run(root, work):
-    """Compile and run both benches from root, returning their counts."""
+def run(root, work, size="channel"):
+    """Compile and run the logic bench and the reset test of one size from root, returning their counts."""
     work.mkdir(parents=True, exist_ok=True)
     figures = {}
-    for name, bench, figure in RUNS:
+    for name, bench, top, columns, figure in RUNS[size]:
         binary = work / f"{name}.vvp"
         log = work / f"{name}.log"
 
         # Compile the bench with the model and the logic
-        print(f"logic: compiling {bench}", file=sys.stderr)
+        print(f"logic: compiling {bench}" + (f" for {columns} column(s)" if columns else ""), file=sys.stderr)
+        options = ["-s", top] + ([f"-P{top}.COLUMNS={columns}"] if columns else [])
         built = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(binary), bench, *SOURCES],
+            ["iverilog", "-g2012", *options, "-o", str(binary), bench, *SOURCES],
             cwd=root, capture_output=True, text=True,
         )
         if built.returncode != 0:
@@ -70,9 +81,13 @@ def run(root, work):
 
 
 def main():
-    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--size", choices=sorted(RUNS), default="channel",
+                        help="the channel's single-column benches or the bank's eight-column ones")
+    size = parser.parse_args().size
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / size)).resolve()
     try:
-        figures = run(ROOT, work)
+        figures = run(ROOT, work, size)
     except (RuntimeError, ValueError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,24 +1,31 @@
 // ENKOR calibration logic
+// One sequencer for COLUMNS columns that search in step: 1 for the channel,
+// 8 for the bank (enkor_bank_cal). Each column has its own cmp input, search
+// register, code, DAC lines and cal_range; rst, cmp_clk, h, g and
+// bias_settle are shared. Column c's bits are t[7c+6:7c], b[4c+3:4c] and
+// code[7c+6:7c], so the highest column comes first in every vector.
 
 `timescale 1ns / 1ps
 
-module enkor_cal (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       cal_start,
-    input  logic       line_start,
-    input  logic       gain_low,
-    input  logic       cmp,
-    output logic       rst,
-    output logic       cmp_clk,
-    output logic [6:0] t,
-    output logic [3:0] b,
-    output logic       h,
-    output logic       g,
-    output logic       bias_settle,
-    output logic [6:0] code,
-    output logic       cal_done,
-    output logic       cal_range
+module enkor_cal #(
+    parameter int COLUMNS = 1
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 cal_start,
+    input  logic                 line_start,
+    input  logic                 gain_low,
+    input  logic [  COLUMNS-1:0] cmp,
+    output logic                 rst,
+    output logic                 cmp_clk,
+    output logic [7*COLUMNS-1:0] t,
+    output logic [4*COLUMNS-1:0] b,
+    output logic                 h,
+    output logic                 g,
+    output logic                 bias_settle,
+    output logic [7*COLUMNS-1:0] code,
+    output logic                 cal_done,
+    output logic [  COLUMNS-1:0] cal_range
 );
 
   localparam int RESET_CYCLES = 2;
@@ -34,8 +41,10 @@ module enkor_cal (
   state_t     state;
   logic [4:0] count;
   logic [6:0] trial_bit;
-  logic [6:0] kept;
-  logic [6:0] kept_next;
+
+  // Search register of each column
+  logic [COLUMNS-1:0][6:0] kept;
+  logic [COLUMNS-1:0][6:0] kept_next;
 
   logic [1:0] reset_sync;
   logic       reset_q_n;
@@ -71,8 +80,10 @@ module enkor_cal (
   assign start_rise = start_sync[1] & ~start_sync[2];
   assign line_rise  = line_sync[1] & ~line_sync[2];
 
-  // Keep the trial bit when INT ended below VREF
-  assign kept_next  = cmp ? (kept | trial_bit) : kept;
+  // Keep the trial bit in each column whose INT ended below VREF
+  for (genvar c = 0; c < COLUMNS; c++) begin : g_keep
+    assign kept_next[c] = cmp[c] ? (kept[c] | trial_bit) : kept[c];
+  end
 
   // Sequence search and lines
   always_ff @(posedge clk or negedge reset_q_n) begin
@@ -85,7 +96,7 @@ module enkor_cal (
       cmp_clk   <= 1'b0;
       h         <= 1'b0;
       cal_done  <= 1'b0;
-      cal_range <= 1'b0;
+      cal_range <= '0;
     end else if (start_rise) begin
       state     <= SEARCH;
       count     <= '0;
@@ -95,7 +106,7 @@ module enkor_cal (
       cmp_clk   <= 1'b0;
       h         <= 1'b0;
       cal_done  <= 1'b0;
-      cal_range <= 1'b0;
+      cal_range <= '0;
     end else begin
       case (state)
         SEARCH: begin
@@ -113,7 +124,8 @@ module enkor_cal (
               trial_bit <= '0;
               h         <= 1'b1;
               cal_done  <= 1'b1;
-              cal_range <= (kept_next == 7'd127) || (kept_next == 7'd0);
+              for (int c = 0; c < COLUMNS; c++)
+                cal_range[c] <= (kept_next[c] == 7'd127) || (kept_next[c] == 7'd0);
             end else begin
               trial_bit <= trial_bit >> 1;
             end
@@ -176,12 +188,16 @@ module enkor_cal (
     else if (start_rise) bias_settle <= 1'b0;
   end
 
-  // Decode the DAC segments
-  assign code = kept | trial_bit;
-  assign b    = code[3:0];
+  // Decode each column's DAC segments
+  for (genvar c = 0; c < COLUMNS; c++) begin : g_column
+    logic [6:0] column_code;
+    assign column_code  = kept[c] | trial_bit;
+    assign code[7*c+:7] = column_code;
+    assign b[4*c+:4]    = column_code[3:0];
 
-  for (genvar i = 0; i < 7; i++) begin : g_thermometer
-    assign t[i] = code[6:4] > i;
+    for (genvar i = 0; i < 7; i++) begin : g_thermometer
+      assign t[7*c+i] = column_code[6:4] > i;
+    end
   end
 
 endmodule

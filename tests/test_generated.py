@@ -30,11 +30,14 @@ def test_bank_netlists_match_their_generator(tmp_path):
     # Type the bank and its DAC path out again and compare with the committed ones
     bank = tmp_path / "enkor_bank.spice"
     path = tmp_path / "bank_dac_path.spice"
-    print("regenerating the bank netlist and the bank's DAC path")
-    command = [sys.executable, str(ROOT / "tools" / "gen_bank.py"), "--output", str(bank), "--dac-path-output", str(path)]
+    harness = tmp_path / "bank_cal_logic.spice"
+    print("regenerating the bank netlist, the bank's DAC path and the sequencer's harness")
+    command = [sys.executable, str(ROOT / "tools" / "gen_bank.py"), "--output", str(bank), "--dac-path-output", str(path),
+               "--logic-output", str(harness)]
     subprocess.run(command, check=True)
     assert bank.read_text() == (ROOT / "ip" / "enkor_bank.spice").read_text()
     assert path.read_text() == (ROOT / "bench" / "bank_dac_path.spice").read_text()
+    assert harness.read_text() == (ROOT / "bench" / "bank_cal_logic.spice").read_text()
 
 
 def test_bank_dac_path_matches_the_bank():

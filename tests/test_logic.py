@@ -26,9 +26,17 @@ def copy_project(target):
     return target
 
 
-def test_logic_passes(icarus, tmp_path):
-    print("running the logic bench and the reset test on rtl/enkor_cal.sv")
-    figures = logic.run(ROOT, tmp_path)
+BANK_BUGS = [
+    ("cmp_steers_neighbour.patch", "failures"),
+    ("cal_range_unreset.patch", "unknown_outputs"),
+    ("h_on_second_search.patch", "failures"),
+]
+
+
+@pytest.mark.parametrize("size", ["channel", "bank"])
+def test_logic_passes(icarus, tmp_path, size):
+    print(f"running the {size}'s logic bench and reset test on rtl/enkor_cal.sv")
+    figures = logic.run(ROOT, tmp_path, size)
     print(figures)
     assert figures == {"failures": 0, "unknown_outputs": 0}
 
@@ -47,6 +55,41 @@ def test_planted_logic_bug_is_caught(icarus, tmp_path, patch, figure):
     figures = logic.run(copy, tmp_path / "work")
     print(figures)
     assert figures[figure] > 0
+
+
+@pytest.mark.parametrize("patch, figure", BANK_BUGS)
+def test_planted_logic_bug_is_caught_in_the_bank(icarus, tmp_path, patch, figure):
+    print(f"applying tests/cases/{patch} to a copy and running the bank's benches")
+    copy = copy_project(tmp_path / "copy")
+    applied = subprocess.run(
+        ["git", "apply", str(ROOT / "tests" / "cases" / patch)],
+        cwd=copy, capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stderr
+
+    figures = logic.run(copy, tmp_path / "work", "bank")
+    print(figures)
+    assert figures[figure] > 0
+
+
+def test_neighbour_bug_needs_the_bank(icarus, tmp_path):
+    print("applying tests/cases/cmp_steers_neighbour.patch and running the channel's benches")
+    copy = copy_project(tmp_path / "copy")
+    applied = subprocess.run(
+        ["git", "apply", str(ROOT / "tests" / "cases" / "cmp_steers_neighbour.patch")],
+        cwd=copy, capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stderr
+
+    figures = logic.run(copy, tmp_path / "work", "channel")
+    print(figures)
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+
+
+def test_unknown_size_fails(tmp_path):
+    print("asking for a size that has no benches")
+    with pytest.raises(KeyError):
+        logic.run(ROOT, tmp_path, "columns16")
 
 
 def test_compile_error_fails(icarus, tmp_path):

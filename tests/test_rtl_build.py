@@ -8,32 +8,44 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "rtl" / "enkor_cal.sv"
+BANK_SOURCE = ROOT / "rtl" / "enkor_bank_cal.sv"
 HARNESS = ROOT / "bench" / "cal_logic.spice"
+BANK_HARNESS = ROOT / "bench" / "bank_cal_logic.spice"
 
 
-def compile_rtl(source, output):
+def compile_rtl(source, output, top="enkor_cal", extra=()):
     return subprocess.run(
-        ["iverilog", "-g2012", "-o", str(output), str(source)],
+        ["iverilog", "-g2012", "-s", top, "-o", str(output), str(source), *map(str, extra)],
         capture_output=True,
         text=True,
     )
 
 
-def module_bits(text):
+def width_bound(text, columns):
+    """Evaluate a port bound such as 7*COLUMNS-1."""
+    expression = text.replace("COLUMNS", str(columns)).replace(" ", "")
+    if not re.fullmatch(r"[0-9*+-]+", expression):
+        raise ValueError(f"port bound {text!r} is not a plain expression")
+    return eval(expression)
+
+
+def module_bits(text, module="enkor_cal", columns=1):
     """Expand the ANSI port list into bit names, inputs first, MSB first."""
-    header = re.search(r"module\s+enkor_cal\s*\((.*?)\);", text, re.S)
+    header = re.search(rf"module\s+{module}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S)
     if header is None:
-        raise ValueError("no enkor_cal module header")
+        raise ValueError(f"no {module} module header")
     bits = {"input": [], "output": []}
     for match in re.finditer(
-        r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header.group(1)
+        r"(input|output)\s+logic\s*(?:\[([^:\]]+):([^\]]+)\])?\s*(\w+)", header.group(1)
     ):
         direction, msb, lsb, name = match.groups()
-        if msb is None:
+        high, low = (0, 0) if msb is None else (width_bound(msb, columns), width_bound(lsb, columns))
+        if high == low:
+            # One bit, as the one column's cmp and cal_range
             bits[direction].append(name)
         else:
-            step = -1 if int(msb) >= int(lsb) else 1
-            for i in range(int(msb), int(lsb) + step, step):
+            step = -1 if high >= low else 1
+            for i in range(high, low + step, step):
                 bits[direction].append(f"{name}{i}")
     return bits["input"], bits["output"]
 
@@ -51,8 +63,8 @@ def harness_bits(text):
     return strip(vectors[0]), strip(vectors[1])
 
 
-def port_mismatches(module_text, harness_text):
-    module_in, module_out = module_bits(module_text)
+def port_mismatches(module_text, harness_text, module="enkor_cal", columns=1):
+    module_in, module_out = module_bits(module_text, module, columns)
     harness_in, harness_out = harness_bits(harness_text)
     mismatches = []
     for kind, expected, found in (
@@ -91,6 +103,36 @@ def test_harness_port_order():
     assert module_out[13:17] == ["h", "g", "bias_settle", "code6"]
     assert module_out[-2:] == ["cal_done", "cal_range"]
     assert port_mismatches(SOURCE.read_text(), HARNESS.read_text()) == []
+
+
+def test_bank_rtl_compiles(icarus, tmp_path):
+    print("compiling rtl/enkor_bank_cal.sv with rtl/enkor_cal.sv")
+    result = compile_rtl(BANK_SOURCE, tmp_path / "enkor_bank_cal.vvp", "enkor_bank_cal", [SOURCE])
+    assert result.returncode == 0, result.stderr
+    assert (tmp_path / "enkor_bank_cal.vvp").stat().st_size > 0
+
+
+def test_bank_ports_match_the_sequencer():
+    print("matching enkor_bank_cal's ports against enkor_cal's at eight columns")
+    assert module_bits(BANK_SOURCE.read_text(), "enkor_bank_cal", 8) == module_bits(SOURCE.read_text(), "enkor_cal", 8)
+
+
+def test_bank_harness_port_order():
+    print("matching the bank harness's d_cosim vectors against enkor_bank_cal's ports")
+    module_in, module_out = module_bits(BANK_SOURCE.read_text(), "enkor_bank_cal", 8)
+    assert len(module_in) == 13 and module_in[5] == "cmp7"
+    assert len(module_out) == 158
+    assert port_mismatches(BANK_SOURCE.read_text(), BANK_HARNESS.read_text(), "enkor_bank_cal", 8) == []
+
+
+def test_bank_harness_maps_columns():
+    print("reading which harness port each of column 3's bits drives")
+    text = BANK_HARNESS.read_text()
+    assert re.search(r"(?m)^Rt21 t21_a T0_3 1k$", text)
+    assert re.search(r"(?m)^Rt27 t27_a T6_3 1k$", text)
+    assert re.search(r"(?m)^Rb12 b12_a B0_3 1k$", text)
+    assert re.search(r"(?m)^Rcode27 code27_a CODE6_3 1k$", text)
+    assert re.search(r"(?m)^Rcal_range3 cal_range3_a CAL_RANGE3 1k$", text)
 
 
 def test_swapped_harness_ports_are_caught():

@@ -2,9 +2,12 @@
 
 `timescale 1ns / 1ps
 
-module enkor_cal_reset;
+module enkor_cal_reset #(
+    parameter int COLUMNS = 1
+);
 
   localparam real PERIOD = 5000.0;
+  localparam int OUTPUT_BITS = 6 + 19 * COLUMNS;
 
   // Controller and pedestal
   // rst_n is low from time 0 without an edge, as ngspice's d_cosim gives it,
@@ -16,18 +19,27 @@ module enkor_cal_reset;
   logic gain_low = 1'b0;
   real  i_pedestal = 0.635e-6;
 
-  // Calibration logic and channel
-  logic       cmp, rst, cmp_clk, h, g, bias_settle, cal_done, cal_range;
-  logic [6:0] t, code;
-  logic [3:0] b;
-  real        i_dac, i_net, v_int, v_sum;
+  // Calibration logic for COLUMNS columns, each with a channel model at the
+  // same pedestal
+  logic [COLUMNS-1:0]   cmp, cal_range;
+  logic                 rst, cmp_clk, h, g, bias_settle, cal_done;
+  logic [7*COLUMNS-1:0] t, code;
+  logic [4*COLUMNS-1:0] b;
 
-  enkor_cal logic_block (.*);
-
-  enkor_channel channel (
-      .rst, .cmp_clk, .t, .b, .h, .g, .i_column(i_pedestal),
-      .cmp, .i_dac, .i_net, .v_int, .v_sum
+  enkor_cal #(
+      .COLUMNS(COLUMNS)
+  ) logic_block (
+      .*
   );
+
+  for (genvar c = 0; c < COLUMNS; c++) begin : g_column
+    real i_dac, i_net, v_int, v_sum;
+
+    enkor_channel channel (
+        .rst, .cmp_clk, .t(t[7*c+:7]), .b(b[4*c+:4]), .h, .g, .i_column(i_pedestal),
+        .cmp(cmp[c]), .i_dac, .i_net, .v_int, .v_sum
+    );
+  end
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -87,7 +99,8 @@ module enkor_cal_reset;
     start();
     cycles(170);
 
-    $display("reset test: %0d checks of 25 output bits, search ended with code %0d", checks, code);
+    $display("reset test with %0d column(s): %0d checks of %0d output bits, search ended with codes %h", COLUMNS, checks,
+             OUTPUT_BITS, code);
     $display("BIAS_SETTLE off its reset value in %0d checks in reset", unset);
     $display("unknown_outputs = %0d", unknown + unset);
     $finish;
