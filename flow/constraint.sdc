@@ -1,4 +1,4 @@
-# enkor_cal constraints
+# Calibration logic constraints
 
 # Define the 200 kHz clock
 create_clock -name clk -period 5000 [get_ports clk]

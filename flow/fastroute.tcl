@@ -1,4 +1,4 @@
-# enkor_cal global routing
+# Calibration logic global routing
 
 # Hold back 30 percent of the tracks on every routing layer
 set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3

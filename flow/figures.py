@@ -1,5 +1,6 @@
-"""Figures of an enkor_cal flow run."""
+"""Figures of a calibration logic flow run."""
 
+import argparse
 import json
 import math
 import pathlib
@@ -7,7 +8,7 @@ import re
 import sys
 
 PLATFORM = "ihp-sg13g2"
-DESIGN = "enkor_cal"
+DESIGNS = ("enkor_cal", "enkor_bank_cal")
 CORNERS = ("slow", "fast")
 POWER_CORNER = "typ"
 
@@ -107,11 +108,13 @@ def slacks(text):
     return found["max"], found["min"]
 
 
-def collect(work):
-    """Return the figures of the run under work, and a breakdown for the log."""
+def collect(work, design=DESIGNS[0]):
+    """Return the figures of the run of design under work, and a breakdown for the log."""
+    if design not in DESIGNS:
+        raise ValueError(f"no flow for {design!r}")
     work = pathlib.Path(work)
-    reports = work / "reports" / PLATFORM / DESIGN / "base"
-    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / design / "base"
+    logs = work / "logs" / PLATFORM / design / "base"
 
     # Sum the DRC markers of 5_route_drc.rpt, the antenna nets of the route
     # metrics, and the slew, fanout, capacitance, setup and hold counts of
@@ -134,9 +137,13 @@ def collect(work):
 
 
 def main():
-    work = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "build/flow")
+    parser = argparse.ArgumentParser(description="Print the figures of a flow run.")
+    parser.add_argument("work", nargs="?", type=pathlib.Path, help="work folder, build/flow/DESIGN by default")
+    parser.add_argument("--design", choices=DESIGNS, default=DESIGNS[0])
+    args = parser.parse_args()
+    work = args.work or pathlib.Path("build/flow") / args.design
     try:
-        figures, counts, corners = collect(work)
+        figures, counts, corners = collect(work, args.design)
     except (OSError, ValueError) as error:
         print(f"figures: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,4 +1,4 @@
-# enkor_cal fillers
+# Calibration logic fillers
 
 # Place the fillers before detailed routing, so that its DRC covers them
 filler_placement $::env(FILL_CELLS)

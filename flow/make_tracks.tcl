@@ -1,4 +1,4 @@
-# enkor_cal routing tracks
+# Calibration logic routing tracks
 
 # Put Metal1 to Metal5 on the cells' pin grid
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {

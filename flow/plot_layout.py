@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Routed enkor_cal layout picture"""
+"""Routed calibration logic layout picture"""
 
 import argparse
 import pathlib
@@ -25,19 +25,20 @@ WIDTH = 600
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw a PNG of the routed enkor_cal layout.")
+    parser = argparse.ArgumentParser(description="Draw a PNG of a routed calibration logic layout.")
+    parser.add_argument("--design", choices=("enkor_cal", "enkor_bank_cal"), default="enkor_cal")
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
     args = parser.parse_args()
     if not args.gds.is_file():
-        parser.error(f"{args.gds} does not exist; run sh flow/run_flow.sh first")
+        parser.error(f"{args.gds} does not exist; run sh flow/run_flow.sh {args.design} first")
 
-    # Check that the GDS holds a routed enkor_cal
+    # Check that the GDS holds the routed design
     layout = db.Layout()
     layout.read(str(args.gds))
     top = layout.top_cell()
-    if top is None or top.name != "enkor_cal":
-        parser.error(f"{args.gds} has no top cell enkor_cal")
+    if top is None or top.name != args.design:
+        parser.error(f"{args.gds} has no top cell {args.design}")
     if layout.find_layer(10, 0) is None or top.bbox().empty():
         parser.error(f"{args.gds} holds no routing")
 

@@ -1,4 +1,4 @@
-# enkor_cal repair after the clock tree
+# Calibration logic repair after the clock tree
 
 # Read the constraints again against the built tree
 set ::clock_tree_built 1

@@ -1,5 +1,9 @@
-# enkor_cal timing at one corner
+# Calibration logic timing at one corner
 
+# Check the inputs
+if {![info exists ::env(DESIGN)] || $::env(DESIGN) eq ""} {
+  error "DESIGN names no top module"
+}
 foreach name {LIBERTY NETLIST SPEF SDC} {
   if {![info exists ::env($name)] || ![file readable $::env($name)]} {
     error "$name does not name a readable file"
@@ -9,7 +13,7 @@ foreach name {LIBERTY NETLIST SPEF SDC} {
 # Load the final netlist and its extraction
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
-link_design enkor_cal
+link_design $::env(DESIGN)
 set ::clock_tree_built 1
 read_sdc $::env(SDC)
 read_spef $::env(SPEF)

@@ -24,13 +24,13 @@ def known_reports(case):
     return {name: case(f"flow/{file}") for name, file in REPORTS.items()}
 
 
-def write_run(folder, reports, **changes):
+def write_run(folder, reports, design="enkor_cal", **changes):
     """Lay out a run folder as run_flow.sh leaves it; None leaves a file out."""
     texts = dict(reports, **changes)
     if isinstance(texts["metrics"], dict):
         texts["metrics"] = json.dumps(texts["metrics"])
-    reports_folder = folder / "reports" / "ihp-sg13g2" / "enkor_cal" / "base"
-    logs = folder / "logs" / "ihp-sg13g2" / "enkor_cal" / "base"
+    reports_folder = folder / "reports" / "ihp-sg13g2" / design / "base"
+    logs = folder / "logs" / "ihp-sg13g2" / design / "base"
     reports_folder.mkdir(parents=True)
     logs.mkdir(parents=True)
     files = {
@@ -56,6 +56,19 @@ def test_known_run_gives_known_figures(tmp_path, case):
     assert found["hold_slack_ns"] == pytest.approx(-0.021)
     assert found["power_mw"] == pytest.approx(6.36e-4)
     assert corners["slow"] == pytest.approx((3997.8296, 0.3984))
+
+
+def test_bank_run_reads_its_own_folders(tmp_path, case):
+    print("reading a bank run, as the bank and as the channel")
+    reports = known_reports(case)
+    run = write_run(tmp_path, reports, design="enkor_bank_cal")
+    found, counts, _ = figures.collect(run, "enkor_bank_cal")
+    assert found["violations"] == 10
+    assert counts["hold"] == 3
+    with pytest.raises(OSError):
+        figures.collect(run)
+    with pytest.raises(ValueError):
+        figures.collect(run, "enkor_bank")
 
 
 def test_clean_run_has_no_violations(tmp_path, case):
@@ -144,3 +157,25 @@ def test_command_prints_figures_or_fails(tmp_path, case):
     )
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+def test_bank_command_takes_the_design(tmp_path, case):
+    print("running python3 -m flow.figures --design enkor_bank_cal on a bank run")
+    run = write_run(tmp_path, known_reports(case), design="enkor_bank_cal")
+    command = [sys.executable, "-m", "flow.figures", "--design", "enkor_bank_cal", str(run)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[0] == "violations = 10"
+
+    result = subprocess.run(command[:3] + [str(run)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+def test_flow_script_refuses_other_designs():
+    print("running sh flow/run_flow.sh with an unknown design and with two designs")
+    for arguments in (["enkor_bank"], ["enkor_cal", "enkor_bank_cal"]):
+        result = subprocess.run(["sh", "flow/run_flow.sh", *arguments], cwd=ROOT, capture_output=True, text=True)
+        assert result.returncode != 0
+        assert result.stderr.startswith("run_flow: ")
+    assert not (ROOT / "build" / "flow" / "enkor_bank").exists()
