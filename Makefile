@@ -6,25 +6,30 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings pending clean logic flow flow-png datasheet
+.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings bank-calibration pending clean logic flow flow-png bank-flow bank-flow-png datasheet
 
 all: rtl netlists layout
 
 # calibration logic for ngspice's d_cosim
-rtl: build/rtl/enkor_cal.vvp
+rtl: build/rtl/enkor_cal.vvp build/rtl/enkor_bank_cal.vvp
 
 build/rtl/enkor_cal.vvp: rtl/enkor_cal.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s enkor_cal -o $@ $<
+
+build/rtl/enkor_bank_cal.vvp: rtl/enkor_bank_cal.sv rtl/enkor_cal.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s enkor_bank_cal -o $@ $^
 
 # generated netlists, typed out again from their scripts
-netlists: ip/dac_array.spice ip/dac_switch.spice ip/enkor_bank.spice bench/bank_dac_path.spice
+netlists: ip/dac_array.spice ip/dac_switch.spice ip/enkor_bank.spice bench/bank_dac_path.spice bench/bank_cal_logic.spice
 
 ip/dac_array.spice ip/dac_switch.spice &: tools/gen_dac_array.py
 	$(PYTHON) tools/gen_dac_array.py --output ip/dac_array.spice --switch-output ip/dac_switch.spice
 
-ip/enkor_bank.spice bench/bank_dac_path.spice &: tools/gen_bank.py
-	$(PYTHON) tools/gen_bank.py --output ip/enkor_bank.spice --dac-path-output bench/bank_dac_path.spice
+ip/enkor_bank.spice bench/bank_dac_path.spice bench/bank_cal_logic.spice &: tools/gen_bank.py
+	$(PYTHON) tools/gen_bank.py --output ip/enkor_bank.spice --dac-path-output bench/bank_dac_path.spice \
+		--logic-output bench/bank_cal_logic.spice
 
 # drawn DAC array, and its picture for doc/
 layout: build/layout/dac_array.gds
@@ -61,20 +66,33 @@ bench: all
 logic:
 	$(PYTHON) -m measure.logic
 
-# Stock OpenROAD flow of the calibration logic, and its picture for doc/. The
-# flow stays out of all and test, since signoff runs it as a bench.
-FLOW_GDS := build/flow/results/ihp-sg13g2/enkor_cal/base/6_final.gds
+# Stock OpenROAD flow of the channel's and the bank's calibration logic, and
+# their pictures for doc/. Each design has its own folder under build/flow.
+# The flows stay out of all and test, since signoff runs them as benches.
+FLOW_GDS := build/flow/enkor_cal/results/ihp-sg13g2/enkor_cal/base/6_final.gds
+BANK_FLOW_GDS := build/flow/enkor_bank_cal/results/ihp-sg13g2/enkor_bank_cal/base/6_final.gds
 
 flow:
 	sh flow/run_flow.sh
 
+bank-flow:
+	sh flow/run_flow.sh enkor_bank_cal
+
 $(FLOW_GDS):
 	sh flow/run_flow.sh
 
+$(BANK_FLOW_GDS):
+	sh flow/run_flow.sh enkor_bank_cal
+
 flow-png: doc/enkor_cal_layout.png
+
+bank-flow-png: doc/enkor_bank_cal_layout.png
 
 doc/enkor_cal_layout.png: flow/plot_layout.py $(FLOW_GDS)
 	$(PYTHON) flow/plot_layout.py $(FLOW_GDS) $@
+
+doc/enkor_bank_cal_layout.png: flow/plot_layout.py $(BANK_FLOW_GDS)
+	$(PYTHON) flow/plot_layout.py --design enkor_bank_cal $(BANK_FLOW_GDS) $@
 
 # Datasheet curves: signoff sim of the benches they come from into
 # build/datasheet, then the pictures in doc/ (needs matplotlib)
@@ -102,6 +120,25 @@ crossings: all
 	$(PYTHON) tools/crossings_table.py build/crossings/blocks --rows $(CROSS_ROWS) --corners $(CROSS_CORNERS) > build/crossings/tables.md
 	$(PYTHON) tools/crossings_table.py build/crossings/shift --rows comparator_rails,shifter_levels,shifter_up_edge,shifter_down_delay --corners $(CROSS_SHIFT) >> build/crossings/tables.md
 	$(PYTHON) tools/crossings_table.py build/crossings/calibration --rows residual,signal,column_peak --corners $(CROSS_CAL) >> build/crossings/tables.md
+
+# The bank calibrated on transistors at three corners, outside CI, beside
+# the bank model's codes at the same corners. Recorded in doc/bank.md.
+BANK_CALIBRATION := bank_calibration/enkor_bank_calibration.toml
+BANK_CORNERS := tt,slow_cold,fast_hot
+BANK_COMMIT := $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+BANK_DATE := $(shell date -u +%Y-%m-%d)
+
+bank-calibration: all
+	mkdir -p build/bank_calibration
+	echo "$(BANK_COMMIT) $(BANK_DATE)" > build/bank_calibration/started.txt
+	$(SIGNOFF) sim $(BANK_CALIBRATION) bank_calibration --corner $(BANK_CORNERS) -j 3 \
+		--out build/bank_calibration/transistors > build/bank_calibration/transistors.txt 2>&1; \
+		status=$$?; cat build/bank_calibration/transistors.txt; exit $$status
+	$(SIGNOFF) sim signoff/enkor_bank.toml bank_model --corner $(BANK_CORNERS) -j 3 \
+		--out build/bank_calibration/model > build/bank_calibration/model.txt 2>&1; \
+		status=$$?; cat build/bank_calibration/model.txt; exit $$status
+	$(PYTHON) tools/bank_calibration_table.py build/bank_calibration/transistors build/bank_calibration/model \
+		--corners $(BANK_CORNERS) --commit $(BANK_COMMIT) --date $(BANK_DATE) > build/bank_calibration/tables.md
 
 pending:
 	@cat signoff/pending

@@ -189,3 +189,7 @@ With rshunt=1e12 the faulted dac_settle read 551 nA at tt and stopped with 'time
 With the bank's settling, hold and crosstalk rows at every corner and the one 1 POhm shunt, `.ci/run` on a fresh clone of commit b447bbe, started with a load average of 0.34, took 169.0 CPU-minutes and 1510 s of wall time: the channel 111.5 CPU-minutes (1479 s), the bank 53.5 (1158 s) and the DAC array 3.4 (89 s). This is within the single budget of 190 CPU-minutes and 30 minutes. The channel took 106.1 CPU-minutes at 45afa23 with the 1 TOhm shunt, and its 5.4 CPU-minutes more were not split by bench. Of the bank's 28.5 CPU-minutes more than at 45afa23, about 22 are the settling and crosstalk benches at two more corners (about 210 and 450 CPU-s a corner), and most of the rest the amplifiers and buffers in the DAC-path decks. Without the mends of the section "One shunt of 1 POhm in every run" the same rows had taken 3486 s of wall time for the channel alone.
 
 After the DAC step and settling decks took the amplifier and buffer cells and the settling deck its ramped start, `.ci/run` on a fresh clone of commit 1ae63a0, started with a load average of 0.50, took 171.1 CPU-minutes and 1549 s: the channel 113.1 CPU-minutes (1528 s), the bank 52.3 (1157 s) and the DAC array 5.3 (133 s). Every figure matched CI b447bbe but code_settle, which fell from 0.0424 to 0.0179 nA at tt and from 0.0561 (slow_cold) to 0.0203 nA (fast_hot) worst, since its deck no longer starts from a transient operating point.
+
+## Clock tree of the eight-column sequencer over its fanout limit
+
+The first flow run of enkor_bank_cal, with the channel's clock buffer spacing of 100 um, ended with one max-fanout violation. Setup and hold slack were met (3997.20 and 0.3666 ns at the slow corner, 3998.73 and 0.1265 ns at the fast). The sequencer's 94 flops fill 16 leaf clusters of at most 8, and over the 131 um core a spacing of 100 um placed no buffer below the root of the H-tree, so the root buffer drove all 16 leaf buffers, twice the Liberty limit of 8. flow/bank_config.mk sets a spacing of 50 um, which buffers every second level (21 clock buffers, 3 in each clock path, the root and middle levels driving 4 each). The routed sequencer then has no violation, 3997.23 ns of setup slack at the slow corner and 0.1154 ns of hold slack at the fast corner with the 5 % derate (`sh flow/run_flow.sh enkor_bank_cal`, 169 CPU-s, routed logic with the flow's parasitics). A spacing of 30 um gave 31 buffers and 5 in each path, which buys nothing. The channel's 38 flops need 8 leaf buffers, so its flow keeps the 100 um spacing and its figures.
