@@ -39,8 +39,10 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 | enkor_column | ip/enkor_column.spice | schematic | one column without the shared bias: integrator, buffer, reference, DAC switch and array, comparator and the level shifters, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
 | enkor_core | ip/enkor_core.spice | schematic | the single channel: one enkor_column with the bias, one tap and the level_up of BIAS_SETTLE |
 | enkor_bank | ip/enkor_bank.spice | schematic | eight enkor_columns, the bias with eight taps, and estimated resistance of VSSA, VDDA (20 mOhm) and VREF (10 Ohm) for each 200 um pitch; typed out by tools/gen_bank.py |
-| enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing |
+| enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing, for a number of columns that search in step (parameter COLUMNS, 1 for the channel) |
+| enkor_bank_cal | rtl/enkor_bank_cal.sv | SystemVerilog in Icarus; routed by the same flow | enkor_cal for the bank's eight columns |
 | enkor_channel | model/enkor_channel.sv | real-number SystemVerilog | model of enkor_core for system simulation, with its parameters from block simulations at each corner |
+| bank model | model/enkor_bank_model_bench.sv | real-number SystemVerilog | eight enkor_channel models calibrated by enkor_bank_cal, with one parameter set per corner |
 
 The port list of enkor_cal follows the architecture, with one input added. A rising edge of line_start (synchronised to the 200 kHz clock) begins each line after calibration with 2 cycles of reset, so the panel controller changes rows only while RST is held. A search starts only on a synchronised rising edge of cal_start, and RST is held from rst_n until the first trial. The input gain_low and the output g select the gain line by line: g takes the synchronised gain_low at the clock edge that ends the first RST cycle of a line, so G changes only while the feedback capacitors are shorted, and g is low through every search and after rst_n.
 
@@ -60,9 +62,19 @@ The model bench (`signoff sim signoff/enkor.toml model`, measure/model.py) simul
 
 ## Logic bench, reset test and flow
 
-bench/logic/enkor_logic_bench.sv is a self-checking bench of enkor_cal around the model (`make logic`, measure/logic.py). It checks RST held from rst_n until the first trial, pedestals across and beyond the DAC's range with cal_range, cal_start held past cal_done and high at reset, line_start at several phases after the search, a second search from running lines and from the end of a search, rst_n during a search, and the gain select (G changing only while RST is high, gain_low changed in mid-line taking effect at the next line, G low through every search and after rst_n, a search started from a low-gain line running at high gain and finding the same code), and prints logic.failures. bench/logic/enkor_cal_reset.sv drives reset with every input unknown and prints logic.unknown_outputs, the outputs still unknown after it.
+bench/logic/enkor_logic_bench.sv is a self-checking bench of enkor_cal for one column around the model (`make logic`, measure/logic.py). It checks RST held from rst_n until the first trial, pedestals across and beyond the DAC's range with cal_range, cal_start held past cal_done and high at reset, line_start at several phases after the search, a second search from running lines and from the end of a search, rst_n during a search, and the gain select (G changing only while RST is high, gain_low changed in mid-line taking effect at the next line, G low through every search and after rst_n, a search started from a low-gain line running at high gain and finding the same code), and prints logic.failures. bench/logic/enkor_cal_reset.sv drives reset with every input unknown and prints logic.unknown_outputs, the outputs still unknown after it.
 
-flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal with the ihp-sg13g2 platform at 200 kHz (flow/config.mk, flow/constraint.sdc), times the routed design with the slow and fast Liberty corners and a 5 % derate (flow/timing.tcl), and prints flow.violations, flow.setup_slack_ns and flow.hold_slack_ns. The routed GDS stays in build/flow; flow/plot_layout.py draws doc/enkor_cal_layout.png from it (`make flow-png`).
+bench/logic/enkor_bank_logic_bench.sv does the same for enkor_bank_cal around eight channel models (`python3 -m measure.logic --size bank`, the bank's rows bank_logic_bench and bank_logic_reset). It checks every column's trial codes, decision and final code against an ideal search of its own pedestal: eight different pedestals across the range, with neighbours whose codes differ in every bit, two columns out of range at either end beside columns in range, a second search with the pedestals moved one column on, every column alike and all but one alike, and rst_n in the third trial of a search. The reset test runs again with eight columns and counts every one of their 158 output bits. A deliberate test bug, tests/cases/cmp_steers_neighbour.patch, makes each column keep its bits on its neighbour's comparator, and the bank's configuration runs it as a fault that the bank's logic bench must catch.
+
+flow/run_flow.sh runs the kit's stock OpenROAD flow on enkor_cal (or on enkor_bank_cal, `sh flow/run_flow.sh enkor_bank_cal`) with the ihp-sg13g2 platform at 200 kHz (flow/config.mk and flow/bank_config.mk, which share flow/common.mk, and flow/constraint.sdc), times the routed design with the slow and fast Liberty corners and a 5 % derate (flow/timing.tcl), and prints its violations, setup slack and hold slack. Each design has its own work folder, build/flow/enkor_cal and build/flow/enkor_bank_cal, since CI runs both at once. flow/plot_layout.py draws doc/enkor_cal_layout.png and doc/enkor_bank_cal_layout.png from the routed GDS (`make flow-png`, `make bank-flow-png`).
+
+## Model of the bank
+
+model/enkor_bank_model_bench.sv runs eight enkor_channel models with enkor_bank_cal. The bank's model bench (`signoff sim signoff/enkor_bank.toml bank_model`, measure/bank_model.py) takes the model's parameters from the channel model's block simulations at the corner being judged, the same for every column, and calibrates the eight columns at once from power-up with the channel's timing. The pedestals are spread evenly from 0.2 to 1.2 uA and placed in the order 0, 4, 1, 5, 2, 6, 3, 7 of the spread, so neighbours lie about half the range apart and the highest sits in column 7, farthest from the bias. The row bank_model_residual holds the worst column's residual on the first dark line to 15 nA at every corner.
+
+## Calibration of the whole bank on transistors
+
+`make bank-calibration` calibrates the whole bank on transistors at tt, slow_cold and fast_hot (bench/bank_calibration.sp, with enkor_bank_cal in d_cosim through the generated harness bench/bank_cal_logic.spice and the pedestals of the bank's model), runs the bank's model at the same corners, and writes each column's code, residual and signal beside the model's code to build/bank_calibration/tables.md. Its configuration, bank_calibration/enkor_bank_calibration.toml, sits outside signoff/, because one run is many channel calibrations long. doc/bank.md records its last run.
 
 ## Results
 
@@ -157,11 +169,11 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic bench and reset test (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of six deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low) is applied to a copy and must be caught by the logic bench or the reset test. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic benches and reset tests of both sizes (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the bank's model at nominal parameters and its parser (tests/test_bank_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of seven deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low, bias_settle_held) is applied to a copy and must be caught by the channel's logic bench or reset test, and three (cmp_steers_neighbour, cal_range_unreset, h_on_second_search) by the bank's. cmp_steers_neighbour must leave the channel's benches clean, since with one column the neighbour is the column itself. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
-signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The bank's planted fault filter_gates_on_vssa, the gate-line filter's six NMOS resistors with their gates on VSSA as the PMOS stack they replaced had them, leaves the filter open and is aimed at bank_leakage in signoff/enkor_bank.toml. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
+signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The bank's planted fault filter_gates_on_vssa, the gate-line filter's six NMOS resistors with their gates on VSSA as the PMOS stack they replaced had them, leaves the filter open and is aimed at bank_leakage in signoff/enkor_bank.toml, and cmp_steers_neighbour, each column of the sequencer keeping its bits on its neighbour's comparator, at bank_logic_bench. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
-Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the logic bench and the reset test, `make flow` runs the OpenROAD flow and `make flow-png` draws its picture, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel (`signoff run signoff/enkor_bank.toml` that of the bank), `make crossings` runs the corner crossings (outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the channel's logic bench and reset test, `make flow` and `make bank-flow` run the OpenROAD flow of the channel's and the bank's sequencer and `make flow-png` and `make bank-flow-png` draw their pictures, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel (`signoff run signoff/enkor_bank.toml` that of the bank), `make crossings` runs the corner crossings and `make bank-calibration` the bank's calibration on transistors (both outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Run time
 

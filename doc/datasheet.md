@@ -114,7 +114,7 @@ gain_low selects the gain of a line. It enters a two-flop synchroniser and is sa
 
 enkor_bank holds eight columns (enkor_column) and one bias. Each column is the single channel without the shared bias. It makes its own VBN in a reference diode of 254 unit areas, fed by a current from the bias, and its own VCAS from a quarter of that current, both against its own VSSA, so a drop along the bank moves the diode and the units alike. The bias holds the IBIAS input, a 20 uA PMOS mirror diode and one tap a column, with the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS feed. The taps sit in the bias, so the column currents, not the gate line, run along the bank. The shared PMOS gate line is filtered by about 48 MOhm and 100 pF to VDDA, a corner near 33 Hz, so the noise of the chain from IBIAS reaches the columns only below the band. Its bypass is closed while BIAS_SETTLE is high, so the line settles in the start-up wait. enkor_core is one column with the same bias and one tap. The columns share VREF through one pin and its 1 kOhm source, so a column's amplifier must not drag it: with INT at its lower rail and its COL charging, the amplifier's first stage would leave saturation and its input device on VREF would couple the COL ramp into VREF, about 8 nA a column. A PMOS from that stage's output to VSSA, its gate on the first stage's load diode, clamps the output about a threshold above the diode once INT rails low, which keeps the device in saturation.
 
-RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with its own code lines and comparator output. The sequencer for eight columns is not built yet (signoff/pending), and the bank's benches drive its inputs from sources. The start-up is that of the channel: BIAS_SETTLE high from reset until the first trial, at least 100 us after VDDA, VREF and IBIAS are in range.
+RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with its own code lines and comparator output. The start-up is that of the channel: BIAS_SETTLE high from reset until the first trial, at least 100 us after VDDA, VREF and IBIAS are in range.
 
 | Pin | Direction | Domain | Function |
 |---|---|---|---|
@@ -127,6 +127,20 @@ RST, CMP_CLK, H and G are shared, so the eight columns search in step, each with
 | T6_k to T0_k, B3_k to B0_k | input | VDDD | DAC code of column k, for k from 0 to 7 |
 | BIAS_SETTLE | input | VDDD | Closes the filter's bypass while high |
 | VDDA, VDDD, VSSA | supply | | As on the channel. The bias sits at the pad end, beside column 0 |
+
+### Calibration of the bank
+
+enkor_bank_cal is the bank's sequencer, enkor_cal with eight columns. It runs the channel's calibration sequence and timing (see Calibration) for all eight columns at once, from one clock, one cal_start and one line_start. Every trial applies each column's own trial code on the same clock edge that raises RST, and one CMP_CLK strobe samples the eight comparators together. Each column keeps or drops its trial bit on its own CMP, so each column finds its own code in the same 154 cycles (770 us) as the channel, whatever its neighbours' pedestals. At the end of the search H rises for every column, cal_done rises once, and cal_range is set for each column whose search ended at code 127 with every decision 1 or at code 0 with every decision 0. A column out of range beside columns in range leaves them unchanged. A later rising edge of cal_start searches all eight columns again, and rst_n stops a search in every column and clears every code. Keep the dark row selected in every column for the whole search.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk, rst_n, cal_start, line_start, gain_low | input | As on enkor_cal, shared by the eight columns |
+| cmp[7:0] | input | CMP of each column, bit k from column k |
+| rst, cmp_clk, h, g, bias_settle | output | Shared, to RST, CMP_CLK, H, G and BIAS_SETTLE of enkor_bank |
+| t[55:0], b[31:0] | output | Code lines, t[7k+6:7k] to T6_k to T0_k and b[4k+3:4k] to B3_k to B0_k |
+| code[55:0] | output | Code of each column, code[7k+6:7k] for column k |
+| cal_done | output | The search of every column has ended |
+| cal_range[7:0] | output | Column k's search ended at code 0 or 127 |
 
 Note that ngspice renames a node of an instance line from the 100th node on whose name is also a parameter's, so in a deck the logic supply's node must not be named after the vddd parameter (the bank's benches name it vdd_logic).
 
