@@ -11,15 +11,16 @@ BENCH ?= calibration
 all: rtl netlists layout
 
 # calibration logic for ngspice's d_cosim
-rtl: build/rtl/enkor_cal.vvp build/rtl/enkor_bank_cal.vvp
+rtl: build/rtl/enkor_cal.vvp build/rtl/bank_cal_cosim.vvp
 
 build/rtl/enkor_cal.vvp: rtl/enkor_cal.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s enkor_cal -o $@ $<
 
-build/rtl/enkor_bank_cal.vvp: rtl/enkor_bank_cal.sv rtl/enkor_cal.sv
+# the bank's sequencer, its ports split by column for d_cosim
+build/rtl/bank_cal_cosim.vvp: bench/bank_cal_cosim.sv rtl/enkor_bank_cal.sv rtl/enkor_cal.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s enkor_bank_cal -o $@ $^
+	iverilog -g2012 -s bank_cal_cosim -o $@ $^
 
 # generated netlists, typed out again from their scripts
 netlists: ip/dac_array.spice ip/dac_switch.spice ip/enkor_bank.spice bench/bank_dac_path.spice bench/bank_cal_logic.spice
