@@ -30,6 +30,9 @@ SOURCE = {
     "bank_settle": "extracted arrays",
     "bank_leakage": "extracted arrays",
     "bank_crosstalk": "extracted arrays",
+    "bank_model": "model",
+    "bank_logic": "logic bench in Icarus",
+    "bank_flow": "routed logic",
 }
 
 # Rows of the model bench that the model itself gives
