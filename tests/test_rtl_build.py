@@ -11,6 +11,7 @@ SOURCE = ROOT / "rtl" / "enkor_cal.sv"
 BANK_SOURCE = ROOT / "rtl" / "enkor_bank_cal.sv"
 HARNESS = ROOT / "bench" / "cal_logic.spice"
 BANK_HARNESS = ROOT / "bench" / "bank_cal_logic.spice"
+COSIM = ROOT / "bench" / "bank_cal_cosim.sv"
 
 
 def compile_rtl(source, output, top="enkor_cal", extra=()):
@@ -125,6 +126,35 @@ def test_bank_harness_port_order():
     assert port_mismatches(BANK_SOURCE.read_text(), BANK_HARNESS.read_text(), "enkor_bank_cal", 8) == []
 
 
+def cosim_bits(text):
+    """Bits of bank_cal_cosim named as enkor_bank_cal's: t_3 bit 2 is t23."""
+    widths = {"t": 7, "b": 4, "code": 7}
+    module_in, module_out = module_bits(text, "bank_cal_cosim", 8)
+    renamed = []
+    for bit in module_out:
+        base, _, rest = bit.partition("_")
+        if base in widths and rest[:1].isdigit():
+            column, index = int(rest[0]), int(rest[1:])
+            renamed.append(f"{base}{widths[base] * column + index}")
+        else:
+            renamed.append(bit)
+    return module_in, renamed
+
+
+def test_cosim_wrapper_keeps_the_bit_order(icarus, tmp_path):
+    print("compiling bench/bank_cal_cosim.sv and matching its bits against enkor_bank_cal's")
+    result = compile_rtl(COSIM, tmp_path / "bank_cal_cosim.vvp", "bank_cal_cosim", [BANK_SOURCE, SOURCE])
+    assert result.returncode == 0, result.stderr
+    assert cosim_bits(COSIM.read_text()) == module_bits(BANK_SOURCE.read_text(), "enkor_bank_cal", 8)
+
+
+def test_cosim_ports_fit_the_shim():
+    print("checking that no port of bench/bank_cal_cosim.sv is wider than 32 bits")
+    header = re.search(r"module\s+bank_cal_cosim\s*\((.*?)\);", COSIM.read_text(), re.S).group(1)
+    widths = [int(msb) - int(lsb) + 1 for msb, lsb in re.findall(r"\[(\d+):(\d+)\]", header)]
+    assert widths and max(widths) <= 32
+
+
 def test_bank_harness_maps_columns():
     print("reading which harness port each of column 3's bits drives")
     text = BANK_HARNESS.read_text()
@@ -133,6 +163,7 @@ def test_bank_harness_maps_columns():
     assert re.search(r"(?m)^Rb12 b12_a B0_3 1k$", text)
     assert re.search(r"(?m)^Rcode27 code27_a CODE6_3 1k$", text)
     assert re.search(r"(?m)^Rcal_range3 cal_range3_a CAL_RANGE3 1k$", text)
+    assert "build/rtl/bank_cal_cosim.vvp" in text
 
 
 def test_swapped_harness_ports_are_caught():

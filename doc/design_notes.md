@@ -193,3 +193,7 @@ After the DAC step and settling decks took the amplifier and buffer cells and th
 ## Clock tree of the eight-column sequencer over its fanout limit
 
 The first flow run of enkor_bank_cal, with the channel's clock buffer spacing of 100 um, ended with one max-fanout violation. Setup and hold slack were met (3997.20 and 0.3666 ns at the slow corner, 3998.73 and 0.1265 ns at the fast). The sequencer's 94 flops fill 16 leaf clusters of at most 8, and over the 131 um core a spacing of 100 um placed no buffer below the root of the H-tree, so the root buffer drove all 16 leaf buffers, twice the Liberty limit of 8. flow/bank_config.mk sets a spacing of 50 um, which buffers every second level (21 clock buffers, 3 in each clock path, the root and middle levels driving 4 each). The routed sequencer then has no violation, 3997.23 ns of setup slack at the slow corner and 0.1154 ns of hold slack at the fast corner with the 5 % derate (`sh flow/run_flow.sh enkor_bank_cal`, 169 CPU-s, routed logic with the flow's parasitics). A spacing of 30 um gave 31 buffers and 5 in each path, which buys nothing. The channel's 38 flops need 8 leaf buffers, so its flow keeps the 100 um spacing and its figures.
+
+## Bank calibration stalls at the first trial
+
+The first runs of `make bank-calibration` (commit 2439f95) stopped advancing at 147.53 us at every corner, the clock edge at which the first trial applies code 64 to all eight columns. They ran on at full CPU without an error for over an hour. A copy of the tt deck that printed the logic's time at every clock edge sat at that edge for more than 30 minutes. Neither trtol 1 nor chgtol 1e-17 (the remedies of the earlier stalls on the array's stack nodes), nor 50 ns output edges on the bridges, nor a bypass opened 47 us before the trial, nor the comparators' outputs held away from the logic moved it. The analog bank alone passed the same step: all eight columns stepping from 0 to 64 through their level shifters in a copy of the crosstalk bench took 254 CPU-s to 95 us, with VCAS dipping to 0.937 V. The logic's harness alone, with no transistors, stalled at the same edge. Small decks of one Verilog module in d_cosim found the cause. An output port of up to 32 bits ran, and a port of 33 or more bits stalled as soon as more than 32 of its bits changed at one edge (64 and 128 bits happened to run). d_cosim's Icarus shim (ngspice's src/xspice/verilog/vpi.c) keeps each port's value as one 32-bit word. enkor_bank_cal's t and code ports are 56 bits wide, and the first trial changes 32 bits of t and 8 of code at once. The channel's ports are 7 bits wide and never met it. The harness now runs bench/bank_cal_cosim.sv, which passes the same bits out as one port a column, each of at most 7 bits, and the harness alone runs to 1.138 ms in 2.9 CPU-s. A second Icarus instance in the same ngspice run is not a way out, since libvvp then refuses to run again and ngspice crashes.
