@@ -26,6 +26,18 @@ def copy_project(target):
     return target
 
 
+def patched_copy(target, patch):
+    """Copy the logic and its benches and apply one deliberate bug from tests/cases."""
+    copy = copy_project(target)
+    applied = subprocess.run(
+        ["git", "apply", str(ROOT / "tests" / "cases" / patch)],
+        cwd=copy, capture_output=True, text=True,
+    )
+    assert applied.returncode == 0, applied.stderr
+    assert (copy / "rtl" / "enkor_cal.sv").read_text() != (ROOT / "rtl" / "enkor_cal.sv").read_text()
+    return copy
+
+
 BANK_BUGS = [
     ("cmp_steers_neighbour.patch", "failures"),
     ("cal_range_unreset.patch", "unknown_outputs"),
@@ -44,13 +56,7 @@ def test_logic_passes(icarus, tmp_path, size):
 @pytest.mark.parametrize("patch, figure", LOGIC_BUGS)
 def test_planted_logic_bug_is_caught(icarus, tmp_path, patch, figure):
     print(f"applying tests/cases/{patch} to a copy")
-    copy = copy_project(tmp_path / "copy")
-    applied = subprocess.run(
-        ["git", "apply", str(ROOT / "tests" / "cases" / patch)],
-        cwd=copy, capture_output=True, text=True,
-    )
-    assert applied.returncode == 0, applied.stderr
-    assert (copy / "rtl" / "enkor_cal.sv").read_text() != (ROOT / "rtl" / "enkor_cal.sv").read_text()
+    copy = patched_copy(tmp_path / "copy", patch)
 
     figures = logic.run(copy, tmp_path / "work")
     print(figures)
@@ -60,12 +66,7 @@ def test_planted_logic_bug_is_caught(icarus, tmp_path, patch, figure):
 @pytest.mark.parametrize("patch, figure", BANK_BUGS)
 def test_planted_logic_bug_is_caught_in_the_bank(icarus, tmp_path, patch, figure):
     print(f"applying tests/cases/{patch} to a copy and running the bank's benches")
-    copy = copy_project(tmp_path / "copy")
-    applied = subprocess.run(
-        ["git", "apply", str(ROOT / "tests" / "cases" / patch)],
-        cwd=copy, capture_output=True, text=True,
-    )
-    assert applied.returncode == 0, applied.stderr
+    copy = patched_copy(tmp_path / "copy", patch)
 
     figures = logic.run(copy, tmp_path / "work", "bank")
     print(figures)
@@ -74,12 +75,7 @@ def test_planted_logic_bug_is_caught_in_the_bank(icarus, tmp_path, patch, figure
 
 def test_neighbour_bug_needs_the_bank(icarus, tmp_path):
     print("applying tests/cases/cmp_steers_neighbour.patch and running the channel's benches")
-    copy = copy_project(tmp_path / "copy")
-    applied = subprocess.run(
-        ["git", "apply", str(ROOT / "tests" / "cases" / "cmp_steers_neighbour.patch")],
-        cwd=copy, capture_output=True, text=True,
-    )
-    assert applied.returncode == 0, applied.stderr
+    copy = patched_copy(tmp_path / "copy", "cmp_steers_neighbour.patch")
 
     figures = logic.run(copy, tmp_path / "work", "channel")
     print(figures)

@@ -74,7 +74,7 @@ model/enkor_bank_model_bench.sv runs eight enkor_channel models with enkor_bank_
 
 ## Calibration of the whole bank on transistors
 
-`make bank-calibration` calibrates the whole bank on transistors at tt, slow_cold and fast_hot (bench/bank_calibration.sp, with enkor_bank_cal in d_cosim through the generated harness bench/bank_cal_logic.spice and the pedestals of the bank's model), runs the bank's model at the same corners, and writes each column's code, residual and signal beside the model's code to build/bank_calibration/tables.md. Its configuration, bank_calibration/enkor_bank_calibration.toml, sits outside signoff/, because one run is many channel calibrations long. doc/bank.md records its last run.
+`make bank-calibration` calibrates the whole bank on transistors at tt, slow_cold and fast_hot (bench/bank_calibration.sp, with enkor_bank_cal in d_cosim through the generated harness bench/bank_cal_logic.spice and the pedestals of the bank's model), runs the bank's model at the same corners, and writes each column's code, residual and signal beside the model's code to build/bank_calibration/tables.md. Its configuration, bank_calibration/enkor_bank_calibration.toml, sits outside signoff/, because one run is about ten channel calibrations long. In d_cosim the sequencer runs inside bench/bank_cal_cosim.sv, which splits its 56-bit ports by column, because the co-simulation reads no more than 32 bits of a port (doc/design_notes.md). doc/bank.md records the last run, at commit 1550643 on 2026-12-26: every column found its code, with residuals of at most 3.52 nA at tt, 6.87 nA at slow_cold and 6.19 nA at fast_hot on the schematic with the extracted arrays, and five of the 16 codes at slow_cold and fast_hot one above the model's (all eight at tt as the model's).
 
 ## Results
 

@@ -157,6 +157,16 @@ Results of the bank by corner (CI 1ae63a0, see Results), every row at every corn
 | bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
 | bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
 
+The whole bank calibrated on transistors (`make bank-calibration`, bench/bank_calibration.sp, run at commit 1550643 on 2026-12-26, the bank's schematic with its extracted DAC arrays, doc/bank.md), with the pedestals of the model row spread from 0.2 to 1.2 uA over the eight columns:
+
+| Corner | Codes, columns 0 to 7 | Worst residual | Signal | Highest COL | Codes apart from the model's |
+|---|---|---|---|---|---|
+| tt | 20, 78, 34, 92, 49, 107, 63, 121 | 3.52 nA | 0.996 nA | 2.90 V | none |
+| slow_cold | 20, 78, 34, 93, 49, 107, 64, 122 | 6.87 nA | 0.906 nA | 2.81 V | columns 3, 6, 7, one code above |
+| fast_hot | 20, 78, 34, 92, 49, 107, 63, 121 | 6.19 nA | 1.107 nA | 2.99 V | columns 1 and 5, one code above |
+
+Every column ended its search with cal_done and no cal_range. The five codes apart from the model's each come from one trial whose net current the model put 0.52 to 1.95 nA on the other side, all towards a larger pedestal (doc/bank.md). The signal is the same in every column of a corner and follows the corner's feedback capacitance, as on the channel.
+
 ![Bank noise density](datasheet_bank_noise.png)
 
 Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI 1ae63a0). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
@@ -170,6 +180,8 @@ model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for sy
 - On a rising edge of cmp_clk, cmp becomes 1 when INT is below VREF plus the comparator's offset.
 
 Its parameters are read with `load_parameters(path)` from lines of the form `name value`: i_zero, i_line0 to i_line10 (T6 to T0, B3 to B0), i_half, g_dac_rel, c_f, c_f_low, c_column, v_ref, v_os_ota, v_reset_step, v_os_cmp, v_int_min and v_int_max. An unknown name stops the simulation. The array's output conductance is taken as linear, as the model bench measures it at code 127 between 1.5 and 2.5 V on COL (333 ppm/V at tt). Above about 2.5 V it grows (939 ppm/V on average from 1.5 to 2.785 V), so where a first trial at 1.2 uA rails INT and lifts COL to about 2.8 V, the model's DAC current is about 0.5 nA low. That trial's decision is never close, and it is the worst of model_agreement. The model bench (measure/model.py) writes this file as parameters.txt at each corner from simulations of the blocks on transistors. The model holds no noise, no mismatch and no settling: a decision whose net current is within about 0.1 nA of zero may go the other way on transistors (see the results).
+
+The bank's model, model/enkor_bank_model_bench.sv, puts eight of these models beside enkor_bank_cal, all with the parameter file of one corner, and calibrates them at once with the channel's timing. The bank's model bench (measure/bank_model.py) takes the parameters from the same block simulations as the channel's model bench, at the corner being judged, so the eight columns differ only in their pedestals. It holds no crosstalk between the columns, and on transistors the whole bank decided five of its 112 trials at slow_cold and fast_hot the other way (doc/bank.md).
 
 ## Results
 
