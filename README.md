@@ -78,7 +78,7 @@ model/enkor_bank_model_bench.sv runs eight enkor_channel models with enkor_bank_
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.50 and named CI 1ae63a0 below. An earlier run of the same circuits, CI b447bbe, gave the same figures in every row but code_settle, whose deck changed between the two (doc/design_notes.md). Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit a282ef6 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.13 and named CI a282ef6 below. Every row that CI 1ae63a0, the last run before the bank's sequencer, model and flow, also ran gave the same figure in both, so no row moved. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
@@ -124,7 +124,7 @@ The channel (signoff/enkor.toml), every row of the specification and the project
 
 Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. bias_without_bypass is now caught at every corner, because its faulted runs no longer stop under the 1 POhm shunt (code_settle 629 to 632 nA against 0.5 nA).
 
-The bank (signoff/enkor_bank.toml), the project's own rows:
+The bank (signoff/enkor_bank.toml), the project's own rows, the last six new in this run:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
@@ -134,10 +134,16 @@ The bank (signoff/enkor_bank.toml), the project's own rows:
 | bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
 | bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
 | bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
+| bank_model_residual | at most 15 | 3.5 | 4.73, fast_hot | nA | model | met |
+| bank_logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| bank_logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| bank_flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
+| bank_flow_setup | at least 0 | 3997 | 3997, tt | ns | routed logic | met |
+| bank_flow_hold | at least 0 | 0.1154 | 0.1154, tt | ns | routed logic | met |
 
-The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot, against 0.05 nA. Two changes found in the crosstalk's second and third attempts hold it there (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The settling and leakage benches simulate the bank's DAC path with each column's amplifier, held in reset, and buffer on the taps' sinks. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner.
+The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot, against 0.05 nA. Two changes found in the crosstalk's second and third attempts hold it there (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The settling and leakage benches simulate the bank's DAC path with each column's amplifier, held in reset, and buffer on the taps' sinks. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner, and cmp_steers_neighbour by bank_logic_bench. The bank's model calibrated every column within 4.73 nA at every corner (model, with the block parameters of the same run), and the eight-column sequencer routed with no violation and 0.1154 ns of hold slack at the fast corner.
 
-Against CI d275f23, the run before at 1 TOhm (the bank at 10 TOhm), three rows moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
+Against CI 1ae63a0 no row moved. Against CI d275f23, the run before at 1 TOhm (the bank at 10 TOhm), three rows had moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
 
 ### Corner crossings
 
@@ -169,7 +175,7 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic benches and reset tests of both sizes (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the bank's model at nominal parameters and its parser (tests/test_bank_model.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of seven deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low, bias_settle_held) is applied to a copy and must be caught by the channel's logic bench or reset test, and three (cmp_steers_neighbour, cal_range_unreset, h_on_second_search) by the bank's. cmp_steers_neighbour must leave the channel's benches clean, since with one column the neighbour is the column itself. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
+`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic benches and reset tests of both sizes (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the bank's model at nominal parameters and its parser (tests/test_bank_model.py), the table of the bank's calibration (tests/test_bank_calibration_table.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of seven deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low, bias_settle_held) is applied to a copy and must be caught by the channel's logic bench or reset test, and three (cmp_steers_neighbour, cal_range_unreset, h_on_second_search) by the bank's. cmp_steers_neighbour must leave the channel's benches clean, since with one column the neighbour is the column itself. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
 signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The bank's planted fault filter_gates_on_vssa, the gate-line filter's six NMOS resistors with their gates on VSSA as the PMOS stack they replaced had them, leaves the filter open and is aimed at bank_leakage in signoff/enkor_bank.toml, and cmp_steers_neighbour, each column of the sequencer keeping its bits on its neighbour's comparator, at bank_logic_bench. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
 
@@ -179,13 +185,15 @@ Other targets: `make layout` draws the array, `make layout-png` draws its pictur
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME, started on an otherwise idle machine (load average 0.50), took 10263 s of CPU time (10187 s user, 76 s system), 171.1 CPU-minutes against the budget of 190 for all of CI, and 1549 s (25.8 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
+`.ci/run` on a fresh clone of commit a282ef6 with an empty HOME, started on an otherwise idle machine (load average 0.13), took 10052 s of CPU time (9968 s user, 84 s system), 167.5 CPU-minutes against the budget of 190 for all of CI, and 1489 s (24.8 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
 
 | Configuration | CPU time | Wall time |
 |---|---|---|
-| signoff/enkor.toml (channel) | 6788 s (6747 s user, 41 s system), 113.1 CPU-minutes | 1528 s |
-| signoff/enkor_bank.toml (bank, every row at every corner) | 3137 s (3110 s user, 27 s system), 52.3 CPU-minutes | 1157 s |
-| signoff/dac_array.toml | 316 s (311 s user, 5 s system), 5.3 CPU-minutes | 133 s |
+| signoff/enkor.toml (channel) | 6340 s (6302 s user, 37 s system), 105.7 CPU-minutes | 1466 s |
+| signoff/enkor_bank.toml (bank, every row at every corner, with its sequencer's flow and model) | 3382 s (3344 s user, 37 s system), 56.4 CPU-minutes | 1172 s |
+| signoff/dac_array.toml | 304 s (300 s user, 5 s system), 5.1 CPU-minutes | 125 s |
 | build and tests | the rest, about 0.4 CPU-minutes | |
 
-A later `.ci/run` of commit 8c40c4b, which moves the amplifier and buffer loads of the DAC decks into one subcircuit, gave the same figures in every table in 9899 CPU-s (165.0 CPU-minutes) and 1490 s from a load average of 0.16: the channel 6488 CPU-s in 1468 s, the bank 3075 CPU-s in 1105 s and the DAC array 311 CPU-s in 126 s. CI b447bbe, the run before the last change to the DAC decks, took 169.0 CPU-minutes and 1510 s from a load average of 0.34 (the channel 111.5, the bank 53.5 and the DAC array 3.4 CPU-minutes). The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).
+The bank's configuration grew by 4.1 CPU-minutes against CI 1ae63a0 with the sequencer's flow, model, logic bench and planted fault. An earlier run of this work with the same configurations, CI 84af493, started beside three of the bank's calibration runs at a load average of 4.44, took 170.8 CPU-minutes and 1876 s, over the 30 minutes of wall time, so CI's figures are taken only from a run on an idle machine. Each corner of `make bank-calibration` took about 1740 CPU-s and 29 minutes of wall time, three at a time (commit 1550643).
+
+Earlier, CI 1ae63a0 took 171.1 CPU-minutes and 1549 s from a load average of 0.50 (the channel 113.1, the bank 52.3 and the DAC array 5.3 CPU-minutes), and a `.ci/run` of commit 8c40c4b, which moves the amplifier and buffer loads of the DAC decks into one subcircuit, gave the same figures in every table in 9899 CPU-s (165.0 CPU-minutes) and 1490 s from a load average of 0.16: the channel 6488 CPU-s in 1468 s, the bank 3075 CPU-s in 1105 s and the DAC array 311 CPU-s in 126 s. CI b447bbe, the run before the last change to the DAC decks, took 169.0 CPU-minutes and 1510 s from a load average of 0.34 (the channel 111.5, the bank 53.5 and the DAC array 3.4 CPU-minutes). The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

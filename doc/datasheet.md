@@ -146,7 +146,7 @@ Note that ngspice renames a node of an instance line from the 100th node on whos
 
 The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with each column's amplifier held in reset and its buffer on the taps' sinks, and ideal rails), the noise and crosstalk benches the whole bank.
 
-Results of the bank by corner (CI 1ae63a0, see Results), every row at every corner:
+Results of the bank by corner (CI a282ef6, see Results), every row at every corner:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
@@ -156,6 +156,12 @@ Results of the bank by corner (CI 1ae63a0, see Results), every row at every corn
 | bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
 | bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
 | bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
+| bank_model_residual | at most 15 | 3.5 | 4.73, fast_hot | nA | model | met |
+| bank_logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| bank_logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
+| bank_flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
+| bank_flow_setup | at least 0 | 3997 | 3997, tt | ns | routed logic | met |
+| bank_flow_hold | at least 0 | 0.1154 | 0.1154, tt | ns | routed logic | met |
 
 The whole bank calibrated on transistors (`make bank-calibration`, bench/bank_calibration.sp, run at commit 1550643 on 2026-12-26, the bank's schematic with its extracted DAC arrays, doc/bank.md), with the pedestals of the model row spread from 0.2 to 1.2 uA over the eight columns:
 
@@ -185,7 +191,7 @@ The bank's model, model/enkor_bank_model_bench.sv, puts eight of these models be
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit 1ae63a0 with an empty HOME on 2026-12-25 (signoff 1.6c), started with a load average of 0.50 and named CI 1ae63a0 below. An earlier run of the same circuits, CI b447bbe, gave the same figures in every row but code_settle, whose deck changed between the two (doc/design_notes.md). Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit a282ef6 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.13 and named CI a282ef6 below. Every row that the earlier CI 1ae63a0 also ran gave the same figure in both. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel:
 
@@ -275,4 +281,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI 1ae63a0 every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 171.1 CPU-minutes and 25.8 minutes of wall time against 190 and 30, started on an idle machine. The sequencer for the bank's eight columns is not built yet.
+The open items are listed in signoff/pending. In CI a282ef6 every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 167.5 CPU-minutes and 24.8 minutes of wall time against 190 and 30, started on an idle machine. The bank's calibration on transistors runs outside CI (`make bank-calibration`), and its last run met the 15 nA at every corner in every column (doc/bank.md).
