@@ -3,7 +3,6 @@
 import math
 import os
 import pathlib
-import subprocess
 import sys
 
 from measure import model
@@ -30,12 +29,7 @@ def log(message):
 
 def build(folder):
     """Compile the bank's model bench with the sequencer."""
-    binary = folder / "enkor_bank_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(binary)] + [str(source) for source in SOURCES],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")
-    return binary
+    return model.build_model(folder, SOURCES, TOP, "enkor_bank_model.vvp")
 
 
 def pedestal_arguments(pedestals):

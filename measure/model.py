@@ -279,9 +279,10 @@ def ramp_current(int_a, int_b, line, capacitance):
     return -(int_b - int_a) / ((line["read_b"] - line["read_a"]) * 1e-9) * capacitance * 1e9
 
 
-def build_model(folder):
-    binary = folder / "enkor_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in SOURCES],
+def build_model(folder, sources=SOURCES, top="enkor_model_bench", name="enkor_model.vvp"):
+    """Compile a model bench, its top module named, with the model and the logic."""
+    binary = folder / name
+    done = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", str(binary)] + [str(source) for source in sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
         raise RuntimeError(f"iverilog failed: {done.stderr.strip()}")

@@ -6,13 +6,15 @@ import pathlib
 import re
 import sys
 
-COLUMNS = 8
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from measure.bank_model import COLUMNS, PEDESTALS  # noqa: E402
+
 CORNERS = ("tt", "slow_cold", "fast_hot")
 
-# Pedestal of each column in uA, as bench/bank_calibration.sp and
-# measure/bank_model.py spread them
-ORDER = (0, 4, 1, 5, 2, 6, 3, 7)
-PEDESTALS_UA = tuple(0.2 + step / 7 for step in ORDER)
+# Pedestal of each column in uA, the bank model's spread, which
+# bench/bank_calibration.sp repeats
+PEDESTALS_UA = tuple(pedestal * 1e6 for pedestal in PEDESTALS)
 
 
 def figures(path):
