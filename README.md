@@ -194,6 +194,6 @@ One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of
 | signoff/dac_array.toml | 304 s (300 s user, 5 s system), 5.1 CPU-minutes | 125 s |
 | build and tests | the rest, about 0.4 CPU-minutes | |
 
-The bank's configuration grew by 4.1 CPU-minutes against CI 1ae63a0 with the sequencer's flow, model, logic bench and planted fault. An earlier run of this work with the same configurations, CI 84af493, started beside three of the bank's calibration runs at a load average of 4.44, took 170.8 CPU-minutes and 1876 s, over the 30 minutes of wall time, so CI's figures are taken only from a run on an idle machine. Each corner of `make bank-calibration` took about 1740 CPU-s and 29 minutes of wall time, three at a time (commit 1550643).
+A later `.ci/run` of commit 50bb6f9, whose bank model compiles through the channel model's build step, gave the same figures in every table in 10443 CPU-s (174.0 CPU-minutes) and 1548 s from a load average of 0.86: the channel 6664 CPU-s in 1523 s, the bank 3431 CPU-s in 1200 s and the DAC array 320 CPU-s in 132 s. The bank's configuration grew by 4.1 CPU-minutes against CI 1ae63a0 with the sequencer's flow, model, logic bench and planted fault. An earlier run of this work with the same configurations, CI 84af493, started beside three of the bank's calibration runs at a load average of 4.44, took 170.8 CPU-minutes and 1876 s, over the 30 minutes of wall time, so CI's figures are taken only from a run on an idle machine. Each corner of `make bank-calibration` took about 1740 CPU-s and 29 minutes of wall time, three at a time (commit 1550643).
 
 Earlier, CI 1ae63a0 took 171.1 CPU-minutes and 1549 s from a load average of 0.50 (the channel 113.1, the bank 52.3 and the DAC array 5.3 CPU-minutes), and a `.ci/run` of commit 8c40c4b, which moves the amplifier and buffer loads of the DAC decks into one subcircuit, gave the same figures in every table in 9899 CPU-s (165.0 CPU-minutes) and 1490 s from a load average of 0.16: the channel 6488 CPU-s in 1468 s, the bank 3075 CPU-s in 1105 s and the DAC array 311 CPU-s in 126 s. CI b447bbe, the run before the last change to the DAC decks, took 169.0 CPU-minutes and 1510 s from a load average of 0.34 (the channel 111.5, the bank 53.5 and the DAC array 3.4 CPU-minutes). The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).
