@@ -1,4 +1,6 @@
 ENKOR comparator offset by bisection
+.include ../ip/level_up.spice
+.include ../ip/level_down.spice
 
 * Supplies
 Vvdda vdda 0 {vdd}

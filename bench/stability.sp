@@ -1,4 +1,11 @@
 ENKOR integrator loop gain, integrate loops at both gains and reset loop
+.include ../ip/bias.spice
+.include ../ip/bias_tap.spice
+.include ../ip/reference.spice
+.include ../ip/buffer.spice
+.include ../ip/comparator.spice
+.include ../ip/dac_switch.spice
+.include ../ip/dac_array.spice
 .include channel_bias.spice
 .include ../ip/integrator.spice
 .include pixel.spice

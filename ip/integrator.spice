@@ -1,4 +1,5 @@
 * Charge integrator
+.include ota.spice
 .subckt integrator SUM INN REF INT RSTH GH IB VDDA VSSA
 
 * INN is the amplifier's inverting gate, joined to SUM by the parent. A

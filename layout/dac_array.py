@@ -82,6 +82,13 @@ RAIL = 0.28
 
 # Grid of two rows of 66 units in a ring of dummies. A unit is 45.8 um tall and
 # 1.65 um wide, so two rows keep the real grid near square (108.9 x 91.6 um).
+# The ring rows above and below are short strips, one 2 um gate between two
+# contacted pieces, since the edge effect they stand in for reaches only a few
+# microns into the grid.
+SHORT_PIECE = 0.6
+SHORT_GATE = 2.0
+SHORT_STRIP = 2 * SHORT_PIECE + SHORT_GATE
+SHORT_PITCH = SHORT_STRIP + 1.0
 REAL_ROWS = 2
 REAL_COLUMNS = 66
 ROWS = REAL_ROWS + 2
@@ -189,15 +196,15 @@ def strip_origin(column):
     return pair * PAIR + STRIP_X[mirrored], 1 if mirrored else -1
 
 
-def draw_pair_gates(draw, pair, base, tracks):
-    """Draw the four shared stack gates of one pair, contacted at both heads.
+def draw_pair_gates(draw, pair, base, tracks, bands=None):
+    """Draw the shared stack gates of one pair, contacted at both heads.
 
     Without tracks (a ring row) the gates are tied to the substrate ties beside
     the pair, so that no poly is left floating.
     """
     left = pair * PAIR + STRIP_X[0] - HEAD
     right = pair * PAIR + STRIP_X[1] + WIDTH + HEAD
-    for (bottom, top), contact_y in zip(BANDS, BAND_CONTACT_Y):
+    for (bottom, top), contact_y in bands or zip(BANDS, BAND_CONTACT_Y):
         draw.box(GATPOLY, left, base + bottom, right, base + top)
         for x, tie in ((left + 0.15, pair * PAIR), (right - 0.15, (pair + 1) * PAIR)):
             draw.square(CONT, x, base + contact_y, CONTACT)
@@ -267,6 +274,27 @@ def draw_unit(draw, column, base, line=None, drain="COL", source="VSSA"):
     return centre
 
 
+def draw_short_dummy(draw, column, base):
+    """Draw one short ring strip: two contacted pieces either side of a gate, all on VSSA."""
+    left, head = strip_origin(column)
+    centre = left + WIDTH / 2
+    tie = left - STRIP_X[0] if head < 0 else left - STRIP_X[1] + PAIR
+    pieces = [(0.0, SHORT_PIECE - 0.07), (SHORT_PIECE + SHORT_GATE + 0.07, SHORT_STRIP)]
+    for bottom, top in pieces:
+        draw.box(ACTIV, left, base + bottom, left + WIDTH, base + top)
+        draw.square(CONT, centre, base + (bottom + top) / 2, CONTACT)
+    low, high = [(bottom + top) / 2 for bottom, top in pieces]
+    draw.box(METAL1, centre - PAD / 2, base + low - 0.13, centre + PAD / 2, base + high + 0.13)
+    draw.box(METAL1, min(tie, centre - 0.13), base + low - 0.13, max(tie, centre + 0.13), base + low + 0.13)
+
+
+def row_base(row):
+    """Return the bottom of a grid row, the short ring rows included."""
+    if row == 0:
+        return 0.0
+    return SHORT_PITCH + (row - 1) * ROW_PITCH
+
+
 def draw_ties(draw, bottom, top):
     """Draw a p+ tie between every pair, over the whole height, and the VSSA rails."""
     for pair in range(PAIRS + 1):
@@ -319,9 +347,16 @@ def build(path):
     # Draw the rows of cells, the ring rows and columns as dummies
     centres = {}
     middle = {}
+    short_band = [((SHORT_PIECE, SHORT_PIECE + SHORT_GATE), SHORT_STRIP / 2)]
     for row in range(ROWS):
-        base = row * ROW_PITCH
+        base = row_base(row)
         real_row = 0 < row < ROWS - 1
+        if not real_row:
+            for pair in range(PAIRS):
+                draw_pair_gates(draw, pair, base, tracks=False, bands=short_band)
+            for column in range(COLUMNS):
+                draw_short_dummy(draw, column, base)
+            continue
         for pair in range(PAIRS):
             draw_pair_gates(draw, pair, base, tracks=real_row)
         for column in range(COLUMNS):
@@ -344,7 +379,7 @@ def build(path):
     right = PAIRS * PAIR + 0.3
     track_rows = defaultdict(list)
     for row in range(1, ROWS - 1):
-        base = row * ROW_PITCH
+        base = row_base(row)
         track_rows["COL"].append(base + COL_TRACK_Y)
         track_rows["VBN"] += [base + y for y in BAND_CONTACT_Y]
         for line, y in LINE_TRACK_Y.items():
@@ -355,7 +390,7 @@ def build(path):
             draw.via2(bus_x[name], y)
 
     # Draw the buses at the left edge, labelled at the top
-    bottom, top = -1.0, (ROWS - 1) * ROW_PITCH + STRIP + 1.0
+    bottom, top = -1.0, row_base(ROWS - 1) + SHORT_STRIP + 1.0
     for name, x in bus_x.items():
         draw.box(METAL3, x - BUS / 2, bottom, x + BUS / 2, top)
         draw.box(METAL3_PIN, x - BUS / 2, top - 0.6, x + BUS / 2, top)

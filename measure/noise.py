@@ -16,15 +16,15 @@ GROUPS = {
     "ota": re.compile(r"\.xcore\.xcolumn\.xintegrator\.xa\."),
 }
 
-LINE = re.compile(r"^inoise_total_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")
+LINE = re.compile(r"^(?P<kind>[io])noise_total_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")
 
 
-def parse(text):
-    """Return the integrated input noise of each device, in A rms, by name."""
+def parse(text, kind="i"):
+    """Return the integrated input (or output) noise of each device, in A rms, by name."""
     entries = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
-        if not match:
+        if not match or match.group("kind") != kind:
             continue
         value = float(match.group("value"))
         if not math.isfinite(value) or value < 0:

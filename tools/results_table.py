@@ -43,8 +43,12 @@ STATUS = {"pass": "met", "fail": "missed", "error": "not measured", "open": "mis
 TEXT = re.compile(r"^(?P<worst>\S+) (?P<unit>.*?)\s*\((?P<limit>[^)]*)\) at (?P<where>[^;]+)")
 
 
-def read_run(folder):
-    """Return the rows of a run: name, status, limit, unit, worst and where, with every value of each."""
+def read_run(folder, names):
+    """Return the rows of a run: name, status, limit, unit, worst and where, with every value of each.
+
+    Items of the spec check that are no row of the configuration (the list of
+    corners) are left out.
+    """
     report = json.loads((folder / "report.json").read_text())
     values = {}
     with (folder / "spec" / "values.csv").open() as handle:
@@ -52,6 +56,8 @@ def read_run(folder):
             values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
     rows = []
     for item in report["checks"]["spec"]["items"]:
+        if item["name"] not in names:
+            continue
         match = TEXT.match(item["text"])
         if not match and item["status"] != "error":
             raise ValueError(f"cannot read the item of {item['name']}: {item['text']}")
@@ -112,9 +118,10 @@ def main():
     parser.add_argument("config", help="signoff configuration, such as signoff/enkor.toml")
     parser.add_argument("folder", type=pathlib.Path, help="its run folder, such as build/signoff/enkor")
     arguments = parser.parse_args()
-    report, rows = read_run(arguments.folder)
+    benches = benches_of(arguments.config)
+    report, rows = read_run(arguments.folder, benches)
     print(f"reading {arguments.folder}: {len(rows)} rows, verdict {report['verdict']}", file=sys.stderr)
-    print(table(rows, benches_of(arguments.config)))
+    print(table(rows, benches))
 
 
 if __name__ == "__main__":
