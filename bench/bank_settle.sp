@@ -3,7 +3,7 @@ ENKOR bank DAC currents when every column steps at once
 .include ../ip/bias_tap.spice
 .include ../ip/reference.spice
 .include ../ip/dac_switch.spice
-.include ../ip/ota.spice
+.include ../ip/integrator.spice
 .include ../ip/buffer.spice
 .include bank_dac_path.spice
 

@@ -8,11 +8,10 @@ Xtap IBIAS PGATE VBN IBOTA IBBUF VDDA VSSA bias_tap
 Xreference VBN VCAS VDDA VSSA reference
 .ends channel_bias
 
-* The column's amplifier held in reset, its output on its inverting input,
-* and its output buffer at VREF, as loads on the tap's two sinks
+* The column's integrator held in reset at high gain, and its output buffer
+* at VREF, as loads on the tap's two sinks
 .subckt bias_pin_loads VREF IBOTA IBBUF VDDA VSSA
-Xota VREF INT INT IBOTA VDDA VSSA ota
-Cwire_int INT 0 100f
+Xintegrator SUM SUM VREF INT VDDA VSSA IBOTA VDDA VSSA integrator
 Xbuffer VREF OUT IBBUF VDDA VSSA buffer
 Cout OUT 0 10p
 Cwire_out OUT 0 100f

@@ -62,10 +62,8 @@ Rref vref_source vref 1k
 * amplifier in reset and buffer on the bias pins
 Xloads vref ibota ibbuf vdda vssa bias_pin_loads
 
-* wire loads outside the array, as in the channel
+* pad run of COL, as in the channel
 Cwire_col col 0 150f
-Cwire_vbn vbn 0 50f
-Cwire_vcas vcas 0 50f
 
 * Tighten the truncation error of the time step. With the extracted array
 * the step that turns every line off at once stalled at 1e-19 s on a stack

@@ -2,7 +2,7 @@ ENKOR DAC steps at the segment boundaries
 .include ../ip/bias.spice
 .include ../ip/bias_tap.spice
 .include ../ip/reference.spice
-.include ../ip/ota.spice
+.include ../ip/integrator.spice
 .include ../ip/buffer.spice
 .include channel_bias.spice
 .include ../ip/dac_switch.spice
@@ -59,10 +59,8 @@ Rref vref_source vref 1k
 * amplifier in reset and buffer on the bias pins
 Xloads vref ibota ibbuf vdda vssa bias_pin_loads
 
-* wire loads outside the array, as in the channel
+* pad run of COL, as in the channel
 Cwire_col col 0 150f
-Cwire_vbn vbn 0 50f
-Cwire_vcas vcas 0 50f
 
 * VCAS hint: a copy of the cascode level diode at its 2.54 uA feed, buffered
 * and tied to VCAS through Rhint. Keep these lines last, because the copy

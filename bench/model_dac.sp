@@ -64,10 +64,8 @@ Rref vref_source vref 1k
 * amplifier in reset and buffer on the bias pins
 Xloads vref ibota ibbuf vdda vssa bias_pin_loads
 
-* wire loads outside the array, as in the channel
+* pad run of COL, as in the channel
 Cwire_col col 0 150f
-Cwire_vbn vbn 0 50f
-Cwire_vcas vcas 0 50f
 
 * VCAS hint, as in the dac_step bench: a copy of the cascode level diode at
 * its 2.54 uA feed, buffered and tied to VCAS through Rhint

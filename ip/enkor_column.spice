@@ -39,11 +39,8 @@ Xup_g G GH VDDD VDDA VSSA level_up
 XCref VREF VSSA cap_cmim w=57.7u l=57.7u
 
 * estimated wire loads
-* The array's own share of COL, VBN and the cascode-gate lines comes from its
-* extraction. What is left are the runs between the blocks and the pad.
+* INT, VBN and VCAS, and the array's share of COL, come from the drawn cells'
+* extractions. What is left are the runs from COL and OUT to their pads.
 Cwire_col COL VSSA 150f
-Cwire_int INT VSSA 100f
-Cwire_vbn IFEED VSSA 50f
-Cwire_vcas VCAS VSSA 50f
 Cwire_out OUT VSSA 100f
 .ends enkor_column

@@ -10,7 +10,4 @@ Xcolumn COL OUT VREF IFEED IBOTA IBBUF RST CMP_CLK CMP T6 T5 T4 T3 T2 T1 T0 B3 B
 Xbias IBIAS PGATE SETTLEH VDDA VSSA bias
 Xtap IBIAS PGATE IFEED IBOTA IBBUF VDDA VSSA bias_tap
 Xup_settle BIAS_SETTLE SETTLEH VDDD VDDA VSSA level_up
-
-* estimated wire loads
-Cwire_feed IFEED VSSA 20f
 .ends enkor_core

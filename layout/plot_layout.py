@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DAC array layout picture"""
+"""Drawn cell layout picture"""
 
 import argparse
 import os
@@ -17,12 +17,17 @@ LAYER_PROPERTIES = PDK_ROOT / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SHOWN = {
     (1, 0): "solid",
     (14, 0): "solid",
+    (31, 0): "hollow",
     (5, 0): "hollow",
     (8, 0): "hollow",
     (10, 0): "hollow",
     (30, 0): "solid",
+    (50, 0): "hollow",
+    (67, 0): "hollow",
+    (36, 0): "solid",
+    (126, 0): "hollow",
 }
-WIDTH = 900
+SIZE = 900
 
 
 def tag_png(path, text):
@@ -34,7 +39,7 @@ def tag_png(path, text):
     path.write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
-def draw(gds, png, shown, width, margin_um, text_visible, generator):
+def draw(gds, png, shown, size, margin_um, text_visible, generator):
     """Draw the top cell of gds into png with the kit's colours, only the layers in shown."""
     # Load the layout with the kit's colours
     view = lay.LayoutView()
@@ -51,9 +56,10 @@ def draw(gds, png, shown, width, margin_um, text_visible, generator):
             layer.transparent = False
             layer.width = 1
 
-    # Fit the top cell with a small margin, in its own aspect
+    # Fit the top cell with a small margin, in its own aspect, longer side at size
     box = view.active_cellview().cell.dbbox().enlarged(margin_um, margin_um)
-    height = round(width * box.height() / box.width())
+    scale = size / max(box.width(), box.height())
+    width, height = round(box.width() * scale), round(box.height() * scale)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true" if text_visible else "false")
@@ -64,11 +70,11 @@ def draw(gds, png, shown, width, margin_um, text_visible, generator):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Draw a PNG of the DAC array layout.")
+    parser = argparse.ArgumentParser(description="Draw a PNG of a drawn cell's layout.")
     parser.add_argument("gds", type=pathlib.Path)
     parser.add_argument("png", type=pathlib.Path)
     args = parser.parse_args()
-    draw(args.gds, args.png, SHOWN, WIDTH, 2.0, True, "layout/plot_layout.py")
+    draw(args.gds, args.png, SHOWN, SIZE, 2.0, True, "layout/plot_layout.py")
 
 
 if __name__ == "__main__":

@@ -6,14 +6,15 @@ import pathlib
 import re
 import sys
 
-# Instance paths of enkor_core, as flattened by ngspice
+# Cells of enkor_core, as flattened by ngspice. The drawn cells are simulated
+# from their extractions, whose devices carry no schematic names, so the
+# shares go by cell.
 GROUPS = {
     "array": re.compile(r"\.xcore\.xcolumn\.xdac\."),
-    "reference": re.compile(r"\.xcore\.xcolumn\.xreference\.xm[rk][a-z]\."),
-    "feed": re.compile(r"\.xcore\.xtap\.xmp2[a-z]\."),
-    "chain": re.compile(r"\.xcore\.xbias\.xm(n1|n2|p1)[a-z]\."),
-    "filter": re.compile(r"\.xcore\.xbias\.xm(f[a-f]|cf|bn|bp)\."),
-    "ota": re.compile(r"\.xcore\.xcolumn\.xintegrator\.xa\."),
+    "reference": re.compile(r"\.xcore\.xcolumn\.xreference\."),
+    "tap": re.compile(r"\.xcore\.xtap\."),
+    "bias": re.compile(r"\.xcore\.xbias\."),
+    "integrator": re.compile(r"\.xcore\.xcolumn\.xintegrator\."),
 }
 
 LINE = re.compile(r"^(?P<kind>[io])noise_total_(?P<name>.+?)\s*=\s*(?P<value>\S+)\s*$")

@@ -45,19 +45,19 @@ def test_bank_dac_path_matches_the_bank():
     path = (ROOT / "bench" / "bank_dac_path.spice").read_text().replace("\n+", "")
     cells = [line.split()[-1] for line in path.splitlines() if line.startswith("X")]
     assert cells.count("bias") == 1 and cells.count("bias_tap") == 8
-    for cell in ("reference", "dac_switch", "dac_array", "ota", "buffer"):
+    for cell in ("reference", "dac_switch", "dac_array", "integrator", "buffer"):
         assert cells.count(cell) == 8
 
 
 def test_bank_dac_path_bias_pins_feed_their_cells():
-    # Each tap's OTA and buffer sink loads its own amplifier and buffer, with no ideal source
+    # Each tap's OTA and buffer sink loads its own integrator and buffer, with no ideal source
     path = (ROOT / "bench" / "bank_dac_path.spice").read_text().replace("\n+", "")
     elements = [line.split() for line in path.splitlines() if line and line[0] not in "*.+"]
     assert not [fields for fields in elements if fields[0][0].upper() in "VIEBGFH"]
     for k in range(8):
-        ota = [fields for fields in elements if fields[0] == f"Xota{k}"]
+        integrator = [fields for fields in elements if fields[0] == f"Xintegrator{k}"]
         buffer = [fields for fields in elements if fields[0] == f"Xbuffer{k}"]
-        assert ota and ota[0][1:5] == ["VREF", f"int{k}", f"int{k}", f"ibota{k}"]
+        assert integrator and integrator[0][1:8] == [f"sum{k}", f"sum{k}", "VREF", f"int{k}", "VDDA", "VSSA", f"ibota{k}"]
         assert buffer and buffer[0][1:4] == ["VREF", f"out{k}", f"ibbuf{k}"]
 
 

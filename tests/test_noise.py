@@ -19,11 +19,10 @@ def test_groups_add_in_power(case):
     shares = noise.group_shares(noise.parse(summary))
     assert shares["array"] == pytest.approx(5.0e-12)
     assert shares["reference"] == pytest.approx(1.0e-12)
-    assert shares["feed"] == pytest.approx(8.0e-12)
-    assert shares["chain"] == pytest.approx(6.0e-12)
-    assert shares["filter"] == pytest.approx(0.5e-12)
-    assert shares["ota"] == pytest.approx(2.5e-12)
-    assert shares["other"] == pytest.approx(15.0e-12)
+    assert shares["tap"] == pytest.approx(math.hypot(8.0e-12, 9.0e-12))
+    assert shares["bias"] == pytest.approx(math.hypot(6.0e-12, 0.5e-12))
+    assert shares["integrator"] == pytest.approx(2.5e-12)
+    assert shares["other"] == pytest.approx(12.0e-12)
 
 
 def test_sources_inside_a_device_are_not_counted_twice(case):
@@ -35,13 +34,13 @@ def test_sources_inside_a_device_are_not_counted_twice(case):
     assert devices["n.xcore.xcolumn.xdac.xu000s1.nsg13_hv_nmos"] == 3.0e-12
 
 
-def test_bias_sinks_are_not_chain(case):
-    print("checking that the OTA and buffer sinks are not in the shared chain")
+def test_extracted_devices_go_by_cell(case):
+    print("checking that extracted device names are grouped by their cell")
     summary = case(SUMMARY)
-    swapped = summary.replace("xmn1a", "xmn4a").replace("xtap.xmn3a", "xbias.xmn1a")
-    shares = noise.group_shares(noise.parse(swapped))
-    assert shares["chain"] == pytest.approx(9.0e-12)
-    assert shares["other"] == pytest.approx(math.hypot(6.0e-12, 12.0e-12))
+    extracted = summary.replace("xbias.xmn1a", "xbias.x17").replace("xintegrator.xa.xm1", "xintegrator.x3")
+    shares = noise.group_shares(noise.parse(extracted))
+    assert shares["bias"] == pytest.approx(math.hypot(6.0e-12, 0.5e-12))
+    assert shares["integrator"] == pytest.approx(2.5e-12)
 
 
 def test_negative_or_missing_noise_fails(case):
@@ -82,8 +81,8 @@ def test_command_prints_figures(tmp_path, case):
     (tmp_path / "noise_devices.txt").write_text(summary)
     result = run_command(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert "noise_feed_na = 0.008" in result.stdout
-    assert "noise_chain_na = 0.006" in result.stdout
+    assert "noise_integrator_na = 0.0025" in result.stdout
+    assert "noise_reference_na = 0.001" in result.stdout
     assert "noise_array_na = 0.005" in result.stdout
 
 
