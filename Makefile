@@ -6,9 +6,9 @@ CONFIG := signoff/enkor.toml
 CORNER ?= tt
 BENCH ?= calibration
 
-.PHONY: all rtl netlists layout layout-png rules test bench signoff crossings bank-calibration pending clean logic flow flow-png bank-flow bank-flow-png datasheet
+.PHONY: all rtl netlists layout merged layout-png rules test bench signoff crossings bank-calibration pending clean logic flow flow-png bank-flow bank-flow-png datasheet
 
-all: rtl netlists layout
+all: rtl netlists layout merged
 
 # calibration logic for ngspice's d_cosim
 rtl: build/rtl/enkor_cal.vvp build/rtl/bank_cal_cosim.vvp
@@ -32,20 +32,55 @@ ip/enkor_bank.spice bench/bank_dac_path.spice bench/bank_cal_logic.spice &: tool
 	$(PYTHON) tools/gen_bank.py --output ip/enkor_bank.spice --dac-path-output bench/bank_dac_path.spice \
 		--logic-output bench/bank_cal_logic.spice
 
-# drawn DAC array, and its picture for doc/
-layout: build/layout/dac_array.gds
+# drawn cells, and their pictures for doc/. The integrator places the kit's
+# device and capacitor PCells, so it runs inside KLayout with the kit's
+# library on KLAYOUT_PATH; the others draw their devices shape by shape.
+CELLS := dac_array integrator comparator bias bias_tap reference
+GDS := $(CELLS:%=build/layout/%.gds)
+KLAYOUT_KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(GDS)
 
 build/layout/dac_array.gds: layout/dac_array.py tools/gen_dac_array.py
 	$(PYTHON) layout/dac_array.py --output $@
 
-layout-png: doc/dac_array_layout.png
+build/layout/integrator.gds: layout/integrator.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_KIT) klayout -zz -rd output=$@ -r layout/integrator.py
 
-doc/dac_array_layout.png: layout/plot_layout.py build/layout/dac_array.gds
-	$(PYTHON) layout/plot_layout.py build/layout/dac_array.gds $@
+build/layout/comparator.gds: layout/comparator.py
+	$(PYTHON) layout/comparator.py --output $@
 
-# LU.b and wide-line spacing on the drawn DAC array
-rules: build/layout/dac_array.gds
-	$(PYTHON) layout/check_rules.py build/layout/dac_array.gds
+build/layout/bias.gds: layout/bias.py
+	$(PYTHON) layout/bias.py --output $@
+
+build/layout/bias_tap.gds: layout/bias_tap.py layout/bias.py
+	$(PYTHON) layout/bias_tap.py --output $@
+
+build/layout/reference.gds: layout/reference.py layout/bias.py layout/dac_array.py
+	$(PYTHON) layout/reference.py --output $@
+
+# Magic extracts every finger as a device of its own: the reference's diode
+# and mirror come out as 1301 devices where the schematic has 12, and the
+# bias as 376 where it has 31. Their configurations simulate Magic's netlist
+# with the parallel fingers merged back into fingered devices (signoff checks
+# that it matches the schematic and keeps Magic's capacitance).
+MERGED := build/merged/bias.spice build/merged/reference.spice
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/layout/%.gds tools/merge_parallel.py layout/magic.toml
+	$(SIGNOFF) extract layout/magic.toml $* --to build/magic --out build/signoff/magic
+	$(PYTHON) tools/merge_parallel.py build/magic/$*.spice --output $@
+
+layout-png: $(CELLS:%=doc/%_layout.png)
+
+doc/%_layout.png: layout/plot_layout.py build/layout/%.gds
+	$(PYTHON) layout/plot_layout.py build/layout/$*.gds $@
+
+# LU.b and wide-line spacing on every drawn cell
+rules: $(GDS)
+	for gds in $(GDS); do echo "== $$gds"; $(PYTHON) layout/check_rules.py $$gds || exit 1; done
 
 # measurement code, build checks and the layout's own rules
 test: all rules
