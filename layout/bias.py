@@ -57,7 +57,11 @@ FILTER_PITCH = 0.8
 FILTER_HEAD = 0.3
 
 # Left-edge buses, labelled at the top
-BUSES = ["VSSA", "VDDA", "IBIAS", "pdiode", "PGATE", "SETTLE"]
+# SETTLE swings the full supply when the bypass opens, so its bus sits at the
+# far side from PGATE and ends above the switches that it drives: run beside
+# PGATE over the cell's height it coupled 43 fF, which moved the filtered line
+# by 1.4 mV and every DAC current by 0.2 % (doc/design_notes.md).
+BUSES = ["SETTLE", "VSSA", "VDDA", "IBIAS", "pdiode", "PGATE"]
 PORTS = {"IBIAS", "PGATE", "SETTLE", "VDDA", "VSSA"}
 BUS_X = {name: 0.5 + BUS_PITCH * k for k, name in enumerate(BUSES)}
 TRACK_LEFT = 0.2
@@ -431,6 +435,7 @@ def build(path):
 
     # Bypass switches at the bottom
     y = draw_switches(draw, tracks, BLOCK_X + 1.0, 0.0)
+    settle_top = y
     print(f"switches: top at {y:.2f} um")
 
     # Input and feed stacks, side by side in every row
@@ -469,10 +474,11 @@ def build(path):
     # Tracks, buses and port labels
     tracks.draw(draw)
     for net, x in BUS_X.items():
-        draw.box(METAL3, x - BUS / 2, 0.0, x + BUS / 2, cell_top)
+        bus_top = settle_top if net == "SETTLE" else cell_top
+        draw.box(METAL3, x - BUS / 2, 0.0, x + BUS / 2, bus_top)
         if net in PORTS:
-            draw.box(METAL3_PIN, x - BUS / 2, cell_top - 0.6, x + BUS / 2, cell_top)
-            draw.label(METAL3_LABEL, net, x, cell_top - 0.3)
+            draw.box(METAL3_PIN, x - BUS / 2, bus_top - 0.6, x + BUS / 2, bus_top)
+            draw.label(METAL3_LABEL, net, x, bus_top - 0.3)
 
     # Thick oxide over the whole cell
     draw.box(THICK_OXIDE, -0.5, -0.5, filter_right + 1.0, cell_top + 0.5)
