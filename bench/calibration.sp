@@ -72,7 +72,18 @@ Cout out 0 10p
 * Keep the default trtol, which ngspice lowers to 1 for XSPICE devices. The
 * figures came out the same with 20 percent less CPU time.
 set xtrtol=7
+* Tighten the charge tolerance of the time step through start-up alone. With
+* the drawn cells from their extractions the step stalled ('timestep too
+* small') as VCAS rose, on the array's weakly biased stack nodes: at 31.7 us
+* in a calibration at tt, at 57.8 us in the held line at 0 C. chgtol 1e-17
+* ran every such case through, and over the first 100 us alone it costs no
+* more time than the default (doc/design_notes.md).
+option chgtol=1e-17
+stop when time > 100u
 run
+option chgtol=1e-14
+delete all
+resume
 
 * Find the line's release, at half the logic supply. The dark window starts
 * 10 us after it and ends at the exposure edge at the latest, the light

@@ -89,7 +89,18 @@ set noaskquit
 
 * Run the four gain lines and read their slopes over the same 170 us
 stop when time > 805u
+* Tighten the charge tolerance of the time step through start-up alone. With
+* the drawn cells from their extractions the step stalled ('timestep too
+* small') as VCAS rose, on the array's weakly biased stack nodes: at 31.7 us
+* in a calibration at tt, at 57.8 us in the held line at 0 C. chgtol 1e-17
+* ran every such case through, and over the first 100 us alone it costs no
+* more time than the default (doc/design_notes.md).
+option chgtol=1e-17
+stop when time > 100u
 run
+option chgtol=1e-14
+delete all
+resume
 meas tran out_1a find v(out) at=30u
 meas tran out_1c find v(out) at=200u
 meas tran out_2a find v(out) at=230u

@@ -48,7 +48,18 @@ Ccmp cmp 0 20f
 .save v(xcore.xcolumn.int)
 
 .control
+* Tighten the charge tolerance of the time step through start-up alone. With
+* the drawn cells from their extractions the step stalled ('timestep too
+* small') as VCAS rose, on the array's weakly biased stack nodes: at 31.7 us
+* in a calibration at tt, at 57.8 us in the held line at 0 C. chgtol 1e-17
+* ran every such case through, and over the first 100 us alone it costs no
+* more time than the default (doc/design_notes.md).
+option chgtol=1e-17
+stop when time > 100u
 run
+option chgtol=1e-14
+delete all
+resume
 meas tran int_a find v(xcore.xcolumn.int) at=$&read_a_time
 meas tran int_b find v(xcore.xcolumn.int) at=$&read_b_time
 echo "int_a = $&int_a"

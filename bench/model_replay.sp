@@ -46,7 +46,18 @@ Cout out 0 10p
 .save xdac:col#branch v(xpixel.line) v(col) v(cmp) v(vddd)
 
 .control
+* Tighten the charge tolerance of the time step through start-up alone. With
+* the drawn cells from their extractions the step stalled ('timestep too
+* small') as VCAS rose, on the array's weakly biased stack nodes: at 31.7 us
+* in a calibration at tt, at 57.8 us in the held line at 0 C. chgtol 1e-17
+* ran every such case through, and over the first 100 us alone it costs no
+* more time than the default (doc/design_notes.md).
+option chgtol=1e-17
+stop when time > 100u
 run
+option chgtol=1e-14
+delete all
+resume
 
 * At each strobe and on the first dark line, read the pixel's source, less
 * its 1 GOhm leak and the DAC's pin current, and the column's slope over the

@@ -10,29 +10,36 @@ import sys
 
 # Where a row's figure comes from, by the bench that prints it
 SOURCE = {
-    "calibration": "extracted array",
-    "noise": "extracted array, estimate from .noise",
-    "dac_step": "extracted array",
-    "dac_settle": "extracted array",
-    "power": "extracted array",
-    "gain": "extracted array",
-    "drift": "extracted array",
-    "stability": "schematic",
-    "swing": "schematic",
-    "reset": "schematic",
-    "comparator": "schematic",
-    "comparator_offset": "schematic",
+    "calibration": "extracted cells",
+    "noise": "extracted cells, estimate from .noise",
+    "dac_step": "extracted cells",
+    "dac_settle": "extracted cells",
+    "power": "extracted cells",
+    "gain": "extracted cells",
+    "drift": "extracted cells",
+    "stability": "extracted cells",
+    "swing": "extracted integrator",
+    "reset": "extracted integrator",
+    "comparator": "extracted comparator",
+    "comparator_offset": "extracted comparator",
     "level_shift": "schematic",
     "logic": "logic bench in Icarus",
-    "model": "model and extracted array",
+    "model": "model and extracted cells",
     "flow": "routed logic",
-    "bank_noise": "extracted arrays, estimate from .noise",
-    "bank_settle": "extracted arrays",
-    "bank_leakage": "extracted arrays",
-    "bank_crosstalk": "extracted arrays",
+    "bank_noise": "extracted cells, estimate from .noise",
+    "bank_settle": "extracted cells",
+    "bank_leakage": "extracted cells",
+    "bank_crosstalk": "extracted cells",
     "bank_model": "model",
     "bank_logic": "logic bench in Icarus",
     "bank_flow": "routed logic",
+    "bias_noise": "extracted bias, tap and reference, estimate from .noise",
+}
+
+# A drawn cell's own configuration lists that cell alone, so its benches
+# take the other cells from their schematics
+SOURCE_OF_CONFIG = {
+    "integrator": {"stability": "extracted integrator"},
 }
 
 # Rows of the model bench that the model itself gives
@@ -84,17 +91,18 @@ def typical(row):
     return " / ".join(f"{number(value)} ({where.split(' ', 1)[1]})" for where, value in at_tt)
 
 
-def source(name, benches):
+def source(name, benches, config=""):
     if name in MODEL_ROWS:
         return "model"
-    return SOURCE.get(benches.get(name, ""), "")
+    bench = benches.get(name, "")
+    return SOURCE_OF_CONFIG.get(config, {}).get(bench) or SOURCE.get(bench, "")
 
 
-def table(rows, benches):
+def table(rows, benches, config=""):
     lines = ["| Row | Limit | tt | Worst, where | Unit | Source | Status |", "|---|---|---|---|---|---|---|"]
     for row in rows:
         lines.append(f"| {row['name']} | {row['limit']} | {typical(row)} | {number(float(row['worst']))}, {row['where']} "
-                     f"| {row['unit']} | {source(row['name'], benches)} | {STATUS.get(row['status'], row['status'])} |")
+                     f"| {row['unit']} | {source(row['name'], benches, config)} | {STATUS.get(row['status'], row['status'])} |")
     return "\n".join(lines)
 
 
@@ -121,7 +129,7 @@ def main():
     benches = benches_of(arguments.config)
     report, rows = read_run(arguments.folder, benches)
     print(f"reading {arguments.folder}: {len(rows)} rows, verdict {report['verdict']}", file=sys.stderr)
-    print(table(rows, benches))
+    print(table(rows, benches, pathlib.Path(arguments.config).stem))
 
 
 if __name__ == "__main__":

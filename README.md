@@ -26,17 +26,17 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 
 | Cell | File | View in the channel | Function |
 |---|---|---|---|
-| ota | ip/ota.spice | schematic | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, a PMOS from the first stage's output to VSSA, gated by the load diode, clamping that output so that a column railed low does not drag VREF, 60 uA |
-| integrator | ip/integrator.spice | schematic | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
+| ota | ip/ota.spice | inside the drawn integrator | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, a PMOS from the first stage's output to VSSA, gated by the load diode, clamping that output so that a column railed low does not drag VREF, 60 uA |
+| integrator | ip/integrator.spice, layout/integrator.py | drawn and extracted | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
 | dac_array | ip/dac_array.spice, layout/dac_array.py | drawn and extracted | 127 units and the half-LSB cell, each with its cascode, 645 devices; netlist typed out by tools/gen_dac_array.py |
 | dac_switch | ip/dac_switch.spice | schematic | the twelve cascode-gate line switches (inverter, pass device to VCAS, pull-down), 48 devices, typed out by the same script |
-| bias | ip/bias.spice | schematic | shared chain from IBIAS: input diode, 20 uA PMOS mirror diode, and the PMOS gate line filtered by about 48 MOhm (six long NMOS in triode) and 100 pF to VDDA, with an NMOS and PMOS bypass closed by BIAS_SETTLE |
-| bias_tap | ip/bias_tap.spice | schematic | one column's currents from the bias: the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS reference feed |
-| reference | ip/reference.spice | schematic | the column's own reference diode of 254 unit areas, fed at VBN, and its cascode level VCAS from a quarter of that current, decoupled by 10 pF of cap_cmim |
-| comparator | ip/comparator.spice | schematic | hv StrongARM with SR latch, compares INT with VREF |
+| bias | ip/bias.spice, layout/bias.py | drawn, extracted, fingers merged | shared chain from IBIAS: input diode, 20 uA PMOS mirror diode, and the PMOS gate line filtered by about 48 MOhm (six long NMOS in triode) and 100 pF to VDDA, with an NMOS and PMOS bypass closed by BIAS_SETTLE |
+| bias_tap | ip/bias_tap.spice, layout/bias_tap.py | drawn and extracted | one column's currents from the bias: the OTA and buffer sinks (5 uA each) and the 2.54 uA PMOS reference feed |
+| reference | ip/reference.spice, layout/reference.py | drawn, extracted, fingers merged | the column's own reference diode of 254 unit areas, fed at VBN, and its cascode level VCAS from a quarter of that current, decoupled by 10 pF of cap_cmim |
+| comparator | ip/comparator.spice, layout/comparator.py | drawn and extracted | hv StrongARM with SR latch, compares INT with VREF |
 | buffer | ip/buffer.spice | schematic | PMOS source follower with its n-well on OUT, cascoded current source, 50 uA |
 | level_up, level_down | ip/level_up.spice, ip/level_down.spice | schematic | VDDD to VDDA and VDDA to VDDD shifters |
-| enkor_column | ip/enkor_column.spice | schematic | one column without the shared bias: integrator, buffer, reference, DAC switch and array, comparator and the level shifters, with estimated wire loads outside the array (COL 150 fF, VBN, VCAS 50 fF each, INT, OUT 100 fF each) |
+| enkor_column | ip/enkor_column.spice | schematic | one column without the shared bias: integrator, buffer, reference, DAC switch and array, comparator and the level shifters, with estimated wire loads of the pad runs (COL 150 fF, OUT 100 fF); the loads of INT, VBN and VCAS come from the drawn cells' extractions |
 | enkor_core | ip/enkor_core.spice | schematic | the single channel: one enkor_column with the bias, one tap and the level_up of BIAS_SETTLE |
 | enkor_bank | ip/enkor_bank.spice | schematic | eight enkor_columns, the bias with eight taps, and estimated resistance of VSSA, VDDA (20 mOhm) and VREF (10 Ohm) for each 200 um pitch; typed out by tools/gen_bank.py |
 | enkor_cal | rtl/enkor_cal.sv | SystemVerilog in Icarus; routed by the kit's stock OpenROAD flow (flow/) | search, code decoder, reset and line sequencing, for a number of columns that search in step (parameter COLUMNS, 1 for the channel) |
@@ -46,13 +46,29 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 
 The port list of enkor_cal follows the architecture, with one input added. A rising edge of line_start (synchronised to the 200 kHz clock) begins each line after calibration with 2 cycles of reset, so the panel controller changes rows only while RST is held. A search starts only on a synchronised rising edge of cal_start, and RST is held from rst_n until the first trial. The input gain_low and the output g select the gain line by line: g takes the synchronised gain_low at the clock edge that ends the first RST cycle of a line, so G changes only while the feedback capacitors are shorted, and g is low through every search and after rst_n.
 
-## Layout of the DAC array
+## Layout
 
-`make layout` runs layout/dac_array.py, a klayout.db script with the kit's devices, and writes build/layout/dac_array.gds (never committed). The 129 unit cells (127 units and the two stacks of H) and three fill dummies sit in two rows of 66, ringed by dummies to a grid of 4 x 68 cells, 123.95 um x 186.2 um. The units of each thermometer segment and binary group are placed point-symmetric about the centre of the grid, so every line's centroid falls on it and a linear gradient cancels in every segment. A dummy is poly and active that form no transistor, with every piece tied to VSSA, so the layout and the schematic agree device for device. p+ substrate ties run beside every pair of unit columns. VBN, the twelve cascode-gate lines, COL and VSSA run in fixed tracks, and every port is labelled on metal in the top cell.
+`make layout` builds the six drawn cells into build/layout/ (never committed), each from one klayout.db script under layout/. The integrator places the kit's PCells (nmosHV, pmosHV, cmim, rppd) and runs inside KLayout with the kit's library (`klayout -zz`); the other five draw their devices shape by shape with the kit's layers. Every port is labelled on metal in the top cell. Each cell fits the 200 um column; width and height are printed by its script, and the area is signoff's (the lvs figure CELL.area_um2).
+
+| Cell | Width x height | Area | What is matched, and how |
+|---|---|---|---|
+| dac_array | 123.95 x 103.00 um | 12767 um2 | 129 unit cells (127 units and the two stacks of H) and three fill dummies in two rows of 66, ringed by dummies; the units of each segment and group placed point-symmetric about the centre, so every line's centroid falls on it; short dummy strips above and below |
+| integrator | 191.70 x 439.00 um | 84156 um2 | the OTA's input pair as a common-centroid quad of 4 + 4 fingers with end dummies, the load pair interdigitated (2 + 2), the second stage and mirrors in rows beside; CF and the four CF2 units as one column of ten 81.6 x 40.8 um MIM halves (a MIM is limited to 5625 um2), CF in the middle and CF2's halves symmetric about it, with plate strips tied to VSSA beyond both ends; the Miller capacitor and RZ beside the amplifier; the reset and gain switches in their own rows, away from SUM's trunk |
+| comparator | 15.62 x 36.28 um | 567 um2 | the input pair as a cross-coupled quad (A B over B A) with a dummy at each end of both rows; the latch pairs and precharge devices mirror-symmetric about the cell's axis |
+| bias | 176.90 x 393.65 um | 69637 um2 | the input and feed stacks side by side in each of six rows, the input islands between feed islands so both centroids fall on the row centre; the PMOS mirror diode in eight rows of four; the 230-finger filter capacitor and the six 200 um filter strips in a serpentine beside it, in one n-well; the bypass switches at the bottom, their SETTLE bus away from PGATE |
+| bias_tap | 54.60 x 176.40 um | 9631 um2 | the OTA and buffer sinks side by side in each of six rows; the eight-stage PMOS feed above them, one finger of the schematic's width a stage |
+| reference | 188.22 x 231.78 um | 43626 um2 | the diode (254 strips) and the cascode mirror (64 strips), each strip the DAC unit's stack of four 0.6 x 10 um fingers at the unit's pitch, so the LSB tracks the array; three rows of 54 pairs with the mirror's strips spread through the diode's (21, 22, 21), both centroids on the array centre; VCAS's 10 pF as two MIM halves |
 
 ![DAC array layout](doc/dac_array_layout.png)
+![Integrator layout](doc/integrator_layout.png)
+![Comparator layout](doc/comparator_layout.png)
+![Bias layout](doc/bias_layout.png)
+![Bias tap layout](doc/bias_tap_layout.png)
+![Reference layout](doc/reference_layout.png)
 
-The picture is drawn from the built GDS by layout/plot_layout.py (`make layout-png`). signoff checks the cell with the kit's DRC deck and with LVS, and extracts it with capacitance only (1111 coupling capacitors). The project's own script, layout/check_rules.py (`make rules`), measures LU.b (every N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 on the same GDS, and fails on a violation or on a GDS that it cannot read.
+The pictures are drawn from the built GDS by layout/plot_layout.py (`make layout-png`). signoff checks each cell with the kit's DRC deck and with LVS, and extracts it with capacitance only. Magic extracts each gate stripe as a device of its own, so the reference (1301 devices against 12 in the schematic) and the bias (376 against 31) are simulated from Magic's netlist with the parallel fingers folded back into fingered devices by tools/merge_parallel.py (`make merged`, doc/design_notes.md); signoff checks that netlist against the schematic and against Magic's capacitance. The other cells are simulated from Magic's netlist as it is. Where a configuration lists a drawn cell, every bench that includes it simulates the extraction, so the estimated wire loads of INT, VBN and VCAS left the column. The project's own script, layout/check_rules.py (`make rules`), measures LU.b (every N+ area outside a well within 20 um of a contacted substrate tie) and the wide-line spacing rules of Metal1 to Metal5 and TopMetal2 on every built GDS, and fails on a violation or on a GDS that it cannot read.
+
+Each drawn cell has a configuration of its own with one row on that cell alone: signoff/dac_array.toml (dac_step in 30 samples), signoff/integrator.toml (the locked phase_margin of the integrate, reset and low-gain loops at every corner), signoff/comparator.toml (comparator_offset in 30 samples) and signoff/bias.toml (bias_noise_common, the DAC current noise at full scale from the drawn shared chain, bench/bias_noise.sp). Each has a planted layout fault that its LVS must catch where the cell has one: a cascode gate of the array on the wrong line (tests/cases/dac_cascode_wrong_track.patch) and the top plate of one CF2 unit on SUM instead of behind its gain switch (tests/cases/integrator_cf2_plate_on_sum.patch).
 
 ## Model of the channel
 

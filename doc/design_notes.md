@@ -197,3 +197,23 @@ The first flow run of enkor_bank_cal, with the channel's clock buffer spacing of
 ## Bank calibration stalls at the first trial
 
 The first runs of `make bank-calibration` (commit 2439f95) stopped advancing at 147.53 us at every corner, the clock edge at which the first trial applies code 64 to all eight columns. They ran on at full CPU without an error for over an hour. A copy of the tt deck that printed the logic's time at every clock edge sat at that edge for more than 30 minutes. Neither trtol 1 nor chgtol 1e-17 (the remedies of the earlier stalls on the array's stack nodes), nor 50 ns output edges on the bridges, nor a bypass opened 47 us before the trial, nor the comparators' outputs held away from the logic moved it. The analog bank alone passed the same step: all eight columns stepping from 0 to 64 through their level shifters in a copy of the crosstalk bench took 254 CPU-s to 95 us, with VCAS dipping to 0.937 V. The logic's harness alone, with no transistors, stalled at the same edge. Small decks of one Verilog module in d_cosim found the cause. An output port of up to 32 bits ran, and a port of 33 or more bits stalled as soon as more than 32 of its bits changed at one edge (64 and 128 bits happened to run). d_cosim's Icarus shim (ngspice's src/xspice/verilog/vpi.c) keeps each port's value as one 32-bit word. enkor_bank_cal's t and code ports are 56 bits wide, and the first trial changes 32 bits of t and 8 of code at once. The channel's ports are 7 bits wide and never met it. The harness now runs bench/bank_cal_cosim.sv, which passes the same bits out as one port a column, each of at most 7 bits, and the harness alone runs to 1.138 ms in 2.9 CPU-s. A second Icarus instance in the same ngspice run is not a way out, since libvvp then refuses to run again and ngspice crashes.
+
+## Dummy rows of the DAC array as short strips
+
+The ring of dummies above and below the units were full unit strips, 45.8 um each, which made the array 186.2 um tall for an edge effect of a few microns. They are now short strips (0.6 um pieces under 2 um gates, the same poly and active pitch as the units), and the cell is 123.95 x 103.00 um (12767 um2). `signoff run signoff/dac_array.toml` at commit 542be59 passed DRC, LVS and the fault, with dac_step from 0.8075 to 1.1453 LSB in 30 samples at tt (worst 0.8075, sample 3, extracted array), against 0.6854 to 1.096 (worst 0.6854, sample 29) in CI a282ef6. The worst moved by 0.12 LSB of its 0.185 LSB margin. The units did not change: after the new ring Magic numbers the extracted devices in another order (the two extracted device lists hold the same devices in different places), and signoff draws each sample's mismatch by device, so the 30 samples fall on other devices. It is a new draw of the same spread, not a change of the design.
+
+## Every finger of a drawn device is a device in Magic's netlist
+
+Magic extracts each gate stripe as a transistor of its own. The reference cell's diode (four stages of 254 fingers of the DAC unit's 0.6 x 10 um device) and its cascode mirror (four of 64) came out as 1301 devices where the schematic has 12, in every column, and the bias's filter capacitor and stacks as 376 where it has 31. A calibration at tt with every drawn cell from Magic's netlist had not ended after 9.5 minutes, against 4.9 minutes with only the array drawn, on the same loaded machine. tools/merge_parallel.py (make merged) folds the fingers of each device back into one fingered device: the same model, gate length, finger width, gate, bulk and pair of source and drain nets make one instance, with the widths, the finger count and the junction areas and perimeters summed, and every coupling capacitor kept. The kit's model takes the given areas for a fingered device, and its mismatch scales with the total gate area, so a merged device draws the spread of its fingers' mean. The configurations name build/merged/bias.spice and build/merged/reference.spice as these cells' extracted netlists, and signoff checks each against the schematic and against Magic's capacitance. The other drawn cells (integrator, comparator, tap, array) are simulated from Magic's netlist as it is. make merged gets Magic's netlist from layout/magic.toml, a configuration with only the two cells: `signoff extract` on a configuration that names an extracted netlist checks that file instead of writing Magic's.
+
+## Bypass switch line coupled into the filtered gate line
+
+The first tt runs with every drawn cell read code_settle 1.32 nA (limit 0.5 nA; 0.0179 nA with schematic cells) and model_agreement 2.31 nA at 1.2 uA (limit 2 nA; 0.458 nA). Both grew with the code: the DAC currents after the bypass opened were 0.2 % lower than the operating point of the same code. The extraction of the bias held 43 fF from PGATE to SETTLE, because the SETTLE bus ran beside the PGATE bus over the cell's 394 um. SETTLE falls by the full supply when the bypass opens, which moved the 100 pF line by 3.3 V x 43 fF / 100 pF = 1.4 mV, ten times the budget of the switches' own injection. The SETTLE bus now sits at the far side of the bus group from PGATE and ends above the switches that it drives. The extraction then holds no coupling from PGATE to SETTLE and 0.32 fF to settle_n, and at tt code_settle reads 0.0197 nA and model_agreement 0.441 nA (`signoff sim signoff/enkor.toml dac_settle` and `model`, extracted cells).
+
+## Time step stalls at start-up with the drawn cells
+
+With every drawn cell from its extraction, one calibration (tt, 0.635 uA, first bias drawing; and sample 7 of the mismatch runs in the first whole run) stopped with 'timestep too small' at 31.7 us, while VCAS rose, and the held line of the drift bench at 0 C at 57.8 us, where VCAS stood at 0.46 V on its way up and the half-LSB cell's drain fell by 0.12 V in the last step. Swapping any one of four drawn cells back to its schematic, or another maximum step, moved the stall away in one case and not in another, so it has no single cause in one cell. The earlier stalls of these decks were on the array's stack nodes, which sit at a few nA, and tightening the charge tolerance of the time step to 1e-17 ran all three cases through (the held line also with trtol 1, which it already had). The channel's decks that start the whole column from zero (calibration, drift, model replay and low-gain line, gain, power) set chgtol 1e-17.
+
+## Faults of the drawn bias and integrator
+
+Three planted faults patched only a schematic (bias_without_bypass and filter_gates_on_vssa in ip/bias.spice, int_switch_nmos_alone in ip/integrator.spice). With the cells drawn, the benches simulate the extraction, so a schematic patch alone would leave the rows unmoved and fail LVS. Each patch now makes the same slip in the layout script too, so the faulted layout still matches its faulted schematic, and its fault builds the layout (and the merged netlist of the bias) again.
