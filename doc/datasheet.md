@@ -177,6 +177,29 @@ Every column ended its search with cal_done and no cal_range. The five codes apa
 
 Input noise density of column 7, the farthest from the pads, with every DAC at full scale, split into the part common to all eight columns (the shared bias and the bench's IBIAS and VREF sources), the column's own part and the part from the seven other columns (bank_noise bench at tt, estimate from .noise, extracted arrays, CI 1c1a21f, before the amplifier's clamp; the bank's noise rows read the same to three digits in CI 1ae63a0). The common part is mostly the thermal noise of the filter's resistor, which the filter's capacitor shapes, and it falls with frequency above the corner.
 
+## Cells and layout
+
+The channel's and the bank's cells, with the view that the results below simulate. Drawn cells are built by their klayout.db scripts (`make layout`), checked by the kit's DRC deck and by LVS, and extracted with capacitance only; sizes are printed by each script and areas are signoff's.
+
+| Cell | View | Width x height | Area |
+|---|---|---|---|
+| integrator (with the ota) | drawn and extracted; in the bank's configuration on its schematic (see Open and missed rows) | 191.70 x 439.00 um | 84156 um2 |
+| dac_array | drawn and extracted | 123.95 x 103.00 um | 12767 um2 |
+| reference | drawn and extracted, parallel fingers merged | 188.22 x 231.78 um | 43626 um2 |
+| comparator | drawn and extracted | 15.62 x 36.28 um | 567 um2 |
+| bias (one a bank) | drawn and extracted, parallel fingers merged | 176.90 x 393.65 um | 69637 um2 |
+| bias_tap (one a column) | drawn and extracted | 54.60 x 176.40 um | 9631 um2 |
+| buffer, dac_switch, level_up, level_down | schematic | not drawn | |
+| enkor_cal, enkor_bank_cal | routed by the kit's stock OpenROAD flow | see Curves | |
+
+Each drawn cell fits the 200 um pitch of a chest panel's column. The pictures below are drawn from the built GDS (`make layout-png`); the DAC array's stands under Curves.
+
+![Integrator layout](integrator_layout.png)
+![Reference layout](reference_layout.png)
+![Comparator layout](comparator_layout.png)
+![Bias layout](bias_layout.png)
+![Bias tap layout](bias_tap_layout.png)
+
 ## Behavioural model
 
 model/enkor_channel.sv is a real-number SystemVerilog model of enkor_core for system simulation with enkor_cal in Icarus or any simulator with `real` ports. It takes the column current (`i_column`, A, into the summing node) and the logic's rst, cmp_clk, t, b, h and g, and gives cmp, the DAC current, the net current, INT and the summing node. It follows the channel's equations:

@@ -212,7 +212,11 @@ The first tt runs with every drawn cell read code_settle 1.32 nA (limit 0.5 nA; 
 
 ## Time step stalls at start-up with the drawn cells
 
-With every drawn cell from its extraction, one calibration (tt, 0.635 uA, first bias drawing; and sample 7 of the mismatch runs in the first whole run) stopped with 'timestep too small' at 31.7 us, while VCAS rose, and the held line of the drift bench at 0 C at 57.8 us, where VCAS stood at 0.46 V on its way up and the half-LSB cell's drain fell by 0.12 V in the last step. Swapping any one of four drawn cells back to its schematic, or another maximum step, moved the stall away in one case and not in another, so it has no single cause in one cell. The earlier stalls of these decks were on the array's stack nodes, which sit at a few nA, and tightening the charge tolerance of the time step to 1e-17 ran all three cases through (the held line also with trtol 1, which it already had). The channel's decks that start the whole column from zero (calibration, drift, model replay and low-gain line, gain, power) set chgtol 1e-17.
+With every drawn cell from its extraction, one calibration (tt, 0.635 uA, with the first bias drawing; and sample 7 of the mismatch runs in the first whole run) stopped with 'timestep too small' at 31.7 us, while VCAS rose, and the held line of the drift bench at 0 C at 57.8 us, where VCAS stood at 0.46 V on its way up and the half-LSB cell's drain fell by 0.12 V in the last step. Swapping any one of four drawn cells back to its schematic, or another maximum step, moved the stall away in one case and not in another, and neither gmin 1e-11, a supply without its 1 Ohm, 100 Newton iterations a step nor abstol 1e-14 ran all three through, so it has no single cause in one cell. The earlier stalls of these decks were on the array's stack nodes, which sit at a few nA. A charge tolerance of 1e-17 (default 1e-14) ran all three cases through, and so did 1e-16, but over a whole calibration at tt and 0.635 uA they took 510 and 431 CPU-s against 275 CPU-s, with the same residual, signal and code. The channel's decks that start the whole column from zero (calibration, drift, model replay and low-gain line, gain, power) now set chgtol 1e-17 for the first 100 us alone, stop there, go back to the default and resume: the same calibration took 232 CPU-s with the same figures, and the stalled sample ran through.
+
+## The bank on the extracted integrator
+
+With the drawn integrator in the bank, two of the bank's rows failed in the first whole run. bank_crosstalk read 0.068 nA at tt and 0.09 nA at fast_hot against 0.05 nA (0.038 and 0.0385 nA before), all of it in the reading with the neighbours at the upper rail (0.068 against 0.027 nA at tt). At tt the same bench gave 0.0385 nA with the integrator on its schematic and every other drawn cell extracted, and 0.067 nA with the integrator alone extracted, so the extraction of the integrator carries the move; its path between columns (the shared VREF, the supplies or the control lines) is not found yet. The bank's noise deck found no operating point at fast_hot: dynamic and true gmin stepping, source stepping and the transient fallback all failed, and the run ended on its 30-minute limit. With the integrator on its schematic the same deck converged by dynamic gmin stepping. Nodesets of every INT and COL at 1.5 V, gmin 1e-10, 500 Newton iterations, KLU, and the integrator's floating resistor-body node left out each still failed. The bank's configuration therefore keeps the integrator on its schematic, with the crosstalk at 0.0385 (tt), 0.021 (slow_cold) and 0.0375 nA (fast_hot) and the noise deck converging at every corner (`signoff sim` on a copy of the bank's configuration, extracted comparator, bias, tap, reference and arrays), and signoff/pending holds the bank on the extracted integrator as a part not built.
 
 ## Faults of the drawn bias and integrator
 
