@@ -87,8 +87,6 @@ Ccmp cmp 0 20f
 .control
 set noaskquit
 
-* Run the four gain lines and read their slopes over the same 170 us
-stop when time > 805u
 * Tighten the charge tolerance of the time step through start-up alone. With
 * the drawn cells from their extractions the step stalled ('timestep too
 * small') as VCAS rose, on the array's weakly biased stack nodes: at 31.7 us
@@ -100,6 +98,9 @@ stop when time > 100u
 run
 option chgtol=1e-14
 delete all
+
+* Run the four gain lines and read their slopes over the same 170 us
+stop when time > 805u
 resume
 meas tran out_1a find v(out) at=30u
 meas tran out_1c find v(out) at=200u
