@@ -27,7 +27,7 @@ The channel's datasheet, doc/datasheet.md, is its user guide: pins, operating co
 | Cell | File | View in the channel | Function |
 |---|---|---|---|
 | ota | ip/ota.spice | inside the drawn integrator | two-stage Miller OTA, PMOS input pair, rppd nulling resistor, a PMOS from the first stage's output to VSSA, gated by the load diode, clamping that output so that a column railed low does not drag VREF, 60 uA |
-| integrator | ip/integrator.spice, layout/integrator.py | drawn and extracted | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
+| integrator | ip/integrator.spice, layout/integrator.py | drawn and extracted; on its schematic in the bank's configuration (signoff/pending) | ota, 10 pF cap_cmim feedback, hv NMOS reset switch with a charge-cancelling dummy, and CF2 for low gain: four 10 pF units switched at both plates by GH (an hv NMOS at the summing node, a complementary pair at INT) and held at VREF in high gain; port INN at the OTA's inverting gate, joined to the summing node in enkor_core |
 | dac_array | ip/dac_array.spice, layout/dac_array.py | drawn and extracted | 127 units and the half-LSB cell, each with its cascode, 645 devices; netlist typed out by tools/gen_dac_array.py |
 | dac_switch | ip/dac_switch.spice | schematic | the twelve cascode-gate line switches (inverter, pass device to VCAS, pull-down), 48 devices, typed out by the same script |
 | bias | ip/bias.spice, layout/bias.py | drawn, extracted, fingers merged | shared chain from IBIAS: input diode, 20 uA PMOS mirror diode, and the PMOS gate line filtered by about 48 MOhm (six long NMOS in triode) and 100 pF to VDDA, with an NMOS and PMOS bypass closed by BIAS_SETTLE |
@@ -191,11 +191,11 @@ Run the tests:
 make test
 ```
 
-`make test` builds the logic, the generated netlists and the layout, runs the layout rule script on build/layout/dac_array.gds, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic benches and reset tests of both sizes (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the bank's model at nominal parameters and its parser (tests/test_bank_model.py), the table of the bank's calibration (tests/test_bank_calibration_table.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of seven deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low, bias_settle_held) is applied to a copy and must be caught by the channel's logic bench or reset test, and three (cmp_steers_neighbour, cal_range_unreset, h_on_second_search) by the bank's. cmp_steers_neighbour must leave the channel's benches clean, since with one column the neighbour is the column itself. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
+`make test` builds the logic, the generated netlists, the six drawn cells and the merged netlists of the bias and reference, runs the layout rule script on every built GDS, and then the tests under tests/: the measurement code (noise, swing, drift) with known answers and garbled inputs, the logic's build and its d_cosim port order, the generated netlists, the logic benches and reset tests of both sizes (tests/test_logic.py), the model bench's helpers and the model itself at nominal parameters (tests/test_model.py), the bank's model at nominal parameters and its parser (tests/test_bank_model.py), the table of the bank's calibration (tests/test_bank_calibration_table.py), the flow's report parser on known and garbled reports (tests/test_flow_figures.py), the datasheet script's readers (tests/test_datasheet.py), the bank's noise shares and densities (tests/test_bank_noise.py), the bank's netlist against tools/gen_bank.py, the merging of parallel fingers on a small netlist (tests/test_merge_parallel.py), and the layout rule script on small layouts: one that passes, one planted violation of each rule that must fail, and missing or garbled GDS files that must fail. Each of seven deliberate logic bugs under tests/cases/ (rst_idle_low, cal_start_level, line_without_start, h_on_second_search, cal_range_unreset, g_follows_gain_low, bias_settle_held) is applied to a copy and must be caught by the channel's logic bench or reset test, and three (cmp_steers_neighbour, cal_range_unreset, h_on_second_search) by the bank's. cmp_steers_neighbour must leave the channel's benches clean, since with one column the neighbour is the column itself. The known answers that the tests read are kept under tests/cases/ too, in a folder for each test file (tests/cases/flow/final_report.txt for tests/test_flow_figures.py), and a test whose file is missing fails.
 
-signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The bank's planted fault filter_gates_on_vssa, the gate-line filter's six NMOS resistors with their gates on VSSA as the PMOS stack they replaced had them, leaves the filter open and is aimed at bank_leakage in signoff/enkor_bank.toml, and cmp_steers_neighbour, each column of the sequencer keeping its bits on its neighbour's comparator, at bank_logic_bench. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml.
+signoff runs the channel's planted faults, each a patch applied to a copy: bias_without_bypass, the gate-line filter of the bias left without its bypass switches (code_settle, whose bench opens the bypass after the start-up wait), buffer_well_on_vdda (swing), h_on_second_search (logic_bench), cal_range_unreset (logic_reset), switch_t3_on_t2, the T3 line switch driven from the T2 line, which the model's pedestal sweep shows (model_residual), g_follows_gain_low, g taking gain_low at once instead of at a line's reset (logic_bench), and int_switch_nmos_alone, CF2's INT-side plate switch as an NMOS alone, aimed at low_full_scale_negative and at low_gain_swing_above_vref. The bank's planted fault filter_gates_on_vssa, the gate-line filter's six NMOS resistors with their gates on VSSA as the PMOS stack they replaced had them, leaves the filter open and is aimed at bank_leakage in signoff/enkor_bank.toml, and cmp_steers_neighbour, each column of the sequencer keeping its bits on its neighbour's comparator, at bank_logic_bench. The array's layout fault dac_cascode_wrong_track is caught by LVS in signoff/dac_array.toml, and the integrator's, integrator_cf2_plate_on_sum (the top plate of one CF2 unit on SUM instead of behind its gain switch), by LVS in signoff/integrator.toml. The faults whose slip lies in a drawn cell (bias_without_bypass, filter_gates_on_vssa and int_switch_nmos_alone) make it in the cell's schematic and in its layout script alike, and rebuild the layout, so the faulted cell still matches its schematic and the rows see the slip in its extraction.
 
-Other targets: `make layout` draws the array, `make layout-png` draws its picture, `make rules` runs the project's rule script, `make logic` runs the channel's logic bench and reset test, `make flow` and `make bank-flow` run the OpenROAD flow of the channel's and the bank's sequencer and `make flow-png` and `make bank-flow-png` draw their pictures, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel (`signoff run signoff/enkor_bank.toml` that of the bank), `make crossings` runs the corner crossings and `make bank-calibration` the bank's calibration on transistors (both outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
+Other targets: `make layout` draws the six cells, `make merged` writes the merged netlists of the bias and reference, `make layout-png` draws the cells' pictures, `make rules` runs the project's rule script on every cell, `make logic` runs the channel's logic bench and reset test, `make flow` and `make bank-flow` run the OpenROAD flow of the channel's and the bank's sequencer and `make flow-png` and `make bank-flow-png` draw their pictures, `make datasheet` runs the datasheet's benches and draws its curves (doc/datasheet.md), `make signoff` runs the whole sign-off of the channel (`signoff run signoff/enkor_bank.toml` that of the bank), `make crossings` runs the corner crossings and `make bank-calibration` the bank's calibration on transistors (both outside CI), and `make pending` prints the open items. CI runs `.ci/run`, which installs any missing Debian package and the Python packages, builds, runs `make test` and then `signoff run` on every configuration in signoff/.
 
 ## Run time
 

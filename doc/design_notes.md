@@ -221,3 +221,7 @@ With the drawn integrator in the bank, two of the bank's rows failed in the firs
 ## Faults of the drawn bias and integrator
 
 Three planted faults patched only a schematic (bias_without_bypass and filter_gates_on_vssa in ip/bias.spice, int_switch_nmos_alone in ip/integrator.spice). With the cells drawn, the benches simulate the extraction, so a schematic patch alone would leave the rows unmoved and fail LVS. Each patch now makes the same slip in the layout script too, so the faulted layout still matches its faulted schematic, and its fault builds the layout (and the merged netlist of the bias) again.
+
+## Comparator offset of the drawn comparator
+
+On the extracted comparator comparator_offset reads 11.87 mV (mean plus three sigma of 30 samples at tt, limit 12 mV), against 8.89 mV on the schematic in CI a282ef6, so the figure moved by almost all of its margin. The mean is 0.13 mV, so the drawing adds no systematic offset: the move is in the spread. Thirty samples set three sigma only to about 15 %, and the samples fall on other devices, since Magic splits the input pair into its fingers and numbers every device anew. With 90 samples of another draw (`--samples 90 --seed 7`, tt) the extracted comparator gave a sigma of 3.63 mV and the schematic 4.07 mV, both near the 4 mV of the comparator's budget. The drawn cell is therefore as good as its schematic, and the row sits close to its limit by design. A larger input pair would buy margin and put more kickback on INT and VREF; it was not tried. The row is met and left as it is.
