@@ -40,6 +40,9 @@ SOURCE = {
 # take the other cells from their schematics
 SOURCE_OF_CONFIG = {
     "integrator": {"stability": "extracted integrator"},
+    "dac_array": {"dac_step": "extracted array"},
+    "enkor_bank": {bench: SOURCE[bench] + ", integrator schematic"
+                   for bench in ("bank_noise", "bank_settle", "bank_leakage", "bank_crosstalk")},
 }
 
 # Rows of the model bench that the model itself gives

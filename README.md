@@ -94,72 +94,82 @@ model/enkor_bank_model_bench.sv runs eight enkor_channel models with enkor_bank_
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit a282ef6 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.13 and named CI a282ef6 below. Every row that CI 1ae63a0, the last run before the bank's sequencer, model and flow, also ran gave the same figure in both, so no row moved. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit 65adf40 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.59 and named CI 65adf40 below. Every row of every configuration ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted cells" means a transistor simulation with every drawn cell that the bench includes (the DAC array, integrator, comparator, bias, tap and reference) from its extraction, the bias and reference with their parallel fingers merged, and the buffer, DAC switch and level shifters from their schematics; "extracted integrator", "extracted comparator" and "extracted array" name the one drawn cell of a bench; "integrator schematic" marks the bank's benches, which take the integrator from its schematic (signoff/pending); "schematic" means that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
 
 The channel (signoff/enkor.toml), every row of the specification and the project's own rows of both gains:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.474 (iped=0.2u) / 1.996 (iped=0.635u) / 1.393 (iped=1.2u) | 5.497, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 1.107, fast_hot iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 0.9962, tt iped=0.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 0.7963 to 6.678 in 8 samples | 6.678, tt iped=0.63u sample 7 | nA | extracted array | met |
-| noise | at most 0.05 | 0.03372 | 0.03444, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
-| swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
-| reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
-| dac_step | at least 0.5, at most 1.5 | 0.6854 to 1.096 in 30 samples | 0.6854, tt sample 29 | LSB | extracted array | met |
-| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted array | met |
-| model_agreement | at most 2 | 0.06505 (iped=0.2u) / 0.05266 (iped=0.635u) / 0.458 (iped=1.2u) | 0.6811, fast_hot iped=1.2u | nA | model and extracted array | met |
+| residual | at most 15 | 3.472 (iped=0.2u) / 1.99 (iped=0.635u) / 1.406 (iped=1.2u) | 5.484, slow_cold iped=1.2u | nA | extracted cells | met |
+| signal | at least 0.8, at most 1.2 | 0.9938 (iped=0.2u) / 0.9942 (iped=0.635u) / 0.9944 (iped=1.2u) | 1.104, fast_hot iped=0.2u | nA | extracted cells | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9938 (iped=0.2u) / 0.9942 (iped=0.635u) / 0.9944 (iped=1.2u) | 0.9938, tt iped=0.2u | nA | extracted cells | met |
+| residual_mismatch | at most 15 | 1.702 to 6.087 in 8 samples | 6.087, tt iped=0.63u sample 1 | nA | extracted cells | met |
+| noise | at most 0.05 | 0.03369 | 0.03441, fast_hot | nA rms | extracted cells, estimate from .noise | met |
+| phase_margin | at least 55 | 73.86 | 72.57, fast_hot | deg | extracted cells | met |
+| swing | at least 1.5 | (not at tt) | 1.937, slow_cold | V | extracted integrator | met |
+| reset_settling | at most 5 | 2.535 | 2.663, slow_cold | us | extracted integrator | met |
+| dac_step | at least 0.5, at most 1.5 | 0.7864 to 1.189 in 30 samples | 0.7864, tt sample 6 | LSB | extracted cells | met |
+| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted cells | met |
+| model_agreement | at most 2 | 0.05804 (iped=0.2u) / 0.05196 (iped=0.635u) / 0.4412 (iped=1.2u) | 0.659, fast_hot iped=1.2u | nA | model and extracted cells | met |
 | logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
-| boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0179 | 0.0203, fast_hot | nA | extracted array | met |
-| comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
-| comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.227 (iped=0.635u) / 2.889 (iped=1.2u) | 2.982, fast_hot iped=1.2u | V | extracted cells | met |
+| boundary_residual | at most 13.35 | 4.815 to 7.111 in 30 samples | 7.111, tt sample 20 | nA | extracted cells | met |
+| code_settle | at most 0.5 | 0.0197 | 0.026, fast_hot | nA | extracted cells | met |
+| comparator_rails | at most 0 | 0 | 0, tt |  | extracted comparator | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
 | shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
 | shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
-| model_superposition | at most 1 | 0.002496 | 0.002603, fast_hot | nA | model | met |
-| model_residual | at most 15 | 4.935 | 4.955, fast_hot | nA | model | met |
-| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, tt |  | extracted array | met |
-| signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
-| signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
-| low_full_scale | at most 0.2 | 0.002876 | 0.005131, fast_hot | % | extracted array | met |
-| low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
-| column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
-| low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
-| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
-| reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
-| noise_low | at most 0.05 | 0.03405 | 0.03474, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| model_low_gain_agreement | at most 2 | 0.003263 | 0.006097, slow_cold | nA | model and extracted array | met |
+| model_superposition | at most 1 | 0.002396 | 0.005477, fast_hot | nA | model | met |
+| model_residual | at most 15 | 4.934 | 4.953, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5.001 | 5.001, tt |  | extracted cells | met |
+| signal_low | at least 160, at most 240 | 198.8 | 220.7, fast_hot | nA | extracted cells | met |
+| signal_low_tt | at least 180, at most 220 | 198.8 | 198.8, tt | nA | extracted cells | met |
+| low_full_scale | at most 0.2 | 0.00289 | 0.0051, fast_hot | % | extracted cells | met |
+| low_full_scale_negative | at most 0.2 | 0.001246 | 0.001753, slow_cold | % | extracted cells | met |
+| column_peak_low | at most 3.6 | 1.795 | 1.932, fast_hot | V | extracted cells | met |
+| low_gain_swing | at least 1.5 | (not at tt) | 1.961, slow_cold | V | extracted integrator | met |
+| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6165, slow_cold | V | extracted integrator | met |
+| reset_settling_low | at most 5 | 2.675 | 2.823, slow_cold | us | extracted integrator | met |
+| noise_low | at most 0.05 | 0.03402 | 0.03471, fast_hot | nA rms | extracted cells, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.004437 | 0.00767, slow_cold | nA | model and extracted cells | met |
 
-Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. bias_without_bypass is now caught at every corner, because its faulted runs no longer stop under the 1 POhm shunt (code_settle 629 to 632 nA against 0.5 nA).
+Every row of the channel was met. Of its eight planted faults, seven were caught. int_switch_nmos_alone is not caught by low_full_scale_negative, as before, and is caught on low_gain_swing_above_vref; it stands in signoff/pending. The three faults whose slip lies in a drawn cell now patch its layout script too. The comparator's offset row moved to the comparator's own configuration (below).
 
-The bank (signoff/enkor_bank.toml), the project's own rows, the last six new in this run:
+The drawn cells' own configurations, each with its one row on the cell alone:
+
+| Configuration | Row | Limit | tt | Worst, where | Unit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| signoff/dac_array.toml | dac_step | at least 0.5, at most 1.5 | 0.8075 to 1.145 in 30 samples | 0.8075, tt sample 3 | LSB | extracted array | met |
+| signoff/integrator.toml | phase_margin | at least 55 | 73.89 | 72.61, fast_hot | deg | extracted integrator | met |
+| signoff/comparator.toml | comparator_offset | at least -12, at most 12 | (not at tt) | 11.87, tt, 3sigma of 30 samples | mV | extracted comparator | met |
+| signoff/bias.toml | bias_noise_common | at most 0.01 | 0.007151 | 0.007345, slow_cold | nA rms | extracted bias, tap and reference, estimate from .noise | met |
+
+Each of them passed DRC and LVS, and the integrator's planted layout fault (integrator_cf2_plate_on_sum) and the array's (dac_cascode_wrong_track) were caught by LVS.
+
+The bank (signoff/enkor_bank.toml), the project's own rows:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.0031 | 0.013, fast_hot | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.038 | 0.0385, fast_hot | nA | extracted arrays | met |
-| bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
-| bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
-| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
-| bank_model_residual | at most 15 | 3.5 | 4.73, fast_hot | nA | model | met |
+| bank_settle | at most 0.5 | 0.017 | 0.0336, fast_hot | nA | extracted cells, integrator schematic | met |
+| bank_hold | at most 0.1 | 0 | 0, tt | nA | extracted cells, integrator schematic | met |
+| bank_crosstalk | at most 0.05 | 0.0385 | 0.0385, tt | nA | extracted cells, integrator schematic | met |
+| bank_leakage | at most 0.1 | 0.02656 | 0.0325, fast_hot | nA | extracted cells, integrator schematic | met |
+| bank_noise_common | at most 0.01 | 0.006464 | 0.006645, slow_cold | nA rms | extracted cells, estimate from .noise, integrator schematic | met |
+| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted cells, estimate from .noise, integrator schematic | met |
+| bank_model_residual | at most 15 | 3.5 | 4.734, fast_hot | nA | model | met |
 | bank_logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | bank_logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | bank_flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | bank_flow_setup | at least 0 | 3997 | 3997, tt | ns | routed logic | met |
 | bank_flow_hold | at least 0 | 0.1154 | 0.1154, tt | ns | routed logic | met |
 
-The bank's common noise is mostly the thermal noise of the filter's resistor (0.0026 nA from each of its six NMOS at tt). With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by 0.027 and 0.038 nA at tt, 0.007 and 0.021 nA at slow_cold and 0.0385 and 0.0295 nA at fast_hot, against 0.05 nA. Two changes found in the crosstalk's second and third attempts hold it there (doc/design_notes.md): the bench opens the filter's bypass 61 us after IBIAS, when the line has settled, and the amplifier's first stage is clamped so that a column railed low no longer drags the shared VREF. The settling and leakage benches simulate the bank's DAC path with each column's amplifier, held in reset, and buffer on the taps' sinks. The leakage figure is mostly the simulator's 1 POhm shunts on the filtered line (about 20 uV across the filter), the same at 27 and 70 C. The bank's planted fault filter_gates_on_vssa was caught by bank_leakage at every corner, and cmp_steers_neighbour by bank_logic_bench. The bank's model calibrated every column within 4.73 nA at every corner (model, with the block parameters of the same run), and the eight-column sequencer routed with no violation and 0.1154 ns of hold slack at the fast corner.
+The bank's common noise is mostly the thermal noise of the filter's resistor. With its seven neighbours at the upper rail and at the lower rail column 7's reading moved by at most 0.0385 nA at tt, against 0.05 nA, with the integrator on its schematic; with the integrator's extraction the same bench read 0.068 nA at tt and 0.09 nA at fast_hot, and the bank's noise deck found no operating point at fast_hot, so the bank's configuration keeps the integrator on its schematic and signoff/pending holds the bank on the extracted integrator (doc/design_notes.md). The settling and leakage benches simulate the bank's DAC path with each column's integrator, held in reset, and buffer on the taps' sinks. The bank's planted fault filter_gates_on_vssa, now drawn in the bias's layout too, was caught by bank_leakage at every corner, and cmp_steers_neighbour by bank_logic_bench. The bank's model calibrated every column within 4.734 nA at every corner, and the eight-column sequencer routed with no violation and 0.1154 ns of hold slack at the fast corner.
 
-Against CI 1ae63a0 no row moved. Against CI d275f23, the run before at 1 TOhm (the bank at 10 TOhm), three rows had moved by more than a quarter of their margin, each because of the shunt (doc/design_notes.md). model_agreement fell from 1.797 to 0.6811 nA worst, since the model's DAC table and its replay now see the same gate line, and what is left at 1.2 uA is the array's output conductance, which the model takes as linear, at the first strobe. signal no longer falls with the pedestal (0.9731 to 0.9965 nA at tt and 1.2 uA), so its worst moved from 0.8893 nA at slow_cold to 1.107 nA at fast_hot, the corner's feedback capacitance alone. bank_crosstalk rose from 0.032 to 0.038 nA at tt (0.0385 nA at fast_hot), because at 10 TOhm a drift of the filtered line had partly cancelled the moves. Every other worst figure moved by less than a quarter of its margin.
+Against CI a282ef6, the last run before the drawn cells, two worst figures moved by more than a quarter of their margin (doc/design_notes.md). dac_step's worst rose from 0.6854 LSB (tt, sample 29) to 0.7864 LSB (sample 6) in the channel and 0.8075 LSB (sample 3) in the array's own configuration: Magic numbers the extracted devices anew after the array's short dummy rows, and signoff draws each sample's mismatch by device, so the samples fall on other devices; the units did not change. comparator_offset rose from 8.89 to 11.87 mV: the mean stays at 0.13 mV, and 90 samples of another draw gave a sigma of 3.63 mV on the extraction and 4.07 mV on the schematic, so the 30-sample figure moved with the draw and the comparator sits near its 4 mV budget on both views. Every other worst figure moved by less than a quarter of its margin; among the larger moves, bank_settle rose from 0.013 to 0.0336 nA, bank_leakage from 0.02651 to 0.0325 nA and model_superposition from 0.0026 to 0.0055 nA, against limits of 0.5, 0.1 and 1 nA.
 
 ### Corner crossings
 
@@ -201,15 +211,20 @@ Other targets: `make layout` draws the six cells, `make merged` writes the merge
 
 One calibration run at tt with the extracted array (iped = 0.635 uA, 1.138 ms of simulated time with the logic in Icarus through d_cosim) took 253 CPU-s for the channel before CF2 (commit 04fbf51) and 269 CPU-s with CF2 (commit 2f02b95), each run beside the other with nothing else on the machine. The calibration deck now factors with KLU and clocks the logic with 50 ns edges (doc/design_notes.md), and 33 such runs with the decks of commit ea57531, at three corners and three pedestals and with eight mismatch samples at each corner, took 183 CPU-s each on average, eight at a time. In CI ea57531 a run of the model bench at one pedestal took 140 to 153 CPU-s of simulation, most of it in the replay of the model's codes on transistors, and a run without a pedestal 41 to 46 CPU-s, with its low-gain line.
 
-`.ci/run` on a fresh clone of commit a282ef6 with an empty HOME, started on an otherwise idle machine (load average 0.13), took 10052 s of CPU time (9968 s user, 84 s system), 167.5 CPU-minutes against the budget of 190 for all of CI, and 1489 s (24.8 min) of wall time on 8 cores against 30 minutes, with the configurations signed off side by side. The DAC array and the bank ended SIGNOFF PASS and the channel SIGNOFF OPEN with its one open item listed.
+`.ci/run` on a fresh clone of commit 65adf40 with an empty HOME, started at a load average of 0.59, passed in 13969 s of CPU time (13853 s user, 115 s system), 232.8 CPU-minutes, and 2112 s (35.2 min) of wall time on 8 cores. Both are over the budget of 190 CPU-minutes and 30 minutes of wall time for all of CI, which is not met and stands in signoff/pending. The drawn cells' own configurations took 13.4 CPU-minutes together, within their 20. The channel ended SIGNOFF OPEN with its one open item listed, and every other configuration SIGNOFF PASS.
 
-| Configuration | CPU time | Wall time |
-|---|---|---|
-| signoff/enkor.toml (channel) | 6340 s (6302 s user, 37 s system), 105.7 CPU-minutes | 1466 s |
-| signoff/enkor_bank.toml (bank, every row at every corner, with its sequencer's flow and model) | 3382 s (3344 s user, 37 s system), 56.4 CPU-minutes | 1172 s |
-| signoff/dac_array.toml | 304 s (300 s user, 5 s system), 5.1 CPU-minutes | 125 s |
-| build and tests | the rest, about 0.4 CPU-minutes | |
+| Configuration | Cores | CPU time | Wall time |
+|---|---|---|---|
+| signoff/enkor.toml (channel) | 5 | 8774 s (8720 s user, 55 s system), 146.2 CPU-minutes | 2070 s |
+| signoff/enkor_bank.toml (bank, every row at every corner, with its sequencer's flow and model) | 3 | 4343 s (4302 s user, 41 s system), 72.4 CPU-minutes | 1813 s |
+| signoff/dac_array.toml | 1 | 396 s (392 s user, 4 s system), 6.6 CPU-minutes | 444 s |
+| signoff/comparator.toml | 1 | 230 s (227 s user, 3 s system), 3.8 CPU-minutes | 261 s |
+| signoff/integrator.toml | 1 | 147 s (145 s user, 3 s system), 2.5 CPU-minutes | 166 s |
+| signoff/bias.toml | 1 | 32 s (30 s user, 2 s system), 0.5 CPU-minutes | 34 s |
+| build and tests | | the rest, about 0.8 CPU-minutes | |
 
-A later `.ci/run` of commit 50bb6f9, whose bank model compiles through the channel model's build step, gave the same figures in every table in 10443 CPU-s (174.0 CPU-minutes) and 1548 s from a load average of 0.86: the channel 6664 CPU-s in 1523 s, the bank 3431 CPU-s in 1200 s and the DAC array 320 CPU-s in 132 s. The bank's configuration grew by 4.1 CPU-minutes against CI 1ae63a0 with the sequencer's flow, model, logic bench and planted fault. An earlier run of this work with the same configurations, CI 84af493, started beside three of the bank's calibration runs at a load average of 4.44, took 170.8 CPU-minutes and 1876 s, over the 30 minutes of wall time, so CI's figures are taken only from a run on an idle machine. Each corner of `make bank-calibration` took about 1740 CPU-s and 29 minutes of wall time, three at a time (commit 1550643).
+The channel and the bank run side by side on 5 and 3 cores, and the drawn cells' configurations one after another on one more. The run before, CI 7dcd84e, started all six configurations at once on all 8 cores each and took 289 CPU-minutes and 2633 s, with every row met: the load stood at 16 to 17 and every run's CPU time grew with it (doc/design_notes.md). Run alone, one calibration at tt and 0.635 uA took 215 CPU-s with the drawn cells against 200 CPU-s with the schematic cells of commit 913c38e. The last run within the budget was CI a282ef6, before the drawn cells: 167.5 CPU-minutes and 1489 s (the channel 105.7 CPU-minutes in 1466 s, the bank 56.4 in 1172 s, the DAC array 5.1 in 125 s).
+
+Before the drawn cells, a `.ci/run` of commit 50bb6f9, whose bank model compiles through the channel model's build step, gave the same figures in every table in 10443 CPU-s (174.0 CPU-minutes) and 1548 s from a load average of 0.86: the channel 6664 CPU-s in 1523 s, the bank 3431 CPU-s in 1200 s and the DAC array 320 CPU-s in 132 s. The bank's configuration grew by 4.1 CPU-minutes against CI 1ae63a0 with the sequencer's flow, model, logic bench and planted fault. An earlier run of this work with the same configurations, CI 84af493, started beside three of the bank's calibration runs at a load average of 4.44, took 170.8 CPU-minutes and 1876 s, over the 30 minutes of wall time, so CI's figures are taken only from a run on an idle machine. Each corner of `make bank-calibration` took about 1740 CPU-s and 29 minutes of wall time, three at a time (commit 1550643).
 
 Earlier, CI 1ae63a0 took 171.1 CPU-minutes and 1549 s from a load average of 0.50 (the channel 113.1, the bank 52.3 and the DAC array 5.3 CPU-minutes), and a `.ci/run` of commit 8c40c4b, which moves the amplifier and buffer loads of the DAC decks into one subcircuit, gave the same figures in every table in 9899 CPU-s (165.0 CPU-minutes) and 1490 s from a load average of 0.16: the channel 6488 CPU-s in 1468 s, the bank 3075 CPU-s in 1105 s and the DAC array 311 CPU-s in 126 s. CI b447bbe, the run before the last change to the DAC decks, took 169.0 CPU-minutes and 1510 s from a load average of 0.34 (the channel 111.5, the bank 53.5 and the DAC array 3.4 CPU-minutes). The bank's configuration grew from 29.0 CPU-minutes in CI d275f23 because its settling, hold and crosstalk rows now run at every corner. The whole is judged against the architecture's single budget, which replaced the earlier split (channel 120, bank 30). Earlier runs on a busy machine measured the same work 17 % apart (CI d275f23 and 5ba0a79), so the figures above come from a run started on an idle one. The calibration deck limits its time step to 2 us, which the bias's filtered gate line needs (doc/design_notes.md).

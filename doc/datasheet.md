@@ -146,17 +146,17 @@ Note that ngspice renames a node of an instance line from the 100th node on whos
 
 The bank's schematic carries an estimated 20 mOhm of VSSA and of VDDA and 10 Ohm of VREF for each 200 um pitch, which stay until the assembled bank is extracted with resistance. Its rows are the project's own, in signoff/enkor_bank.toml, at every corner. The settling and leakage benches simulate the bank's DAC path (the bias, the eight taps, and each column's reference, switches and array, with each column's amplifier held in reset and its buffer on the taps' sinks, and ideal rails), the noise and crosstalk benches the whole bank.
 
-Results of the bank by corner (CI a282ef6, see Results), every row at every corner:
+Results of the bank by corner (CI 65adf40, see Results), every row at every corner:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| bank_settle | at most 0.5 | 0.0031 | 0.013, fast_hot | nA | extracted arrays | met |
-| bank_hold | at most 0.1 | 0.0001 | 0.0001, tt | nA | extracted arrays | met |
-| bank_crosstalk | at most 0.05 | 0.038 | 0.0385, fast_hot | nA | extracted arrays | met |
-| bank_leakage | at most 0.1 | 0.02651 | 0.02651, tt | nA | extracted arrays | met |
-| bank_noise_common | at most 0.01 | 0.006586 | 0.006777, slow_cold | nA rms | extracted arrays, estimate from .noise | met |
-| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted arrays, estimate from .noise | met |
-| bank_model_residual | at most 15 | 3.5 | 4.73, fast_hot | nA | model | met |
+| bank_settle | at most 0.5 | 0.017 | 0.0336, fast_hot | nA | extracted cells, integrator schematic | met |
+| bank_hold | at most 0.1 | 0 | 0, tt | nA | extracted cells, integrator schematic | met |
+| bank_crosstalk | at most 0.05 | 0.0385 | 0.0385, tt | nA | extracted cells, integrator schematic | met |
+| bank_leakage | at most 0.1 | 0.02656 | 0.0325, fast_hot | nA | extracted cells, integrator schematic | met |
+| bank_noise_common | at most 0.01 | 0.006464 | 0.006645, slow_cold | nA rms | extracted cells, estimate from .noise, integrator schematic | met |
+| bank_noise_own | at most 0.05 | 0.03283 | 0.03361, fast_hot | nA rms | extracted cells, estimate from .noise, integrator schematic | met |
+| bank_model_residual | at most 15 | 3.5 | 4.734, fast_hot | nA | model | met |
 | bank_logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | bank_logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | bank_flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
@@ -214,49 +214,48 @@ The bank's model, model/enkor_bank_model_bench.sv, puts eight of these models be
 
 ## Results
 
-The figures come from `.ci/run` on a fresh clone of commit a282ef6 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.13 and named CI a282ef6 below. Every row that the earlier CI 1ae63a0 also ran gave the same figure in both. Every row of both configurations ran at every corner of its lock. The tables are typed out from the run's report by tools/results_table.py. "extracted array" means a transistor simulation of the schematic cells with the DAC array from its extraction, "schematic" that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C).
+The figures come from `.ci/run` on a fresh clone of commit 65adf40 with an empty HOME on 2026-12-26 (signoff 1.6c), started with a load average of 0.59 and named CI 65adf40 below. Every row ran at every corner of its configuration. The tables are typed out from the run's report by tools/results_table.py. "extracted cells" means a transistor simulation with every drawn cell that the bench includes (the DAC array, integrator, comparator, bias, tap and reference) from its extraction, and the buffer, DAC switch and level shifters from their schematics; "extracted integrator" and "extracted comparator" name the one drawn cell of a bench; "integrator schematic" marks the bank's benches, which take the integrator from its schematic (see Open and missed rows); "schematic" means that every cell came from its schematic, and "model" the real-number model with its parameters from block simulations of the same run. signoff's own table labels every transistor row "met on the schematic", since it names a run extracted only when no cell in it is a schematic. The corners are tt (3.3 V, 27 C), slow_cold (ss, wcs passives, 3.0 V, 0 C) and fast_hot (ff, bcs passives, 3.6 V, 70 C). The comparator's offset, 11.87 mV at tt as mean and three sigma of 30 samples on the extracted comparator against 12 mV, and the integrator's phase margin, 72.61 deg at worst on the extracted integrator alone, come from the drawn cells' own configurations of the same run.
 
 The channel:
 
 | Row | Limit | tt | Worst, where | Unit | Source | Status |
 |---|---|---|---|---|---|---|
-| residual | at most 15 | 3.474 (iped=0.2u) / 1.996 (iped=0.635u) / 1.393 (iped=1.2u) | 5.497, slow_cold iped=1.2u | nA | extracted array | met |
-| signal | at least 0.8, at most 1.2 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 1.107, fast_hot iped=1.2u | nA | extracted array | met |
-| signal_tt | at least 0.9, at most 1.1 | 0.9962 (iped=0.2u) / 0.9966 (iped=0.635u) / 0.9965 (iped=1.2u) | 0.9962, tt iped=0.2u | nA | extracted array | met |
-| residual_mismatch | at most 15 | 0.7963 to 6.678 in 8 samples | 6.678, tt iped=0.63u sample 7 | nA | extracted array | met |
-| noise | at most 0.05 | 0.03372 | 0.03444, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| phase_margin | at least 55 | 74.24 | 72.98, fast_hot | deg | schematic | met |
-| swing | at least 1.5 | (not at tt) | 1.936, slow_cold | V | schematic | met |
-| reset_settling | at most 5 | 2.527 | 2.655, slow_cold | us | schematic | met |
-| dac_step | at least 0.5, at most 1.5 | 0.6854 to 1.096 in 30 samples | 0.6854, tt sample 29 | LSB | extracted array | met |
-| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted array | met |
-| model_agreement | at most 2 | 0.06505 (iped=0.2u) / 0.05266 (iped=0.635u) / 0.458 (iped=1.2u) | 0.6811, fast_hot iped=1.2u | nA | model and extracted array | met |
+| residual | at most 15 | 3.472 (iped=0.2u) / 1.99 (iped=0.635u) / 1.406 (iped=1.2u) | 5.484, slow_cold iped=1.2u | nA | extracted cells | met |
+| signal | at least 0.8, at most 1.2 | 0.9938 (iped=0.2u) / 0.9942 (iped=0.635u) / 0.9944 (iped=1.2u) | 1.104, fast_hot iped=0.2u | nA | extracted cells | met |
+| signal_tt | at least 0.9, at most 1.1 | 0.9938 (iped=0.2u) / 0.9942 (iped=0.635u) / 0.9944 (iped=1.2u) | 0.9938, tt iped=0.2u | nA | extracted cells | met |
+| residual_mismatch | at most 15 | 1.702 to 6.087 in 8 samples | 6.087, tt iped=0.63u sample 1 | nA | extracted cells | met |
+| noise | at most 0.05 | 0.03369 | 0.03441, fast_hot | nA rms | extracted cells, estimate from .noise | met |
+| phase_margin | at least 55 | 73.86 | 72.57, fast_hot | deg | extracted cells | met |
+| swing | at least 1.5 | (not at tt) | 1.937, slow_cold | V | extracted integrator | met |
+| reset_settling | at most 5 | 2.535 | 2.663, slow_cold | us | extracted integrator | met |
+| dac_step | at least 0.5, at most 1.5 | 0.7864 to 1.189 in 30 samples | 0.7864, tt sample 6 | LSB | extracted cells | met |
+| power | at most 0.75 | 0.4332 | 0.4332, tt | mW | extracted cells | met |
+| model_agreement | at most 2 | 0.05804 (iped=0.2u) / 0.05196 (iped=0.635u) / 0.4412 (iped=1.2u) | 0.659, fast_hot iped=1.2u | nA | model and extracted cells | met |
 | logic_bench | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | logic_reset | at most 0 | 0 | 0, tt |  | logic bench in Icarus | met |
 | flow_violations | at most 0 | 0 | 0, tt |  | routed logic | met |
 | flow_setup | at least 0 | 3998 | 3998, tt | ns | routed logic | met |
 | flow_hold | at least 0 | 0.1285 | 0.1285, tt | ns | routed logic | met |
-| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.226 (iped=0.635u) / 2.894 (iped=1.2u) | 2.988, fast_hot iped=1.2u | V | extracted array | met |
-| boundary_residual | at most 13.35 | 4.856 to 7.525 in 30 samples | 7.525, tt sample 6 | nA | extracted array | met |
-| code_settle | at most 0.5 | 0.0179 | 0.0203, fast_hot | nA | extracted array | met |
-| comparator_rails | at most 0 | 0 | 0, tt |  | schematic | met |
-| comparator_offset | at least -12, at most 12 | (not at tt) | 8.89, tt, 3sigma of 30 samples | mV | schematic | met |
+| column_peak | at most 3.6 | 2.082 (iped=0.2u) / 2.227 (iped=0.635u) / 2.889 (iped=1.2u) | 2.982, fast_hot iped=1.2u | V | extracted cells | met |
+| boundary_residual | at most 13.35 | 4.815 to 7.111 in 30 samples | 7.111, tt sample 20 | nA | extracted cells | met |
+| code_settle | at most 0.5 | 0.0197 | 0.026, fast_hot | nA | extracted cells | met |
+| comparator_rails | at most 0 | 0 | 0, tt |  | extracted comparator | met |
 | shifter_levels | at most 0 | 0 | 0, tt |  | schematic | met |
 | shifter_up_edge | at most 20 | 6.706 | 8.495, slow_cold | ns | schematic | met |
 | shifter_down_delay | at most 20 | 4.475 | 4.87, slow_cold | ns | schematic | met |
-| model_superposition | at most 1 | 0.002496 | 0.002603, fast_hot | nA | model | met |
-| model_residual | at most 15 | 4.935 | 4.955, fast_hot | nA | model | met |
-| gain_ratio | at least 4.8, at most 5.2 | 5 | 5, tt |  | extracted array | met |
-| signal_low | at least 160, at most 240 | 199.2 | 221.3, fast_hot | nA | extracted array | met |
-| signal_low_tt | at least 180, at most 220 | 199.2 | 199.2, tt | nA | extracted array | met |
-| low_full_scale | at most 0.2 | 0.002876 | 0.005131, fast_hot | % | extracted array | met |
-| low_full_scale_negative | at most 0.2 | 0.001232 | 0.001629, slow_cold | % | extracted array | met |
-| column_peak_low | at most 3.6 | 1.801 | 1.938, fast_hot | V | extracted array | met |
-| low_gain_swing | at least 1.5 | (not at tt) | 1.964, slow_cold | V | schematic | met |
-| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6177, slow_cold | V | schematic | met |
-| reset_settling_low | at most 5 | 2.647 | 2.795, slow_cold | us | schematic | met |
-| noise_low | at most 0.05 | 0.03405 | 0.03474, fast_hot | nA rms | extracted array, estimate from .noise | met |
-| model_low_gain_agreement | at most 2 | 0.003263 | 0.006097, slow_cold | nA | model and extracted array | met |
+| model_superposition | at most 1 | 0.002396 | 0.005477, fast_hot | nA | model | met |
+| model_residual | at most 15 | 4.934 | 4.953, fast_hot | nA | model | met |
+| gain_ratio | at least 4.8, at most 5.2 | 5.001 | 5.001, tt |  | extracted cells | met |
+| signal_low | at least 160, at most 240 | 198.8 | 220.7, fast_hot | nA | extracted cells | met |
+| signal_low_tt | at least 180, at most 220 | 198.8 | 198.8, tt | nA | extracted cells | met |
+| low_full_scale | at most 0.2 | 0.00289 | 0.0051, fast_hot | % | extracted cells | met |
+| low_full_scale_negative | at most 0.2 | 0.001246 | 0.001753, slow_cold | % | extracted cells | met |
+| column_peak_low | at most 3.6 | 1.795 | 1.932, fast_hot | V | extracted cells | met |
+| low_gain_swing | at least 1.5 | (not at tt) | 1.961, slow_cold | V | extracted integrator | met |
+| low_gain_swing_above_vref | at least 0.35 | (not at tt) | 0.6165, slow_cold | V | extracted integrator | met |
+| reset_settling_low | at most 5 | 2.675 | 2.823, slow_cold | us | extracted integrator | met |
+| noise_low | at most 0.05 | 0.03402 | 0.03471, fast_hot | nA rms | extracted cells, estimate from .noise | met |
+| model_low_gain_agreement | at most 2 | 0.004437 | 0.00767, slow_cold | nA | model and extracted cells | met |
 
 ## Curves
 
@@ -304,4 +303,4 @@ enkor_cal with gain_low and g, routed by the kit's stock OpenROAD flow (flow/plo
 
 ## Open and missed rows
 
-The open items are listed in signoff/pending. In CI a282ef6 every row of the channel and of the bank was met at every corner of its configuration, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. The whole run took 167.5 CPU-minutes and 24.8 minutes of wall time against 190 and 30, started on an idle machine. The bank's calibration on transistors runs outside CI (`make bank-calibration`), and its last run met the 15 nA at every corner in every column (doc/bank.md).
+The open items are listed in signoff/pending. In CI 65adf40 every row of the channel, of the bank and of the drawn cells' own configurations was met at every corner, with one simulator shunt of 1 POhm in every run. The planted fault int_switch_nmos_alone (not caught by low_full_scale_negative, caught on low_gain_swing_above_vref) stays open. Two items are not met: the bank's configuration takes the integrator from its schematic, because with its extraction the bank's crosstalk read 0.068 nA at tt and 0.09 nA at fast_hot against 0.05 nA and the bank's noise deck found no operating point at fast_hot; and the whole run took 232.8 CPU-minutes and 35.2 minutes of wall time against 190 and 30. The bank's calibration on transistors runs outside CI (`make bank-calibration`); its last run, before the drawn cells, met the 15 nA at every corner in every column (doc/bank.md).

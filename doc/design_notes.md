@@ -200,7 +200,7 @@ The first runs of `make bank-calibration` (commit 2439f95) stopped advancing at 
 
 ## Dummy rows of the DAC array as short strips
 
-The ring of dummies above and below the units were full unit strips, 45.8 um each, which made the array 186.2 um tall for an edge effect of a few microns. They are now short strips (0.6 um pieces under 2 um gates, the same poly and active pitch as the units), and the cell is 123.95 x 103.00 um (12767 um2). `signoff run signoff/dac_array.toml` at commit 542be59 passed DRC, LVS and the fault, with dac_step from 0.8075 to 1.1453 LSB in 30 samples at tt (worst 0.8075, sample 3, extracted array), against 0.6854 to 1.096 (worst 0.6854, sample 29) in CI a282ef6. The worst moved by 0.12 LSB of its 0.185 LSB margin. The units did not change: after the new ring Magic numbers the extracted devices in another order (the two extracted device lists hold the same devices in different places), and signoff draws each sample's mismatch by device, so the 30 samples fall on other devices. It is a new draw of the same spread, not a change of the design.
+The ring of dummies above and below the units were full unit strips, 45.8 um each, which made the array 186.2 um tall for an edge effect of a few microns. They are now short strips (0.6 um pieces under 2 um gates, the same poly and active pitch as the units), and the cell is 123.95 x 103.00 um (12767 um2). `signoff run signoff/dac_array.toml` at commit 542be59 passed DRC, LVS and the fault, with dac_step from 0.8075 to 1.1453 LSB in 30 samples at tt (worst 0.8075, sample 3, extracted array), against 0.6854 to 1.096 (worst 0.6854, sample 29) in CI a282ef6. The worst moved by 0.12 LSB of its 0.185 LSB margin. The units did not change: after the new ring Magic numbers the extracted devices in another order (the two extracted device lists hold the same devices in different places), and signoff draws each sample's mismatch by device, so the 30 samples fall on other devices. It is a new draw of the same spread, not a change of the design. In CI 65adf40 the array's configuration read the same 0.8075 to 1.1453 LSB, and the channel's dac_step, whose deck also holds the extracted integrator, bias, tap and reference, 0.7864 to 1.189 LSB (worst sample 6), against 0.6854 in CI a282ef6, for the same reason.
 
 ## Every finger of a drawn device is a device in Magic's netlist
 
@@ -225,3 +225,7 @@ Three planted faults patched only a schematic (bias_without_bypass and filter_ga
 ## Comparator offset of the drawn comparator
 
 On the extracted comparator comparator_offset reads 11.87 mV (mean plus three sigma of 30 samples at tt, limit 12 mV), against 8.89 mV on the schematic in CI a282ef6, so the figure moved by almost all of its margin. The mean is 0.13 mV, so the drawing adds no systematic offset: the move is in the spread. Thirty samples set three sigma only to about 15 %, and the samples fall on other devices, since Magic splits the input pair into its fingers and numbers every device anew. With 90 samples of another draw (`--samples 90 --seed 7`, tt) the extracted comparator gave a sigma of 3.63 mV and the schematic 4.07 mV, both near the 4 mV of the comparator's budget. The drawn cell is therefore as good as its schematic, and the row sits close to its limit by design. A larger input pair would buy margin and put more kickback on INT and VREF; it was not tried. The row is met and left as it is.
+
+## CI over its budget with six configurations at once
+
+The first `.ci/run` on a fresh clone with every drawn cell (commit 7dcd84e, started at a load average of 0.93) passed, with every row of the channel and the bank met and the channel OPEN on its one listed fault, but took 289 CPU-minutes and 2633 s of wall time against 190 and 1800: the channel 10909 s user in 2582 s, the bank 5230 s in 1735 s, the DAC array 574 s, the comparator 331 s, the integrator 209 s and the bias 38 s. One calibration at tt and 0.635 uA, run alone beside the same run of commit 913c38e (the schematic cells with the extracted array), took 215 against 200 CPU-s, so the drawn cells cost 7 % a run. The rest was contention: all six configurations started at once, each on all 8 cores, and the load stood at 16 to 17 for most of the run, so every calibration took about 630 s of wall time and its CPU time grew with it. .ci/run now gives the channel 5 cores and the bank 3, and runs the four drawn cells' configurations one after another on one more core. The channel's comparator_offset row, which ran the same 30 samples of the same extracted comparator as the comparator's own configuration, now stands in that configuration alone. In CI 65adf40, with that split and started at a load average of 0.59, the same rows were all met again in 232.8 CPU-minutes and 2112 s: the channel 146.2 CPU-minutes in 2070 s, the bank 72.4 in 1813 s, and the four drawn cells' configurations 13.4 together. That is still over the budget, and it stands in signoff/pending. Against CI a282ef6 the channel's calibrations cost about 7 % more a run with the drawn cells, the bank 16 CPU-minutes more with eight extracted comparators and references, and the drawn cells' own configurations 8 more than the array's alone, which leaves the whole near 200 CPU-minutes even with no contention.
