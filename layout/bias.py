@@ -31,8 +31,6 @@ WELL_MARGIN = 0.62
 # Island of two fingers, source at both ends, with a tie column on either side
 FINGERS = 2
 GATE_LENGTH = 10.0
-ISLAND = FINGERS * GATE_LENGTH + (FINGERS + 1) * DIFFUSION
-ISLAND_PITCH = ISLAND + 2 * TIE_GAP + TIE
 
 # Gap between rows: gate track first, the others above it
 FIRST_TRACK = 1.0
@@ -141,6 +139,21 @@ def island_length(fingers):
     return fingers * GATE_LENGTH + (fingers + 1) * DIFFUSION
 
 
+def island_pitch(fingers):
+    """Island and the tie column beside it, with their gaps."""
+    return island_length(fingers) + 2 * TIE_GAP + TIE
+
+
+def draw_buses(draw, bus_x, ports, bottom, top, tops=None):
+    """Draw the left-edge Metal3 buses, each to top (or its own in tops), and label the ports at their tops."""
+    for net, x in bus_x.items():
+        bus_top = (tops or {}).get(net, top)
+        draw.box(METAL3, x - BUS / 2, bottom, x + BUS / 2, bus_top)
+        if net in ports:
+            draw.box(METAL3_PIN, x - BUS / 2, bus_top - 0.6, x + BUS / 2, bus_top)
+            draw.label(METAL3_LABEL, net, x, bus_top - 0.3)
+
+
 def draw_island(draw, x, y, width, island, tracks_above, tracks_below, p_type, fingers=FINGERS):
     """Draw one island of fingers (two unless told) with its straps, gate bar and vias."""
     length = island_length(fingers)
@@ -182,7 +195,7 @@ def draw_block(draw, tracks, x0, y0, columns, width, rows, p_type, extra=None, r
     Returns the top of the block and the track heights by gap and net.
     """
     extra = extra or {}
-    pitch = island_length(fingers) + 2 * TIE_GAP + TIE
+    pitch = island_pitch(fingers)
     block_right = x0 + columns * pitch + TIE
     tie_net = "VDDA" if p_type else "VSSA"
 
@@ -443,7 +456,7 @@ def build(path):
 
     y = top + 1.0
     rows = capacitor_rows(7, 230)
-    cap_right = BLOCK_X + 7 * ISLAND_PITCH + TIE
+    cap_right = BLOCK_X + 7 * island_pitch(FINGERS) + TIE
     filter_tie = cap_right + WELL_MARGIN + 1.2
     filter_x = filter_tie + 1.2
     contact_x = filter_x + 5 * FILTER_PITCH + FILTER_WIDTH + 0.3
@@ -462,12 +475,7 @@ def build(path):
 
     # Tracks, buses and port labels
     tracks.draw(draw)
-    for net, x in BUS_X.items():
-        bus_top = settle_top if net == "SETTLE" else cell_top
-        draw.box(METAL3, x - BUS / 2, 0.0, x + BUS / 2, bus_top)
-        if net in PORTS:
-            draw.box(METAL3_PIN, x - BUS / 2, bus_top - 0.6, x + BUS / 2, bus_top)
-            draw.label(METAL3_LABEL, net, x, bus_top - 0.3)
+    draw_buses(draw, BUS_X, PORTS, 0.0, cell_top, tops={"SETTLE": settle_top})
 
     # Thick oxide over the whole cell
     draw.box(THICK_OXIDE, -0.5, -0.5, filter_right + 1.0, cell_top + 0.5)

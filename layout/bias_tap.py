@@ -15,8 +15,7 @@ import klayout.db as db
 
 from sg13g2 import write_gds
 
-from bias import (BUS, BUS_PITCH, METAL3, METAL3_LABEL, METAL3_PIN, NWELL, THICK_OXIDE, WELL_MARGIN,
-                  Drawing, Tracks, draw_block)
+from bias import BUS_PITCH, NWELL, THICK_OXIDE, WELL_MARGIN, Drawing, Tracks, draw_block, draw_buses
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -74,11 +73,7 @@ def build(path):
 
     # Tracks, buses and port labels
     tracks.draw(draw)
-    for net, x in BUS_X.items():
-        draw.box(METAL3, x - BUS / 2, 0.0, x + BUS / 2, cell_top)
-        if net in PORTS:
-            draw.box(METAL3_PIN, x - BUS / 2, cell_top - 0.6, x + BUS / 2, cell_top)
-            draw.label(METAL3_LABEL, net, x, cell_top - 0.3)
+    draw_buses(draw, BUS_X, PORTS, 0.0, cell_top)
 
     # Thick oxide over the whole cell
     right = max(sink_right, feed_right) + WELL_MARGIN

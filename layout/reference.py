@@ -8,9 +8,8 @@ import klayout.db as db
 
 from sg13g2 import write_gds
 
-from bias import (ACTIV, BUS, BUS_PITCH, CONT, DIFFUSION, GATPOLY, METAL1, METAL2, METAL3, METAL3_LABEL,
-                  METAL3_PIN, NWELL, PSD, THICK_OXIDE, TIE, TRACK, TRACK_PITCH, WELL_MARGIN, Drawing,
-                  draw_device)
+from bias import (ACTIV, BUS_PITCH, CONT, DIFFUSION, GATPOLY, METAL1, METAL2, NWELL, PSD, THICK_OXIDE, TIE, TRACK,
+                  TRACK_PITCH, WELL_MARGIN, Drawing, draw_buses, draw_device)
 from dac_array import CONTACT, END, GAP, GATE, HEAD, PAD, PAIR, RAIL, STRIP_X, TIE_ACTIV, TIE_METAL, TIE_PITCH_Y, WIDTH
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -324,12 +323,7 @@ def build(path):
     for net, y, right in tracks:
         draw.box(METAL2, TRACK_LEFT, y - TRACK / 2, right, y + TRACK / 2)
         draw.via2(BUS_X[net], y)
-    bottom = -2.0
-    for net, x in BUS_X.items():
-        draw.box(METAL3, x - BUS / 2, bottom, x + BUS / 2, cell_top)
-        if net in PORTS:
-            draw.box(METAL3_PIN, x - BUS / 2, cell_top - 0.6, x + BUS / 2, cell_top)
-            draw.label(METAL3_LABEL, net, x, cell_top - 0.3)
+    draw_buses(draw, BUS_X, PORTS, -2.0, cell_top)
 
     # Thick oxide over the whole cell
     box = cell.dbbox()
