@@ -272,3 +272,9 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        sources, drive the same cells.
      - bank_settle, bank_hold and bank_leakage; model_agreement and the
        model's other rows; dac_step, boundary_residual and code_settle
+   * - G1
+     - VDDA, VREF and IBIAS off and back with VDDD up and no rst_n: the next
+       search ends at code 127, residual 732 nA.
+     - datasheet wrong
+     - The datasheet asks for rst_n before they return.
+     - datasheet, Calibration

@@ -93,7 +93,7 @@ Power up VDDD first, and release rst_n once VDDD and the clock are up. enkor_cal
 
 The search begins 2 to 3 clock cycles after the rising edge of cal_start. It tries the seven bits from the MSB down, one trial each. A trial holds RST high for 2 cycles with the trial code applied, integrates, and strobes the comparator in its last cycle. If INT ended below VREF, the pedestal is larger than the DAC current and the bit is kept. After the seventh trial enkor_cal switches H on and sets cal_done, and it sets cal_range as well if the code is 0 or 127. RST stays high until the first line.
 
-Only a rising edge of cal_start counts. You can hold cal_start high past cal_done without starting a second search, and a level that is already high when rst_n is released starts nothing. A new rising edge starts a new search at any time and clears cal_done.
+Only a rising edge of cal_start counts. You can hold cal_start high past cal_done without starting a second search, and a level that is already high when rst_n is released starts nothing. A new rising edge starts a new search at any time and clears cal_done. After VDDA, VREF or IBIAS has been off while VDDD stayed up, assert rst_n and release it before they return, and then follow the power-up sequence, because only rst_n raises bias_settle. A search that cal_start alone starts after such a loss fails, because the gate line then recovers through its filter and not through the bypass.
 
 After cal_done, every synchronised rising edge of line_start begins a line. RST is held for 2 cycles, and the channel integrates until the next edge. Change the panel's rows only while RST is high. line_start is ignored during the search.
 
@@ -102,7 +102,7 @@ gain_low selects the gain of a line. It enters a two-flop synchroniser and is sa
 | Step | Signals | Timing at 200 kHz |
 |---|---|---|
 | Reset | rst_n low, RST held high | until the first trial |
-| Start | rising edge of cal_start | at least 100 us after VDDA, VREF and IBIAS are in range, high for at least 2 cycles |
+| Start | rising edge of cal_start | at least 100 us after VDDA, VREF and IBIAS are in range, with rst_n released before they came up, high for at least 2 cycles |
 | Synchronisation | cal_start to the first trial | 2 to 3 cycles |
 | Trial, 7 times | RST high, then integrate, then CMP_CLK high | 22 cycles (110 us) each, RST high for cycles 1 and 2, CMP_CLK high for cycle 22 |
 | End of search | H on, cal_done, cal_range | at the edge that ends the seventh trial, 154 cycles (770 us) after the first |
