@@ -277,4 +277,4 @@ that now covers it. A case marked open is listed in ``signoff/pending``.
        search ends at code 127, residual 732 nA.
      - datasheet wrong
      - The datasheet asks for rst_n before they return.
-     - datasheet, Calibration
+     - no bench runs it; datasheet, Calibration
